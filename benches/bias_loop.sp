@@ -1,0 +1,59 @@
+Schimix bias_loop: beta-multiplier loop gain, broken for AC at the K = 4 gate
+.include ../circuits/bias.spice
+
+* supply; the core has its own 0 V source, so its current is read alone
+VDD vdd 0 {vdd}
+VCORE vdd vddc 0
+XCORE vddc 0 pb1 nb1 nbg bias_core
+
+* loop break: closed for DC through the inductor, driven for AC through the capacitor
+LBRK nb1 nbg 1e6
+CINJ inj nbg 1
+VINJ inj 0 dc 0 ac 1
+
+* copies of the mirrors that the block bias hangs on PB1 and NB1, for their gate load. Their
+* drains go to low-impedance diodes in the block, so rails stand in for those here.
+XMPN 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XMPC 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMPR 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMPL 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMND vdd nb1 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* the broken loop takes the K = 4 gate off NB1, so a copy of that device and its resistor
+* loads NB1 in its place
+XMN2C vdd nb1 rsc 0 sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRSC rsc 0 0 sky130_fd_pr__res_high_po W=0.69 L=6.2
+
+.control
+set num_threads=1
+op
+
+* I_REF as half the core's supply current, which is both branches and the start-up sense
+* current, so it reads about 1.7 uA high at tt
+let i_ref_ua = i(vcore) / 2 * 1e6
+print i_ref_ua
+
+* design values, uA: this measure from an op of this bench at each corner, keyed by supply
+let vsupply = v(vdd)
+let i_design_ua = 0
+if abs(vsupply - 1.65) lt 1m
+  let i_design_ua = 17.57
+end
+if abs(vsupply - 1.8) lt 1m
+  let i_design_ua = 25.80
+end
+if abs(vsupply - 1.95) lt 1m
+  let i_design_ua = 39.42
+end
+
+* no figure unless the bias runs within 20 % of its design value
+let live = (i_design_ua gt 0) & (abs(i_ref_ua - i_design_ua) le 0.2 * i_design_ua)
+if live
+  ac dec 50 1k 10g
+  let loop_gain = vecmax(mag(v(nb1) / v(nbg)))
+  print loop_gain
+else
+  echo "bias_loop: I_REF off its design value or no design value at this supply, no loop gain"
+end
+.endc
+.end

@@ -1,0 +1,101 @@
+Schimix bias_start: bias start-up from zero, fast and slow supply ramps
+.include ../circuits/mixer_core.spice
+
+.param tramp=10n
+
+* supply: full for the op, a ramp from zero in the transient
+VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+
+* RF and LO pins quiet, 50 ohm per side
+RRFP rfp 0 50
+RRFN rfn 0 50
+RLOP lop 0 50
+RLON lon 0 50
+
+* IF load
+CLP ifp 0 0.5p
+CLN ifn 0 0.5p
+RIF ifp ifn 10k
+
+* the IP as in the top level; trim at code 32 with the half-LSB cell on, the inputs ramping with VDD
+XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
+XCRF rfp rfn gp gn vrf 0 coupling
+XCLO lop lon lp ln vlo 0 coupling
+XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas mixer_core
+XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 0
+VT3 t3 0 0
+VT4 t4 0 0
+VT5 t5 vdd 0
+VHALF half vdd 0
+
+* I_REF read on NBIAS: one finger of the 20/0.5 tail reference, which carries 8 I_REF, so a
+* quarter of its current is I_REF. It reads about 8 % high because its drain sits at VDD.
+XMREF dref nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+VREF vdd dref 0
+
+.options method=gear maxord=2 noinit
+
+.control
+set num_threads=1
+op
+let i_ref_ua = i(vref) / 4 * 1e6
+let vfull = v(vdd)
+print i_ref_ua
+
+* design values, uA: this measure from an op of this bench at each corner, keyed by supply
+let i_design_ua = 0
+if abs(vfull - 1.65) lt 1m
+  let i_design_ua = 17.27
+end
+if abs(vfull - 1.8) lt 1m
+  let i_design_ua = 25.99
+end
+if abs(vfull - 1.95) lt 1m
+  let i_design_ua = 40.56
+end
+
+* no figure unless the bias runs within 20 % of its design value, at the op and at the end of
+* each run; the 2 % band is taken around the op
+let live = (i_design_ua gt 0) & (abs(i_ref_ua - i_design_ua) le 0.2 * i_design_ua)
+set op_live = "$&live"
+set i_op = "$&i_ref_ua"
+set i_design = "$&i_design_ua"
+set v_full = "$&vfull"
+
+* fast ramp
+save v(vdd) i(vref)
+tran 1n 1u uic
+let i_ua = i(vref) / 4 * 1e6
+let i_end = i_ua[length(time) - 1]
+let t90 = vecmin(time + 1 - (v(vdd) ge 0.9 * $v_full))
+let tlast = vecmax(time * (abs(i_ua - $i_op) gt 0.02 * $i_op))
+let settled = (tlast lt vecmax(time)) & (abs(i_end - $i_design) le 0.2 * $i_design)
+let settle_fast_us = (tlast - t90) * (tlast gt t90) * 1e6
+set fast_settled = "$&settled"
+set fast_us = "$&settle_fast_us"
+
+* slow ramp
+alterparam tramp=1u
+reset
+save v(vdd) i(vref)
+tran 2n 2u uic
+let i_ua = i(vref) / 4 * 1e6
+let i_end = i_ua[length(time) - 1]
+let t90 = vecmin(time + 1 - (v(vdd) ge 0.9 * $v_full))
+let tlast = vecmax(time * (abs(i_ua - $i_op) gt 0.02 * $i_op))
+let settled = (tlast lt vecmax(time)) & (abs(i_end - $i_design) le 0.2 * $i_design)
+let settle_slow_us = (tlast - t90) * (tlast gt t90) * 1e6
+let settle_fast_us = $fast_us
+
+* a run still outside the band at its end has no settling time
+if $op_live & $fast_settled & settled
+  let settle_us = settle_fast_us * (settle_fast_us ge settle_slow_us) + settle_slow_us * (settle_slow_us gt settle_fast_us)
+  print settle_fast_us settle_slow_us settle_us
+else
+  echo "bias_start: I_REF off its design value or not settled by the end of a run, no settling time"
+end
+.endc
+.end

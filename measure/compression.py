@@ -1,0 +1,224 @@
+"""Input 1 dB compression point, searched over transient runs of a template deck."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from measure.gain import conversion
+from measure.waveform import MeasureError, fail, figure, printed, printed_value, read_table, read_text
+
+
+class Search:
+    def __init__(self, p1db, g0_db, runs, count):
+        self.p1db = p1db
+        self.g0_db = g0_db
+        self.runs = runs
+        self.count = count
+
+    def nearest(self):
+        return min(self.runs, key=lambda amplitude: abs(amplitude - self.p1db))
+
+
+def bracket(points, g0_db, drop=1.0):
+    """The highest uncompressed and the lowest compressed (amplitude, gain) pair, or None."""
+    ordered = sorted(points.items())
+    for index, (amplitude, gain) in enumerate(ordered):
+        if g0_db - gain > drop and index > 0:
+            return ordered[index - 1], ordered[index]
+    return None
+
+
+def find_p1db(gain_of, small=5e-3, start=30e-3, factor=1.4, tolerance=0.5e-3, budget=9, drop=1.0):
+    """Search the amplitude where gain_of (dB) falls drop dB below its value at small."""
+    if not 0 < small < start or not factor > 1 or budget < 2:
+        raise MeasureError("the search needs 0 < small < start, factor > 1 and a budget of at least 2 runs")
+    runs = {}
+    count = 0
+
+    def run(amplitude):
+        nonlocal count
+        count += 1
+        gain = gain_of(amplitude)
+        if not math.isfinite(gain):
+            raise MeasureError(f"the gain at {amplitude * 1e3:.4g} mV is {gain}")
+        runs[amplitude] = gain
+        return gain
+
+    g0_db = run(small)
+
+    # step up
+    amplitude = start
+    while (found := bracket(runs, g0_db, drop)) is None:
+        if count >= budget:
+            fallen = g0_db - min(runs.values())
+            raise MeasureError(f"the gain fell by at most {fallen:.3g} dB up to {max(runs) * 1e3:.4g} mV "
+                               f"in {count} runs, so no {drop:g} dB point was bracketed")
+        run(amplitude)
+        amplitude *= factor
+
+    # Refine on the drop against log amplitude, keeping the bracket.
+    (low, _), (high, _) = found
+    estimate = _next(runs, g0_db, drop, low, high)
+    while high - low > tolerance and count < budget:
+        if g0_db - run(estimate) > drop:
+            high = estimate
+        else:
+            low = estimate
+        previous, estimate = estimate, _next(runs, g0_db, drop, low, high)
+        if abs(estimate - previous) <= tolerance:
+            break
+    return Search(estimate, g0_db, runs, count)
+
+
+def _next(runs, g0_db, drop, low, high):
+    """Secant through the two runs nearest the crossing, or regula falsi on the bracket where that leaves it."""
+    excess = {amplitude: g0_db - gain - drop for amplitude, gain in runs.items() if amplitude <= high}
+    nearest = sorted(excess, key=lambda amplitude: abs(excess[amplitude]))[:2]
+    for first, second in (nearest, (low, high)):
+        if excess[first] != excess[second]:
+            share = excess[first] / (excess[first] - excess[second])
+            estimate = math.exp(math.log(first) + share * (math.log(second) - math.log(first)))
+            if low < estimate < high:
+                return estimate
+    return math.sqrt(low * high)
+
+
+# runs of the template deck
+
+END = re.compile(r"\s*\.end\s*$", re.IGNORECASE)
+LOG_FAULT = re.compile(r"^\s*(?:error|fatal)\b(?!\s*=)|Timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+
+INCLUDE = re.compile(r"""^(\s*\.include\s+)["']?([^"'\s]+)["']?\s*$""", re.IGNORECASE)
+
+
+def deck_body(path):
+    lines = read_text(path).splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty deck")
+    body = [_absolute_include(line, Path(path).resolve().parent) for line in lines[1:]]
+    ends = [index for index, line in enumerate(body) if END.match(line)]
+    return "\n".join(body[:ends[-1]] if ends else body)
+
+
+def _absolute_include(line, folder):
+    """Each run sits in a folder of its own, so a relative .include is read from the template's folder."""
+    match = INCLUDE.match(line)
+    if not match or Path(match[2]).is_absolute():
+        return line
+    target = folder / match[2]
+    if not target.is_file():
+        raise MeasureError(f"{line.strip()}: no file {target}")
+    return f'{match[1]}"{target}"'
+
+
+def least_cascode(text, source):
+    """The least of the cascode currents that a run prints, in amperes."""
+    values = [value for _, value in printed(text, source, lambda name: name == "cascode_min")]
+    if not values:
+        raise MeasureError(f"{source}: no line 'cascode_min = number'")
+    return min(values)
+
+
+class Bench:
+    def __init__(self, arguments):
+        self.arguments = arguments
+        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
+        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
+        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        self.body = deck_body(arguments.deck)
+        self.ngspice = shutil.which("ngspice")
+        if self.ngspice is None:
+            raise MeasureError("ngspice is not on the PATH")
+        self.cascode = {}
+        self.pins = {}
+
+    def gain(self, amplitude):
+        folder = self.folder / f"a{round(amplitude * 1e6)}"
+        folder.mkdir(parents=True, exist_ok=True)
+        table = folder / self.arguments.file
+        table.unlink(missing_ok=True)
+        (folder / "run.sp").write_text(
+            f"* compression run, amp {amplitude:.9g} V, corner {self.corner}\n"
+            f".include \"{self.header}\"\n"
+            f".include \"{self.netlist}\"\n"
+            f"{self.body}\n"
+            f".param amp={amplitude:.9g}\n"
+            ".end\n")
+
+        # Line-buffer ngspice, or a message on stderr can land inside a printed number.
+        command = [self.ngspice, "-b", "run.sp"]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL"] + command
+        log = folder / "run.log"
+        with log.open("w") as output:
+            done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+        text = read_text(log)
+        if done.returncode != 0:
+            raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
+        for line in text.splitlines():
+            if LOG_FAULT.search(line):
+                raise MeasureError(f"{log}: {line.strip()[:200]}")
+
+        start = printed_value(text, log, "win_start")
+        stop = printed_value(text, log, "win_stop")
+        cascode = least_cascode(text, log)
+        table = read_table(table)
+        gain, if_peak, rf_peak = conversion(table, self.arguments.if_name, self.arguments.rf_name,
+                                            self.arguments.f_if, self.arguments.f_rf, start, stop)
+
+        self.cascode[amplitude] = cascode
+        self.pins[amplitude] = rf_peak / amplitude
+        print(f"# amp {amplitude * 1e3:.4f} mV: rf {rf_peak * 1e3:.4f} mV, if {if_peak * 1e3:.4f} mV, "
+              f"gain {gain:.4f} dB, least cascode current {self.cascode[amplitude] * 1e6:.4g} uA", flush=True)
+        return gain
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.compression", description=__doc__)
+    parser.add_argument("--deck", required=True, help="template deck that reads .param amp")
+    parser.add_argument("--file", default="if.dat", help="wrdata table that the deck writes")
+    parser.add_argument("--if", dest="if_name", default="ifd", help="column of the differential IF voltage")
+    parser.add_argument("--rf", dest="rf_name", default="rfd", help="column of the differential RF voltage at the pins")
+    parser.add_argument("--f-if", type=float, default=10e6, help="IF frequency, Hz")
+    parser.add_argument("--f-rf", type=float, default=1.8e9, help="RF frequency, Hz")
+    parser.add_argument("--small", type=float, default=5e-3, help="amplitude of the small-signal run, V")
+    parser.add_argument("--start", type=float, default=30e-3, help="first amplitude of the step-up, V")
+    parser.add_argument("--factor", type=float, default=1.4, help="step-up factor")
+    parser.add_argument("--tolerance", type=float, default=0.5e-3, help="search tolerance, V")
+    parser.add_argument("--budget", type=int, default=9, help="most runs, the small-signal run included")
+    arguments = parser.parse_args(argv)
+
+    try:
+        bench = Bench(arguments)
+        search = find_p1db(bench.gain, arguments.small, arguments.start, arguments.factor,
+                           arguments.tolerance, arguments.budget)
+    except MeasureError as error:
+        return fail(parser.prog, error)
+
+    # The search steps the source's EMF; the figure is the amplitude at the pins, as the gain is,
+    # taken through the pin-to-EMF ratio of the run nearest the answer.
+    print(f"p1db_mv = {figure(search.p1db * bench.pins[search.nearest()] * 1e3)}")
+    print(f"p1db_emf_mv = {figure(search.p1db * 1e3)}")
+    print(f"g0_db = {figure(search.g0_db)}")
+    print(f"cascode_min_ua = {figure(bench.cascode[search.nearest()] * 1e6)}")
+    print(f"runs = {search.count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
