@@ -64,9 +64,11 @@ set op_live = "$&live"
 set i_op = "$&i_ref_ua"
 set i_design = "$&i_design_ua"
 set v_full = "$&vfull"
+set gp_op = "$&v(gp)"
+set lp_op = "$&v(lp)"
 
 * fast ramp
-save v(vdd) i(vref)
+save v(vdd) i(vref) v(gp) v(lp)
 tran 1n 1u uic
 let i_ua = i(vref) / 4 * 1e6
 let i_end = i_ua[length(time) - 1]
@@ -77,10 +79,17 @@ let settle_fast_us = (tlast - t90) * (tlast gt t90) * 1e6
 set fast_settled = "$&settled"
 set fast_us = "$&settle_fast_us"
 
+* RF and LO coupling gates within 2 % of their operating point, the band of the reference current
+let tgate = vecmax(time * ((abs(v(gp) - $gp_op) gt 0.02 * $gp_op) | (abs(v(lp) - $lp_op) gt 0.02 * $lp_op)))
+let gates_settled = tgate lt vecmax(time)
+let coupling_fast_us = (tgate - t90) * (tgate gt t90) * 1e6
+set fast_gates = "$&gates_settled"
+set fast_gate_us = "$&coupling_fast_us"
+
 * slow ramp
 alterparam tramp=1u
 reset
-save v(vdd) i(vref)
+save v(vdd) i(vref) v(gp) v(lp)
 tran 2n 2u uic
 let i_ua = i(vref) / 4 * 1e6
 let i_end = i_ua[length(time) - 1]
@@ -89,11 +98,21 @@ let tlast = vecmax(time * (abs(i_ua - $i_op) gt 0.02 * $i_op))
 let settled = (tlast lt vecmax(time)) & (abs(i_end - $i_design) le 0.2 * $i_design)
 let settle_slow_us = (tlast - t90) * (tlast gt t90) * 1e6
 let settle_fast_us = $fast_us
+let tgate = vecmax(time * ((abs(v(gp) - $gp_op) gt 0.02 * $gp_op) | (abs(v(lp) - $lp_op) gt 0.02 * $lp_op)))
+let gates_settled = tgate lt vecmax(time)
+let coupling_slow_us = (tgate - t90) * (tgate gt t90) * 1e6
+let coupling_fast_us = $fast_gate_us
 
 * a run still outside the band at its end has no settling time
 if $op_live & $fast_settled & settled
   let settle_us = settle_fast_us * (settle_fast_us ge settle_slow_us) + settle_slow_us * (settle_slow_us gt settle_fast_us)
   print settle_fast_us settle_slow_us settle_us
+  if $fast_gates & gates_settled
+    let coupling_settle_us = coupling_fast_us * (coupling_fast_us ge coupling_slow_us) + coupling_slow_us * (coupling_slow_us gt coupling_fast_us)
+    print coupling_fast_us coupling_slow_us coupling_settle_us
+  else
+    echo "bias_start: a coupling gate not settled by the end of a run, no coupling settling time"
+  end
 else
   echo "bias_start: I_REF off its design value or not settled by the end of a run, no settling time"
 end

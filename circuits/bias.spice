@@ -34,16 +34,16 @@ XMPC NCAS PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=1
 XMNC NCAS NCAS NCR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNC NCR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=8.9
 
-* RF gate level: an RF-density diode on 0.4 V, the tail node. 200 uA keeps the output near
-* 3 kohm, so the coupling capacitors charge within the start-up
-XMPR VRF PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMRF VRF VRF VRR VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XRRF VRR VSS VSS sky130_fd_pr__res_high_po W=3.05 L=21
+* RF gate level: an RF-density diode on 0.4 V, the tail node. 400 uA keeps the output near
+* 1.5 kohm, so the coupling capacitors charge within the start-up
+XMPR VRF PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+XMRF VRF VRF VRR VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XRRF VRR VSS VSS sky130_fd_pr__res_high_po W=6.1 L=21
 
-* LO gate level: a quad-density diode on 0.6 V, the RF drains, at 200 uA as for VRF
-XMPL VLO PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMLO VLO VLO VLR VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=2.76 L=31
+* LO gate level: a quad-density diode on 0.6 V, the RF drains, at 400 uA as for VRF
+XMPL VLO PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+XMLO VLO VLO VLR VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=5.52 L=31
 
 * PMOS cascode gate: a cascode-density diode hung 0.4 V below VDD, so the fold node sits there
 XRPC VDD PCT VSS sky130_fd_pr__res_high_po W=0.69 L=16.5

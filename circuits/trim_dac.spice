@@ -1,4 +1,5 @@
 * 6-bit current-steering trim DAC with half-LSB cell
+* Typed out by circuits/trim_dac.py; change the script, then run it.
 .subckt trim_dac VDD VSS IFP IFN T0 T1 T2 T3 T4 T5 HALF NDAC
 
 * Every source is one unit, repeated. W/L = 1 gives about 0.2 V overdrive at 1.56 uA,
