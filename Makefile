@@ -3,8 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all demo test pytest signoff clean
+.PHONY: all setup demo test pytest signoff plots clean
 all: cosim
+
+setup:
+	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
 include mk/cosim.mk
 
@@ -24,3 +27,7 @@ test: pytest signoff
 
 clean:
 	rm -rf build spec
+
+# datasheet plots from the last sign-off run
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/schimix

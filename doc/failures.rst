@@ -1,38 +1,120 @@
 Design failures
 ===============
 
-Each entry is a design or bench failure met while building Schimix, with its cause and its fix. The
-runs named here are scratch runs of the schematic unless they say otherwise.
+Each entry is a failure met while building Schimix, with its cause and its fix. The runs named here
+are runs of the schematic: scratch decks under ngspice, or ``signoff sim`` on one bench at one
+corner, as each entry says.
 
 Conversion gain below 8 dB at ff_hot
 ------------------------------------
 
-The first core (quad 80/0.15, loads 18/1) gave 10.2 dB at tt but 7.9 dB at ff_hot in the conv
-conditions. A run with a 1 V LO showed that switching cost 1.1 dB at tt and 1.9 dB at ff_hot: the
-quad's overdrive grows at hot while the 400 mV LO does not. The quad was widened to 120/0.15 and the
-loads narrowed to 14/1, which gave 11.4 dB at tt, 11.4 dB at ss_cold and 9.2 dB at ff_hot. The
-compression runs showed enough margin to spend on the higher load impedance.
+The first core (RF pair 60/0.15, quad 80/0.15, loads 18/1) gave 10.2 dB at tt but 7.9 dB at ff_hot
+in the conv conditions (scratch runs). A run with a 1 V LO showed that switching cost 1.1 dB at tt
+and 1.9 dB at ff_hot, because the quad's overdrive grows at hot while the 400 mV LO does not. The
+quad was widened to 120/0.15. The RF pair later moved to 240/0.5 for noise, which also brought the
+spread over the corners down to about 1 dB, since its inversion level then tracks the loads'.
 
 IF current lost in the fold node
 --------------------------------
 
 With 48/0.15 cascodes and the fold node 0.33 V below VDD, the cascode's 3.6 mS shared the IF current
-with 0.49 mS of PMOS source output conductance, a loss of 1.1 dB. The cascodes were widened to
-96/0.15 and the PCAS replica moved the fold node down, so the source has more V_DS and less
-output conductance.
+with 0.49 mS of PMOS source output conductance, a loss of 1.1 dB (scratch run at tt). The cascodes
+were widened to 96/0.15 and the PCAS replica moved the fold node down, so the source has more V_DS
+and less output conductance.
 
-Tail cascode at the edge of saturation
---------------------------------------
+Stacked devices at the edge of saturation
+-----------------------------------------
 
-With the RF gate level set for a 0.4 V tail node at the design current, the bias came out at 23 uA
-instead of 25 uA and the tail cascode kept only 4 mV of V_DS - V_dsat at tt. The VRF and VLO
-replica resistors were lengthened so the tail node and the RF drains sit about 80 mV higher.
+Three times a change of bias level left one stacked device with no margin, seen in the saturation
+margins that conv prints:
+
+- With the RF gate level set for a 0.4 V tail node, the tail cascode kept 4 mV at tt. The VRF and VLO
+  replica resistors were lengthened.
+- When the VRF and VLO replicas went to 200 uA, the new resistor widths did not scale the resistance
+  by exactly a quarter, so the tail node rose and the RF pair kept 0 mV at ff_hot. The VRF resistor
+  was re-sized to 3.05/21, then 6.1/21 at 400 uA.
+- With the trim DAC's 50 uA per side in the loads, the PMOS cascode went 19 mV into triode at
+  ff_hot. The PCAS replica resistor went from 18 to 16.5 um, which lifts the fold node and still
+  leaves the PMOS sources 51 mV at ss_cold.
 
 Flicker noise of the RF pair at 10 MHz
 --------------------------------------
 
-The noise bench read 6.5 nV/rtHz at the RF gates with the quad held, about 15 nV/rtHz after the
-pi/2 scaling and the 3 dB allowance, against 7. A sweep from 1 MHz to 1 GHz showed a 1/f slope down
-to a 2.9 nV/rtHz floor near 300 MHz, and quadrupling the area of each device in turn showed that
-the RF pair's flicker dominates. The RF pair went from 60/0.15 to 120/0.3 (same W/L, four times
-the area), which brought the static figure to 4.6 nV/rtHz with no change in gain at tt.
+The noise bench read 6.5 nV/rtHz at the RF gates with the quad held, about 15 nV/rtHz after the pi/2
+scaling and the 3 dB allowance, against the specification's 7. A sweep from 1 MHz to 1 GHz showed a
+1/f slope down to a 2.9 nV/rtHz floor near 300 MHz. Three attempts followed (scratch runs at tt):
+
+1. RF pair from 60/0.15 to 120/0.3, four times the gate area: 4.6 nV/rtHz at the gates.
+2. RF pair 240/0.5 (120 um2 each) with 8 pF coupling capacitors: 3.57 nV/rtHz at the gates,
+   8.7 nV/rtHz for the figure at tt and 9.8 at ff_hot.
+3. The RF pair at 2 mA instead of 1.5 mA: 3.40 nV/rtHz at the gates, only 0.4 dB better for a
+   third more tail current, so it was not kept.
+
+The device breakdown (ngspice .noise with a summary point) shows the RF pair at 76 % of the output
+noise, 61 % of that flicker. The static method counts the RF pair's 10 MHz flicker, which a running
+mixer moves to the LO harmonics. The row stays open with the figure of attempt 2.
+
+Coupling gates settled in 1.2 to 1.8 us
+---------------------------------------
+
+With 8 pF coupling capacitors on 8.4 kohm, the RF and LO gates took 1.2 us (tt) to 1.8 us (ss_cold)
+to settle after power-up, against the 0.4 us that the start-up sequence allows. The VRF and VLO
+replicas, at 50 uA, had about 13 kohm of output resistance, which charged both capacitors of a pair.
+The replicas now run at 400 uA with a quarter of the resistance, and the coupling resistors are
+1 kohm. bias_start prints the gates' settling time, 0.27 / 0.37 / 0.22 us at tt / ss_cold / ff_hot
+(``signoff sim`` at each corner), held by the project's row coupling_settle.
+
+Start-up sense device with no ss model at zero bias
+---------------------------------------------------
+
+Every transient from zero supply at ss_cold stopped at its first time point (timestep too small),
+while an .op at full supply converged. The start-up's pull-down, an nfet of 0.42/20, has a negative
+Pclm in the ss model at that size, which ngspice rejects at zero bias. It is 0.5/20 now, and
+bias_start runs from zero at all three corners.
+
+Comparator hysteresis from its SR latch
+---------------------------------------
+
+The first comparator drove a NAND SR latch straight from the StrongARM outputs. The gate load on
+each output depended on the latch state, so the comparator favoured its last decision: a mean of
++4.5 mV over 30 samples on a rising ramp, five of them outside +-8 mV. Inverters on both outputs
+made the load independent of Q.
+
+Comparator output glitches
+--------------------------
+
+Both StrongARM outputs dip to about 0.65 V before a small input resolves. Both inverters tripped,
+set and reset were on together, and Q dropped for about 1 ns on decisions that should have left it
+high, at every corner. The latch is now set and reset by NOR gates, SET = NOR(OUTP, OUTNB) and
+RESET = NOR(OUTN, OUTPB), whose thresholds lie below the inverters', so the two can't be on
+together.
+
+Comparator offset above target
+------------------------------
+
+A 16 um2 input pair with a 2 um2 NMOS latch pair gave 2.45 mV of offset sigma over 30 samples, where
+the design target is 1.5 mV. Switching off mismatch device by device showed the latch pair at
+0.58 mV. The input pair went to 24/1 and the latch pair to 4 um2, which gives 1.1 to 1.2 mV at the
+three corners over 30 samples (``signoff sim`` of the comparator bench).
+
+Comparator bench time step
+--------------------------
+
+At the default reltol and a 2 to 5 ns step, one sample read -2.6 mV against +0.1 mV at 0.1 ns, from
+a false one-cycle glitch on Q. The bench now runs at reltol 1e-4 with a 1 ns step, which agrees
+with a 0.2 ns run at reltol 1e-5 to within one 0.1 mV ramp step, and it reads Q 45 ns after each
+rising edge, where the controller reads it.
+
+Every transient ran twice
+-------------------------
+
+In batch mode, ngspice runs the deck's ``.tran`` once for ``run`` in the control section and again
+when the control section ends. The first whole-circuit run therefore took twice its time. The
+decks that use ``run`` end their control section with ``quit``.
+
+A missing controller image leaves the run going
+-----------------------------------------------
+
+With the d_cosim image missing, ngspice only warns about mismatched port counts and runs on with
+every controller output low. The system bench measures the rise of DONE, and the supply figure
+rests on that measure, so such a run has no figures and fails.

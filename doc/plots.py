@@ -1,0 +1,79 @@
+"""Draws the datasheet's plots from a sign-off run's folder (default build/signoff/schimix)."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from measure.waveform import read_table
+
+LO_PERIOD = 1 / 1.79e9
+IMAGES = Path(__file__).resolve().parent / "img"
+
+
+def lo_average(time, value, step=2e-9):
+    """Mean over whole LO periods around each point of a coarse grid, to show the IF's DC."""
+    grid = np.arange(time[0] + LO_PERIOD * 20, time[-1] - LO_PERIOD * 20, step)
+    window = LO_PERIOD * 18
+    fine = np.linspace(-window / 2, window / 2, 181)
+    return grid, np.array([np.interp(centre + fine, time, value).mean() for centre in grid])
+
+
+def system_plot(folder):
+    table = read_table(folder / "spec" / "system" / "tt" / "system.dat")
+    time = table.time
+    grid, offset = lo_average(time, table.column("ifd"))
+    bits = np.array([table.column(f"v(t{bit})") > 0.9 for bit in range(6)])
+    code = sum(bits[bit].astype(int) << bit for bit in range(6))
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
+    upper.plot(grid * 1e6, offset * 1e3, color="tab:blue")
+    upper.set_ylabel("V(IFP) - V(IFN), mV\n(LO-period mean)")
+    upper.set_ylim(-40, 40)
+    upper.grid(alpha=0.3)
+    lower.step(time * 1e6, code, where="post", color="tab:red")
+    lower.set_ylabel("trim code")
+    lower.set_xlabel("time, us")
+    lower.grid(alpha=0.3)
+    figure.suptitle("Whole-circuit run at tt, schematic: start-up, trim, then mixing", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "system_tt.png", dpi=90)
+
+
+def gain_plot(folder):
+    corners = ["ss_cold", "tt", "ff_hot"]
+    found = _values(folder, "gain")
+    figure, axes = plt.subplots(figsize=(5, 3))
+    axes.bar(corners, [found[corner] for corner in corners], color="tab:blue")
+    axes.axhline(8, color="tab:red", linestyle="--", label="specification, at least 8 dB")
+    axes.set_ylabel("conversion gain, dB")
+    axes.set_ylim(0, 14)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.set_title("conv bench, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "gain_corners.png", dpi=90)
+
+
+def _values(folder, row):
+    """{where: value} of one row, from the run's spec/values.csv."""
+    with open(folder / "spec" / "values.csv") as table:
+        found = {entry["where"]: float(entry["value"]) for entry in csv.DictReader(table) if entry["row"] == row}
+    if not found:
+        raise SystemExit(f"plots: no row {row} in {folder}")
+    return found
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/schimix")
+    IMAGES.mkdir(exist_ok=True)
+    system_plot(folder)
+    gain_plot(folder)
+
+
+if __name__ == "__main__":
+    main()

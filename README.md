@@ -26,7 +26,39 @@ with the LO running.
 Results
 -------
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), in the sign-off run R1:
+`signoff run signoff/schimix.toml` at commit 2e421d9, the corners tt (1.8 V, 27 C), ss_cold
+(ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 105 C, low). Its verdict
+was SIGNOFF FAIL only because signoff/pending then held a row for the stretch row iip3, which
+signoff asks to be removed. The pending list was mended after R1 and no circuit or bench changed.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, dB | at least 8 | 10.84 | 10.53 | 9.64 | conv |
+| Gain spread over the corners, dB | at most 3 | 1.20 | | | conv |
+| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.78 | 10.44 | 9.61 | system |
+| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 1.89 | 3.37 | system |
+| IF offset before trim, largest of 6 samples, mV | printed | | 5.80 | 9.29 | system |
+| Input 1 dB compression at the pins, mV peak differential | at least 50 | 142.1 | 88.9 | 192.0 | compression |
+| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 8.67 | 8.01 | 9.54 | noise (missed, pending) |
+| Supply current while mixing, mA | at most 7 at tt | 4.68 | 2.95 | 7.53 | system |
+| Comparator offset sigma, 30 samples, mV | at most 2.5 | 1.16 | | | comparator |
+| Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.58 | 0.63 | bias_loop |
+| Bias start-up, us | at most 0.4 | 0.23 | 0.28 | 0.21 | bias_start |
+| Coupling gates settled, us (project row) | at most 0.4 | 0.27 | 0.37 | 0.22 | bias_start |
+| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 9.21 | | | conv |
+| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 172.5 | | | compression |
+| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 73.3 | | compression |
+
+The supply current at ss_cold and ff_hot is printed by the same runs, where no row applies. The
+noise figure is a .noise estimate with the quad held in one state, scaled by (pi/2)^2, plus a 3 dB
+switching allowance (doc/datasheet.rst). The Verilog-A model, the controller's own bench and flow,
+the drawn core and the planted faults are not built yet; signoff/pending lists them with the
+noise row and one headroom case.
+
+R1 took 21 min 47 s of wall time and 166 min of CPU on 8 cores. The whole of CI (.ci/run on a
+clean clone: package installs, pytest, then the same sign-off run) took CI_WALL, in run R2 at
+the commit that adds this table.
 
 Set-up and use
 --------------
@@ -40,12 +72,14 @@ are copied unchanged into `signoff/schimix.limits.toml`. Its last line is the ve
 `signoff/pending`.
 
 ```
-make            # builds the controller's d_cosim image
-make demo       # the whole-circuit run at the typical corner
+make setup      # installs the Python packages (numpy, scipy, pytest, matplotlib)
+make demo       # builds the controller's d_cosim image, then the whole-circuit run at tt
 make test       # pytest, then signoff run on signoff/schimix.toml, then the open items
 ```
 
-`.ci/run` installs the Python packages and runs `make test`.
+`make demo` prints the gain, both offsets, the trim code and the supply current of one
+whole-circuit run at the typical corner, with six mismatch samples beside it. `.ci/run` installs
+what it uses and runs `make test`.
 
 Layout of the project
 ---------------------
