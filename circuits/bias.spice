@@ -5,7 +5,7 @@
 * reference pair, K = 4 sets g_m1 = 1/R in square law; long L for low output conductance
 XMN1 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN2 PB1 NBG RS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* sets I_REF = 25 uA at tt
+* sets I_REF to about 24 uA at tt
 XRS RS VSS VSS sky130_fd_pr__res_high_po W=0.69 L=6.2
 XMP1 PB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMP2 NB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -21,7 +21,7 @@ XMS1 NB1 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 .subckt bias VDD VSS NBIAS NCAS PBIAS PCAS VLO VRF NDAC
 XCORE VDD VSS PB1 NB1 NB1 bias_core
 
-* tail reference, 200 uA at the tail's 10 uA/um; the tail is 15 of these
+* tail reference, 8 I_REF (about 190 uA) at the tail's 10 uA/um; the tail is 15 of these
 XMPN NBIAS PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
@@ -29,23 +29,23 @@ XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 p
 XMPS PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* tail cascode gate: a tail-density diode on 0.22 V of res_high_po, the bottom device's V_DS
+* tail cascode gate: a tail-density diode on 0.22 V of res_high_po, the bottom device's V_DS at tt
 XMPC NCAS PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMNC NCAS NCAS NCR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNC NCR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=8.9
 
-* RF gate level: an RF-density diode on 0.4 V, the tail node. 400 uA keeps the output near
+* RF gate level: a diode at the RF pair's density on 0.45 V, the tail node at tt. 400 uA keeps the output near
 * 1.5 kohm, so the coupling capacitors charge within the start-up
 XMPR VRF PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 XMRF VRF VRF VRR VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XRRF VRR VSS VSS sky130_fd_pr__res_high_po W=6.1 L=21
 
-* LO gate level: a quad-density diode on 0.6 V, the RF drains, at 400 uA as for VRF
+* LO gate level: a quad-density diode on 0.69 V, the RF drains at tt, at 400 uA as for VRF
 XMPL VLO PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 XMLO VLO VLO VLR VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=5.52 L=31
 
-* PMOS cascode gate: a cascode-density diode hung 0.4 V below VDD, so the fold node sits there
+* PMOS cascode gate: a cascode-density diode hung 0.37 V below VDD at tt, so the fold node sits there
 XRPC VDD PCT VSS sky130_fd_pr__res_high_po W=0.69 L=16.5
 XMCR PCAS PCAS PCT PCT sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCK PCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

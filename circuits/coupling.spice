@@ -1,7 +1,7 @@
 * AC coupling of a differential input onto gates biased from VB
 .subckt coupling INP INN OUTP OUTN VB VSS
 
-* about 8 pF, ten times the RF pair's gate load (120 um2 of gate per side)
+* about 8 pF, over ten times the RF pair's 0.64 pF of gate load
 XCP INP OUTP sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 XCN INN OUTN sky130_fd_pr__cap_mim_m3_1 W=63 L=63
 

@@ -2,7 +2,7 @@ Schimix datasheet
 =================
 
 Schimix converts a 1.8 GHz RF tone to a 10 MHz IF with a 1.79 GHz LO. An NMOS pair (240/0.5 each,
-1.5 mA) on a cascoded tail converts the RF voltage to current, and an NMOS quad (120/0.15 each)
+about 1.3 mA at tt) on a cascoded tail converts the RF voltage to current, and an NMOS quad (120/0.15 each)
 commutates it. The quad's outputs are folded: PMOS sources (390/0.5) supply the RF current plus a
 cascode current I_C, and PMOS cascodes (96/0.15, each in its own n-well) pass I_C and the IF current
 into diode-connected NMOS loads (18/1). The gain is therefore
