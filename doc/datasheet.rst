@@ -51,7 +51,7 @@ Pins
      - from the controller: runs the comparator clock and the half-LSB cell
    * - T0 to T5
      - input
-     - trim code from the controller; a larger code lowers V(IFP) - V(IFN)
+     - trim code from the controller (a larger code lowers V(IFP) - V(IFN))
    * - CMP
      - output
      - comparator decision, high when V(IFP) > V(IFN)
@@ -159,9 +159,9 @@ Start-up and trim
    * - Time, us
      - Event
    * - 0 to 0.1
-     - VDD ramps up; the LO and the clock run from the start
+     - VDD ramps up, and the LO and the clock run from the start
    * - 0.25
-     - the controller's reset is released; it holds code 32 for four clocks
+     - the controller's reset is released, and it holds code 32 for four clocks
    * - 0.5 to 0.6
      - the untrimmed offset is read over 179 LO periods
    * - 0.6

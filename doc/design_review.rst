@@ -50,7 +50,7 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
      - Short-L PMOS cascodes in their own n-wells tied to the fold nodes. PCAS, VLO and VRF come from
        replicas on res_high_po. conv prints the least V_DS - V_dsat of every stacked device.
      - conv at every corner, and the rows gain_tt_hot_low and compression_tt_hot_low
-     - least margin 46 mV at ss_cold, 22 mV at ff_hot; 9.2 dB at tt, 105 C, 1.65 V
+     - least margin 46 mV at ss_cold and 22 mV at ff_hot, see S2 for 105 C at 1.65 V
    * - R5
      - A model with an ideal voltage output and one fixed switching constant can't follow the
        transistors within 0.5 dB.
@@ -65,7 +65,7 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
      - The run is 1.55 us with 100 ns windows. One tt run takes 4 to 6 minutes of CPU, and the
        bench sets minutes = 20. Faults are to go on short benches.
      - CI wall time in the README
-     - one tt system run 4 to 6 minutes under load; the whole sign-off run 22 minutes on 8 cores
+     - one tt system run 4 to 6 minutes under load, the whole sign-off run 22 minutes on 8 cores
    * - R7
      - The DAC range and step scale with the load overdrive while the untrimmed offset does not,
        a SAR leaves up to one LSB, and the comparator samples one LO phase every time.

@@ -53,12 +53,17 @@ signoff asks to be removed. The pending list was mended after R1 and no circuit 
 The supply current at ss_cold and ff_hot is printed by the same runs, where no row applies. The
 noise figure is a .noise estimate with the quad held in one state, scaled by (pi/2)^2, plus a 3 dB
 switching allowance (doc/datasheet.rst). The Verilog-A model, the controller's own bench and flow,
-the drawn core and the planted faults are not built yet; signoff/pending lists them with the
+the drawn core and the planted faults are not built yet. signoff/pending lists them with the
 noise row and one headroom case.
 
-R1 took 21 min 47 s of wall time and 166 min of CPU on 8 cores. The whole of CI (.ci/run on a
-clean clone: package installs, pytest, then the same sign-off run) took CI_WALL, in run R2 at
-the commit that adds this table.
+One whole-circuit run (1.55 us of power-up, trim and mixing) took about 3.5 minutes of CPU at tt
+in a scratch run with an earlier core and a stand-in DAC, and 4 to 6 minutes in R1, where eight
+ngspice runs shared the machine. The system bench allows 20 minutes a run.
+
+R1 took 21 min 47 s of wall time and 166 min of CPU on 8 cores. The whole of CI, run R2, took
+22 min 21 s of wall time and 169 min of CPU: `.ci/run` on a clean clone of commit c7fd8c1 (the
+circuits and benches of R1, with the documents added), with the package installs, pytest
+(68 passed) and the same sign-off run, which ended SIGNOFF OPEN with the figures above.
 
 Set-up and use
 --------------
