@@ -118,3 +118,14 @@ A missing controller image leaves the run going
 With the d_cosim image missing, ngspice only warns about mismatched port counts and runs on with
 every controller output low. The system bench measures the rise of DONE, and the supply figure
 rests on that measure, so such a run has no figures and fails.
+
+No headroom at typical process, 105 C and 1.65 V
+-------------------------------------------------
+
+At typical process, 105 C and 1.65 V, conv (sign-off run R1) gives 9.2 dB and the compression search
+172.5 mV, both inside the limits, but the saturation margins show the RF pair 36 mV and the PMOS
+cascode 44 mV below saturation, and the tail cascode at -1 mV. The fold node is set 0.37 V below
+VDD by a resistor replica whose drop grows with temperature, while the diode loads' V_GS stays near
+1.05 V, so the cascode runs out of room. The VLO replica's PMOS leg also nears triode at 1.65 V,
+which pulls the RF drains down. One scratch attempt, loads of 9/0.5 in place of 18/1, made the
+cascode's margin worse (-77 mV) and was dropped. The case stays open in signoff/pending.
