@@ -34,13 +34,14 @@ XMPC NCAS PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=1
 XMNC NCAS NCAS NCR VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRNC NCR VSS VSS sky130_fd_pr__res_high_po W=0.69 L=8.9
 
-* RF gate level: a diode at the RF pair's density on 0.45 V, the tail node at tt. 400 uA keeps the output near
-* 1.5 kohm, so the coupling capacitors charge within the start-up
+* RF gate level: a diode near the RF pair's density on 0.45 V, the tail node at tt. 16 I_REF
+* (about 385 uA) on 1.2 kohm keeps the output low, so the coupling capacitors charge within
+* the start-up
 XMPR VRF PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 XMRF VRF VRF VRR VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XRRF VRR VSS VSS sky130_fd_pr__res_high_po W=6.1 L=21
 
-* LO gate level: a quad-density diode on 0.69 V, the RF drains at tt, at 400 uA as for VRF
+* LO gate level: a quad-density diode on 0.69 V, the RF drains at tt, at 16 I_REF as for VRF
 XMPL VLO PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 XMLO VLO VLO VLR VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=5.52 L=31

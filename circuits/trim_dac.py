@@ -1,5 +1,4 @@
 """Types out circuits/trim_dac.spice: repeated unit PMOS sources, one instance each."""
-import sys
 from pathlib import Path
 
 UNIT_W, UNIT_L = 2.0, 2.0

@@ -146,8 +146,8 @@ quad, so the allowance is a stated figure, not a result.
      - 8.67
      - 9.54
 
-A breakdown by device at tt (scratch .noise run with a summary point) puts 76 % of the output noise
-in the RF pair, 61 % of that as flicker. The static method counts the RF pair's 10 MHz flicker,
+A breakdown by device at tt (R1's noise deck rerun with a summary point) puts 74 % of the output
+noise in the RF pair, 57 % of that as flicker, 14 % in the PMOS sources and 12 % in the loads. The static method counts the RF pair's 10 MHz flicker,
 which a running mixer moves to the LO's harmonics, so the estimate is pessimistic there.
 
 Start-up and trim

@@ -62,10 +62,10 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
    * - R6
      - The whole-circuit run was under-budgeted at 12 to 19 minutes.
      - serious
-     - The run is 1.55 us with 100 ns windows. One tt run takes 4 to 6 minutes of CPU, and the
-       bench sets minutes = 20. Faults are to go on short benches.
+     - The run is 1.55 us with 100 ns windows. One run took 7.8 to 8.7 minutes of wall time in
+       R1 with every core busy, and the bench sets minutes = 20. Faults are to go on short benches.
      - CI wall time in the README
-     - one tt system run 4 to 6 minutes under load, the whole sign-off run 22 minutes on 8 cores
+     - each system run 7.8 to 8.7 minutes under full load, the whole sign-off run 22 minutes on 8 cores
    * - R7
      - The DAC range and step scale with the load overdrive while the untrimmed offset does not,
        a SAR leaves up to one LSB, and the comparator samples one LO phase every time.

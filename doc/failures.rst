@@ -32,7 +32,7 @@ margins that conv prints:
   replica resistors were lengthened.
 - When the VRF and VLO replicas went to 200 uA, the new resistor widths did not scale the resistance
   by exactly a quarter, so the tail node rose and the RF pair kept 0 mV at ff_hot. The VRF resistor
-  was re-sized to 3.05/21, then 6.1/21 at 400 uA.
+  was re-sized to 3.05/21, then 6.1/21 at about 385 uA.
 - With the trim DAC's 50 uA per side in the loads, the PMOS cascode went 19 mV into triode at
   ff_hot. The PCAS replica resistor went from 18 to 16.5 um, which lifts the fold node and still
   leaves the PMOS sources 51 mV at ss_cold.
@@ -50,8 +50,8 @@ scaling and the 3 dB allowance, against the specification's 7. A sweep from 1 MH
 3. The RF pair at 2 mA instead of 1.5 mA: 3.40 nV/rtHz at the gates, only 0.4 dB better for a
    third more tail current, so it was not kept.
 
-The device breakdown (ngspice .noise with a summary point) shows the RF pair at 76 % of the output
-noise, 61 % of that flicker. The static method counts the RF pair's 10 MHz flicker, which a running
+A device breakdown (R1's noise deck at tt rerun with a summary point) shows the RF pair at 74 % of
+the output noise, 57 % of that flicker. The static method counts the RF pair's 10 MHz flicker, which a running
 mixer moves to the LO harmonics. The row stays open with the figure of attempt 2.
 
 Coupling gates settled in 1.2 to 1.8 us
@@ -60,8 +60,8 @@ Coupling gates settled in 1.2 to 1.8 us
 With 8 pF coupling capacitors on 8.4 kohm, the RF and LO gates took 1.2 us (tt) to 1.8 us (ss_cold)
 to settle after power-up, against the 0.4 us that the start-up sequence allows. The VRF and VLO
 replicas, at 50 uA, had about 13 kohm of output resistance, which charged both capacitors of a pair.
-The replicas now run at 400 uA with a quarter of the resistance, and the coupling resistors are
-1 kohm. bias_start prints the gates' settling time, 0.27 / 0.37 / 0.22 us at tt / ss_cold / ff_hot
+The replicas now run at 16 I_REF (about 385 uA) on about an eighth of the resistance, and the
+coupling resistors are 1 kohm. bias_start prints the gates' settling time, 0.27 / 0.37 / 0.22 us at tt / ss_cold / ff_hot
 (``signoff sim`` at each corner), held by the project's row coupling_settle.
 
 Start-up sense device with no ss model at zero bias

@@ -30,7 +30,8 @@ All figures come from the schematic (no layout is drawn yet), in the sign-off ru
 `signoff run signoff/schimix.toml` at commit 2e421d9, the corners tt (1.8 V, 27 C), ss_cold
 (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 105 C, low). Its verdict
 was SIGNOFF FAIL only because signoff/pending then held a row for the stretch row iip3, which
-signoff asks to be removed. The pending list was mended after R1 and no circuit or bench changed.
+signoff asks to be removed. The pending list was mended after R1. Since R1 no circuit or bench has changed but for comments
+beside devices, and the CI runs after it printed the same spec/values.csv, value for value.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -57,8 +58,8 @@ the drawn core and the planted faults are not built yet. signoff/pending lists t
 noise row and one headroom case.
 
 One whole-circuit run (1.55 us of power-up, trim and mixing) took about 3.5 minutes of CPU at tt
-in a scratch run with an earlier core and a stand-in DAC, and 4 to 6 minutes in R1, where eight
-ngspice runs shared the machine. The system bench allows 20 minutes a run.
+in a scratch run with an earlier core and a stand-in DAC. In R1, where every core was busy, each of
+the 15 system runs took 7.8 to 8.7 minutes of wall time (from its deck's and its log's file times). The system bench allows 20 minutes a run.
 
 R1 took 21 min 47 s of wall time and 166 min of CPU on 8 cores. The whole of CI, run R2, took
 22 min 21 s of wall time and 169 min of CPU: `.ci/run` on a clean clone of commit c7fd8c1 (the
