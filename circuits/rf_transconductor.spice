@@ -1,15 +1,16 @@
 * RF transconductor: NMOS pair on a cascoded tail
 .subckt rf_transconductor VSS DP DN GP GN NBIAS NCAS
 
-* RF pair, about 1.3 mA each at 5.3 uA/um (15 mS at tt), moderate inversion; 120 um2 of gate each
-* keeps the 10 MHz flicker down, and L = 0.5 tracks the loads' inversion over the corners
-XMP DP GP TAIL VSS sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.4
-XMN DN GN TAIL VSS sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.4
+* RF pair, 1.3 mA each at 4 uA/um (17 mS at tt), moderate inversion. L = 0.5 tracks the loads'
+* inversion over the corners, and 320 um keeps V_dsat near 0.2 V at 105 C for the stack at 1.65 V
+XMP DP GP TAIL VSS sky130_fd_pr__nfet_01v8 W=320 L=0.5 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+XMN DN GN TAIL VSS sky130_fd_pr__nfet_01v8 W=320 L=0.5 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 
-* tail cascode, same density as the tail so one bias replica sets both
-XMC TAIL NCAS MID VSS sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+* tail cascode, same density as the tail so one bias replica sets both; 600 um holds V_dsat to
+* 0.13 V at tt, so the tail pair fits under the RF pair at the hot low-supply end
+XMC TAIL NCAS MID VSS sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=60 ad=87.0 as=89.9 pd=617.4 ps=637.98
 
-* tail, 15 times the bias's 20/0.5 reference; at 0.23 V of V_DS against the reference's 0.8 V
-* it carries about 2.5 mA at tt
-XMT MID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+* tail, 15 times the bias's 40/0.5 reference; at 0.19 V of V_DS against the reference's 0.8 V
+* it carries about 2.6 mA at tt
+XMT MID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=60 ad=87.0 as=89.9 pd=617.4 ps=637.98
 .ends rf_transconductor
