@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup demo test pytest signoff plots clean
-all: cosim
+.PHONY: all setup demo test pytest signoff plots clean layout layout-image
+all: cosim layout
 
 setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
@@ -18,12 +19,23 @@ demo: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 signoff: all
-	$(SIGNOFF) run signoff/schimix.toml
+	status=0; \
+	$(SIGNOFF) run signoff/schimix.toml || status=1; \
+	$(SIGNOFF) run signoff/mixer_core.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# mixer core GDS, with its devices from Magic's generators
+layout:
+	$(LAYOUT_PYTHON) layout/mixer_core.py
+
+layout-image: layout
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/mixer_core.gds doc/img/mixer_core_layout.png
 
 clean:
 	rm -rf build spec
