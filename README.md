@@ -54,7 +54,7 @@ beside devices, and the CI runs after it printed the same spec/values.csv, value
 The supply current at ss_cold and ff_hot is printed by the same runs, where no row applies. The
 noise figure is a .noise estimate with the quad held in one state, scaled by (pi/2)^2, plus a 3 dB
 switching allowance (doc/datasheet.rst). The Verilog-A model, the controller's own bench and flow,
-the drawn core and the planted faults are not built yet. signoff/pending lists them with the
+and the planted faults in circuits and logic are not built yet. signoff/pending lists them with the
 noise row and one headroom case.
 
 One whole-circuit run (1.55 us of power-up, trim and mixing) took about 3.5 minutes of CPU at tt
@@ -65,6 +65,34 @@ R1 took 21 min 47 s of wall time and 166 min of CPU on 8 cores. The whole of CI,
 22 min 21 s of wall time and 169 min of CPU: `.ci/run` on a clean clone of commit c7fd8c1 (the
 circuits and benches of R1, with the documents added), with the package installs, pytest
 (68 passed) and the same sign-off run, which ended SIGNOFF OPEN with the figures above.
+
+Drawn core
+----------
+
+`layout/mixer_core.py` draws mixer_core from the device sizes in the table at its top. Magic's SKY130
+generators make each row of fingers inside its own guard ring, and klayout.db places the rows, wires
+them on met1 to met4 and labels the ports. The RF pair is interdigitated about its centre, the quad
+runs XM1 XM2 XM3 XM4 XM4 XM3 XM2 XM1 so that all four share one centroid, the PMOS sources and the
+loads are common-centroid, and every row ends in a dummy finger. Each PMOS cascode has its own
+n-well tied to its fold node, and the 1 pF fold-node capacitors sit beside the FP and FN trunks.
+
+![Mixer core layout](doc/img/mixer_core_layout.png)
+
+The picture is drawn from the GDS by layout/plot_layout.py (`make layout-image`).
+
+`signoff/mixer_core.toml` checks the drawn core alone: Magic's and KLayout's DRC, LVS in netgen, and
+the conversion gain of the extracted core with the bias, couplings and trim DAC as schematic
+(benches/conv_core.sp). Its planted fault ties the well of the cascode XMCP to VDD, and LVS catches
+it. `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS with these figures.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, extracted core, dB | at least 8 | 10.89 | 10.92 | 9.59 | conv |
+
+The extracted core holds 116 transistor fingers (14 of them dummies) and the two MIM capacitors.
+The conv deck at tt took 33.8 s in ngspice on the extracted core and 20.6 s on the schematic, the
+two run side by side.
+signoff/schimix.toml still simulates the core's schematic, now without its wire-load estimates.
 
 Set-up and use
 --------------
@@ -80,7 +108,8 @@ are copied unchanged into `signoff/schimix.limits.toml`. Its last line is the ve
 ```
 make setup      # installs the Python packages (numpy, scipy, pytest, matplotlib)
 make demo       # builds the controller's d_cosim image, then the whole-circuit run at tt
-make test       # pytest, then signoff run on signoff/schimix.toml, then the open items
+make layout     # draws build/layout/mixer_core.gds (needs $PYTHON_EXE with klayout, and magic)
+make test       # pytest, then signoff run on both configurations, then the open items
 ```
 
 `make demo` prints the gain, both offsets, the trim code and the supply current of one
@@ -96,6 +125,8 @@ Layout of the project
 | rtl/ | the SAR controller in SystemVerilog |
 | benches/ | ngspice decks for each row of the specification, and the d_cosim harness |
 | measure/ | FFT gain, compression search and offset readout (Python), tested in tests/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | the mixer core's layout script and the script for its picture |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design review and design failures |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | mk/ | make fragments |
