@@ -11,6 +11,7 @@ setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
 include mk/cosim.mk
+include mk/crossings.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all

@@ -1,10 +1,11 @@
 Schimix compression: one amplitude of the input 1 dB compression search
-.include ../circuits/mixer_core.spice
 .include chain.spice
 .param amp=10m alo=0.4
 
 .options method=gear maxord=2
-.save v(ifp) v(ifn) v(rfp) v(rfn) @m.xcore.xld.xmcp.msky130_fd_pr__pfet_01v8[id] @m.xcore.xld.xmcn.msky130_fd_pr__pfet_01v8[id]
+* CASCODE_SAVES, CASCODE_P and CASCODE_N are filled in by measure.compression with the cascode
+* fingers that it finds in the netlist by their nets
+.save v(ifp) v(ifn) v(rfp) v(rfn) CASCODE_SAVES
 .tran 5p 120n 0 5p
 
 .control
@@ -12,8 +13,8 @@ set num_threads=1
 run
 
 * least cascode current over the IF cycle, either side
-let cascode_p = @m.xcore.xld.xmcp.msky130_fd_pr__pfet_01v8[id]
-let cascode_n = @m.xcore.xld.xmcn.msky130_fd_pr__pfet_01v8[id]
+let cascode_p = CASCODE_P
+let cascode_n = CASCODE_N
 meas tran cascode_min_p min cascode_p from=20n to=120n
 meas tran cascode_min_n min cascode_n from=20n to=120n
 let cascode_min = min(cascode_min_p, cascode_min_n)

@@ -1,5 +1,8 @@
-Schimix conv: 1.8 GHz to 10 MHz conversion gain and saturation margins
+Schimix conv: 1.8 GHz to 10 MHz conversion gain
 .include ../circuits/mixer_core.spice
+.include ../circuits/bias.spice
+.include ../circuits/coupling.spice
+.include ../circuits/trim_dac.spice
 .include chain.spice
 .param amp=10m alo=0.4
 
@@ -9,16 +12,6 @@ Schimix conv: 1.8 GHz to 10 MHz conversion gain and saturation margins
 
 .control
 set num_threads=1
-op
-
-* saturation margins of the stacked devices at the operating point, V
-let sat_rf = abs(@m.xcore.xgm.xmp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm.xmp.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_tail_cascode = abs(@m.xcore.xgm.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm.xmc.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_tail = abs(@m.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_quad = abs(@m.xcore.xq.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xq.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_pmos_source = abs(@m.xcore.xld.xmsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xld.xmsp.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_pmos_cascode = abs(@m.xcore.xld.xmcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xld.xmcp.msky130_fd_pr__pfet_01v8[vdsat])
-print sat_rf sat_tail_cascode sat_tail sat_quad sat_pmos_source sat_pmos_cascode
 
 * gain window 20 to 120 ns: one IF period, 180 RF periods
 run

@@ -9,13 +9,13 @@ import klayout.db as db
 
 # device sizes: total W and L in um
 SIZES = {
-    "rf_pair": (240, 0.5),          # XMP, XMN
-    "tail_cascode": (300, 0.5),     # XMC
-    "tail": (300, 0.5),             # XMT
+    "rf_pair": (320, 0.5),          # XMP, XMN
+    "tail_cascode": (600, 0.5),     # XMC
+    "tail": (600, 0.5),             # XMT
     "quad": (120, 0.15),            # XM1 to XM4
-    "pmos_source": (390, 0.5),      # XMSP, XMSN
-    "pmos_cascode": (96, 0.15),     # XMCP, XMCN
-    "load": (18, 1.0),              # XMLP, XMLN
+    "pmos_source": (585, 0.5),      # XMSP, XMSN
+    "pmos_cascode": (192, 0.15),     # XMCP, XMCN
+    "load": (22, 1.0),              # XMLP, XMLN
 }
 MIM_SIDE = 22                       # XCP, XCN, W = L
 FINGER_MAX = 30

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.core import cascode_current, core_devices, roles
 from measure.gain import conversion
 from measure.waveform import MeasureError, fail, figure, printed, printed_value, read_table, read_text
 
@@ -132,7 +133,7 @@ class Bench:
         self.header = Path(environment("SIGNOFF_HEADER")).resolve()
         self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        self.body = deck_body(arguments.deck)
+        self.body = cascode_probes(deck_body(arguments.deck), self.folder, self.header, self.netlist)
         self.ngspice = shutil.which("ngspice")
         if self.ngspice is None:
             raise MeasureError("ngspice is not on the PATH")
@@ -179,6 +180,22 @@ class Bench:
         print(f"# amp {amplitude * 1e3:.4f} mV: rf {rf_peak * 1e3:.4f} mV, if {if_peak * 1e3:.4f} mV, "
               f"gain {gain:.4f} dB, least cascode current {self.cascode[amplitude] * 1e6:.4g} uA", flush=True)
         return gain
+
+
+def cascode_probes(body, folder, header, netlist):
+    """The template with its cascode placeholders filled from the core's netlist, where it has them."""
+    marks = [mark for mark in ("CASCODE_SAVES", "CASCODE_P", "CASCODE_N") if mark in body]
+    if not marks:
+        return body
+    if len(marks) < 3:
+        raise MeasureError(f"the template has {', '.join(marks)} but not all three cascode placeholders")
+    found = core_devices(folder, header, netlist, body.replace("CASCODE_SAVES", "")
+                         .replace("CASCODE_P", "0").replace("CASCODE_N", "0"))
+    grouped = roles(found)
+    saves = " ".join(f"@{name}[id]" for name in grouped["pmos_cascode"])
+    return (body.replace("CASCODE_SAVES", saves)
+            .replace("CASCODE_P", cascode_current(found, grouped, "p"))
+            .replace("CASCODE_N", cascode_current(found, grouped, "n")))
 
 
 def environment(name):

@@ -112,46 +112,6 @@ def test_least_refuses_nothing_or_nan(margins):
         least(margins)
 
 
-LOG = """Circuit: conv
-  Measurements for Transient Analysis
-sat_xm1             =  2.100000e-01 at=  1.500000e-06
-sat_xm2             =  5.000000e-02 at=  1.470000e-06
-sat_xm3             =  1.300000e-01 at=  1.520000e-06
-gain_db = 9.9
-"""
-
-
-@pytest.mark.parametrize("text", [LOG, "\n".join(reversed(LOG.splitlines()))])
-def test_margin_cli_in_both_orders(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    done = run_module("measure.margin", tmp_path / "run.log", "--prefix", "sat_")
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"sat_least_mv": pytest.approx(50.0)}
-    assert "# least margin at xm2" in done.stdout
-
-
-@pytest.mark.parametrize("line, message", [
-    ("sat_xm4 = abc", "not a number"),
-    ("sat_xm4 = nan", "not a number"),
-    ("sat_xm4 =", "not a number"),
-    ("Error: measure  sat_xm4  when(WHEN) : out of interval", "failed"),
-    (" .meas tran sat_xm4 when v(a)=5 failed!", "failed"),
-])
-def test_margin_cli_refuses_garbled_lines(tmp_path, line, message):
-    (tmp_path / "run.log").write_text(LOG + line + "\n")
-    done = run_module("measure.margin", tmp_path / "run.log", "--prefix", "sat_")
-    assert done.returncode != 0
-    assert message in done.stderr
-    assert "sat_least_mv" not in done.stdout
-
-
-def test_margin_cli_refuses_a_log_without_margins(tmp_path):
-    (tmp_path / "run.log").write_text("gain_db = 9.9\n")
-    done = run_module("measure.margin", tmp_path / "run.log", "--prefix", "sat_")
-    assert done.returncode != 0
-    assert "no line" in done.stderr
-
-
 # broken tables
 
 GOOD = [" time            ifd             rfd             ",

@@ -1,0 +1,95 @@
+"""Saturation margins of the mixer core's stacked devices, found by the nets on their terminals."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from measure.compression import LOG_FAULT, deck_body, environment
+from measure.gain import least as least_of
+from measure.core import core_devices, roles
+from measure.waveform import MeasureError, fail, figure, read_text
+
+PROBE = re.compile(r"^\s*@(\S+)\[(vds|vdsat)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def margins(text, grouped, source):
+    """{role: least |V_DS| - |V_dsat| of its devices, V} from the printed probes of a run."""
+    values = {}
+    for line in text.splitlines():
+        match = PROBE.match(line)
+        if match:
+            try:
+                values[(match[1].lower(), match[2].lower())] = float(match[3])
+            except ValueError:
+                raise MeasureError(f"{source}: {line.strip()!r} is not a number") from None
+    least = {}
+    for role, names in grouped.items():
+        for name in names:
+            if (name, "vds") not in values or (name, "vdsat") not in values:
+                raise MeasureError(f"{source}: no operating point printed for {name}")
+            margin = abs(values[(name, "vds")]) - abs(values[(name, "vdsat")])
+            least[role] = min(least.get(role, margin), margin)
+    return least
+
+
+def run(deck, folder, netlist, header, instance):
+    body = deck_body(deck)
+    grouped = roles(core_devices(folder, header, netlist, body, instance))
+
+    probes = "\n".join(f"print @{name}[vds] @{name}[vdsat]" for names in grouped.values() for name in names)
+    (folder / "run.sp").write_text(
+        f"* headroom run, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}\n"
+        f".include \"{header}\"\n"
+        ".include cells.spice\n"
+        f"{body}\n"
+        ".control\nset num_threads=1\nop\n"
+        f"{probes}\n"
+        ".endc\n.end\n")
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MeasureError("ngspice is not on the PATH")
+    log = folder / "run.log"
+    with log.open("w") as output:
+        done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = read_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
+    for line in text.splitlines():
+        if LOG_FAULT.search(line):
+            raise MeasureError(f"{log}: {line.strip()[:200]}")
+    return margins(text, grouped, log), {role: len(names) for role, names in grouped.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.headroom", description=__doc__)
+    parser.add_argument("--deck", required=True, help="deck of the operating point, without a control block")
+    parser.add_argument("--instance", default="xcore", help="instance of mixer_core in the deck")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        least, counts = run(arguments.deck, folder, Path(environment("SIGNOFF_NETLIST")),
+                            Path(environment("SIGNOFF_HEADER")).resolve(), arguments.instance)
+    except MeasureError as error:
+        return fail(parser.prog, error)
+
+    try:
+        role, value = least_of(least)
+    except MeasureError as error:
+        return fail(parser.prog, error)
+    for each in sorted(least):
+        print(f"# {each}: {counts[each]} devices")
+        print(f"sat_{each} = {figure(least[each])}")
+    print(f"# least margin at {role}")
+    print(f"sat_least_mv = {figure(value * 1e3)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
