@@ -3,13 +3,13 @@
 
 * PMOS sources, I_RF + I_C (1.69 mA at tt), 9.4 times the bias's 62/0.5 reference;
 * 2.9 uA/um keeps V_dsat near 0.2 V, so the fold node has room at 1.65 V
-XMSP FP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=585 L=0.5 nf=39 ad=87.0 as=87.0 pd=611.6 ps=611.6
-XMSN FN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=585 L=0.5 nf=39 ad=87.0 as=87.0 pd=611.6 ps=611.6
+XMSP FP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=585 L=0.5 nf=20 ad=84.825 as=93.3075 pd=590.8 ps=649.88
+XMSN FN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=585 L=0.5 nf=20 ad=84.825 as=93.3075 pd=590.8 ps=649.88
 
 * cascodes: short L so PCAS stays above VSS at ss_cold, wide for 5 mS against the source's 0.29 mS
 * and a V_dsat of 0.11 V at tt; each sits in its own n-well tied to its fold node
-XMCP IFP PCAS FP FP sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86
-XMCN IFN PCAS FN FN sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86
+XMCP IFP PCAS FP FP sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9
+XMCN IFN PCAS FN FN sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9
 
 * diode loads, 0.44 mA at 0.40 V overdrive at tt (2 mS), for the gain and the cut-off amplitude;
 * long L keeps g_m close to square law
