@@ -1,14 +1,22 @@
-Schimix noise: static .noise with the quad held, referred to the pins through the coupling
+Schimix noise: .noise with the quad held and balanced, the couplings at RF and the LO at the quad gates
 .include ../circuits/mixer_core.spice
 
-VDD vdd 0 {vdd}
-CLP ifp 0 0.5p
-CLN ifn 0 0.5p
-RIF ifp ifn 10k
-XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
+* measure.noise reads the files written below and classifies every contribution by the nets on
+* its device's terminals, so no line here names a device inside the core.
+.options savecurrents
 
-* core driven directly: RF gates from VRF through 50 ohm, quad held at VLO +- 200 mV through 50 ohm;
-* the 50 ohm sources are noiseless, since their noise is excluded from the figure
+VDD vdd 0 {vdd}
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 0
+VT3 t3 0 0
+VT4 t4 0 0
+VT5 t5 0 {vdd}
+VHALF half 0 {vdd}
+
+* core driven directly: RF gates from VRF and LO gates at VLO +- 200 mV, each through a 50 ohm
+* source whose noise is excluded from the figure
+XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
 VIN gps vrf dc 0 ac 1
 RGP gps gp 50 noisy=0
 RGN vrf gn 50 noisy=0
@@ -18,41 +26,87 @@ RLP lps lp 50 noisy=0
 RLN lns ln 50 noisy=0
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas mixer_core
 XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
-VT0 t0 0 0
-VT1 t1 0 0
-VT2 t2 0 0
-VT3 t3 0 0
-VT4 t4 0 0
-VT5 t5 0 {vdd}
-VHALF half 0 {vdd}
+CLP ifp 0 0.5p
+CLN ifn 0 0.5p
+RIF ifp ifn 10k
 
-* RF coupling alone at 1.8 GHz, driven at the pins, into a copy of the RF pair's gates; the figure
-* is referred to the pin voltage, as the gain is
+* test currents at the quad's common sources and at the fold nodes, each off but in its own .ac
+IDP xcore.dp 0 dc 0 ac 0
+IDN xcore.dn 0 dc 0 ac 0 180
+IFOLDP xcore.fp 0 dc 0 ac 0
+IFOLDN xcore.fn 0 dc 0 ac 0 180
+
+* copy of the chain as in the top level, with its own bias and DAC: RF pins through the RF
+* coupling, and the LO (400 mV peak differential) from 50 ohm through the LO coupling
+XBIAS2 vdd 0 nbias2 ncas2 pbias2 pcas2 vlo2 vrf2 ndac2 bias
 VPIN rfp 0 dc 0 ac 1
 VPN rfn 0 0
-XCRF rfp rfn g2p g2n vrf 0 coupling
-XGM2 0 dlo dlo g2p g2n nbias ncas rf_transconductor
-VDLO dlo 0 0.7
+XCRF rfp rfn gp2 gn2 vrf2 0 coupling
+VLOP2 los_p 0 dc 0 sin(0 0.2 1.79g)
+VLON2 los_n 0 dc 0 sin(0 -0.2 1.79g)
+RLOP2 los_p lop 50 noisy=0
+RLON2 los_n lon 50 noisy=0
+XCLO lop lon lp2 ln2 vlo2 0 coupling
+XCOPY vdd 0 gp2 gn2 lp2 ln2 ifp2 ifn2 nbias2 ncas2 pbias2 pcas2 mixer_core
+XDAC2 vdd 0 ifp2 ifn2 t0 t1 t2 t3 t4 t5 half ndac2 trim_dac
+CLP2 ifp2 0 0.5p
+CLN2 ifn2 0 0.5p
+RIF2 ifp2 ifn2 10k
 
 .control
 set num_threads=1
 set sqrnoise
+set filetype=ascii
 
-* switching allowance in dB, which stands for the quad's own switching noise
-let allowance_db = 3
+* quad held, at the IF; then the RF coupling at 1.8 GHz from the pins into the copy's gates
+noise v(ifp,ifn) VIN lin 1 10meg 10meg 1
+write noise_held.raw
+noise v(gp2,gn2) VPIN lin 1 1.8g 1.8g 1
+write noise_coupling.raw
 
-noise v(ifp,ifn) VIN lin 1 10meg 10meg
-noise v(g2p,g2n) VPIN lin 1 1.8g 1.8g
+* 1 A out of FP and into FN, to the IF with the quad held and balanced
+alter @vin[acmag] = 0
+alter @ifoldp[acmag] = 1
+alter @ifoldn[acmag] = 1
+ac lin 1 10meg 10meg
+write fold_held.raw v(ifp) v(ifn)
+alter vlop dc = 0
+alter vlon dc = 0
+ac lin 1 10meg 10meg
+write fold_balanced.raw v(ifp) v(ifn)
 
-* noise1 holds the core's spectrum, noise2 the coupling's (one frequency each, so no integrated plots)
-let gate_static = sqrt(noise1.inoise_spectrum)
-let coupling_pin = sqrt(noise2.inoise_spectrum)
-let coupling_gain = sqrt(noise2.onoise_spectrum/noise2.inoise_spectrum)
-let noise_gate_static_nv = 1e9*gate_static
-let noise_coupling_nv = 1e9*coupling_pin
-let coupling_loss_db = -20*log10(coupling_gain)
-let noise_static_pins_nv = 1e9*sqrt((gate_static/coupling_gain)^2 + coupling_pin^2)
-let input_nv = noise_static_pins_nv*(pi/2)*10^(allowance_db/20)
-print noise_gate_static_nv noise_coupling_nv coupling_loss_db noise_static_pins_nv input_nv
+* quad balanced, each device at half the RF current
+alter @ifoldp[acmag] = 0
+alter @ifoldn[acmag] = 0
+alter @vin[acmag] = 1
+op
+write op_balanced.raw
+noise v(ifp,ifn) VIN lin 1 10meg 10meg 1
+write noise_balanced.raw
+
+* 5 mV differential steps on the LO gates, for the quad's transconductance
+alter vlop dc = 2.5m
+alter vlon dc = -2.5m
+op
+write op_plus.raw
+alter vlop dc = -2.5m
+alter vlon dc = 2.5m
+op
+write op_minus.raw
+
+* 1 A out of DP and into DN at the LO frequency, for the common-source capacitance
+alter vlop dc = 0
+alter vlon dc = 0
+alter @vin[acmag] = 0
+alter @idp[acmag] = 1
+alter @idn[acmag] = 1
+ac lin 1 1.79g 1.79g
+write source_admittance.raw v(xcore.dp) v(xcore.dn)
+
+* LO at the copy's quad gates, the last four of twelve periods from the operating point; the
+* output starts late and on a 1 ps grid, since every device current is kept
+option interp
+tran 1p 6.7n 4.47n 1p
+write lo_gates.raw v(lp2) v(ln2)
 .endc
 .end

@@ -1,0 +1,398 @@
+"""Tests of the noise estimate on bench files written with known parts."""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, figures, run_module
+from measure.netlist import devices
+from measure.noise import lo_at_gates
+from measure.rawfile import read_raw
+from measure.waveform import MeasureError
+
+CASES = ROOT / "tests" / "cases"
+F_IF, F_RF, F_LO = 10e6, 1.8e9, 1.79e9
+
+# fingers of each core device in the flat case, and how a device's values are shared among them
+FINGERS = {
+    "xmp": ["x4", "x16"], "xmn": ["x9", "x22"], "xmc": ["x8", "x19"], "xmt": ["x1"],
+    "xm1": ["x2", "x10", "x20"], "xm2": ["x0", "x11", "x18"], "xm3": ["x5", "x15", "x23"],
+    "xm4": ["x7", "x14", "x25"], "xmsp": ["x6", "x24"], "xmsn": ["x13", "x26"], "xmcp": ["x3"],
+    "xmcn": ["x21"], "xmlp": ["x17"], "xmln": ["x12"],
+}
+SHARES = {1: (1.0,), 2: (0.7, 0.3), 3: (0.5, 0.3, 0.2)}
+
+# (total, flicker) in V^2/Hz at the IF with the quad held
+HELD = {
+    "xmp": (5e-17, 3e-17), "xmn": (4e-17, 1e-17), "xmc": (2e-18, 0.0), "xmt": (1e-17, 1e-17),
+    "xm1": (1e-17, 5e-18), "xm2": (2e-17, 5e-18), "xm3": (3e-17, 1e-17), "xm4": (4e-17, 1e-17),
+    "xmsp": (2e-17, 5e-18), "xmsn": (1.5e-17, 5e-18), "xmcp": (1e-19, 0.0), "xmcn": (2e-19, 0.0),
+    "xmlp": (1.2e-17, 1e-18), "xmln": (1.1e-17, 2e-18),
+}
+OUTSIDE = 1e-19
+HELD_GAIN = 80.0
+COUPLING_GAIN = 0.25
+COUPLING_OWN = {"r.xcrf.xrp.rbody": 3e-21, "r.xcrf.xrp.rhead": 1e-21, "r.xcrf.xrn.rbody": 2e-21,
+                "r.xcrf.xrn.rhead": 0.5e-21}
+COUPLING_OTHER = 5e-22
+FOLD_HELD = 1000 + 500j
+FOLD_BALANCED = 500
+
+# the quad at its crossing: the pairs first, then each device
+PAIRS = {"dp": {"current": 1e-3, "charge": 1e-3, "level": 0.70},
+         "dn": {"current": 2e-3, "charge": 2e-3, "level": 0.68}}
+QUAD = {"xm1": ("dp", "lp"), "xm2": ("dp", "ln"), "xm3": ("dn", "lp"), "xm4": ("dn", "ln")}
+SHARE = {"xm1": 0.5, "xm2": 0.5, "xm3": 0.6, "xm4": 0.4}
+GM = {"xm1": 10e-3, "xm2": 20e-3, "xm3": 5e-3, "xm4": 40e-3}
+BALANCED = {"xm1": (2.3e-16, 2e-16), "xm2": (1.2e-16, 1e-16), "xm3": (3.4e-16, 3e-16),
+            "xm4": (0.6e-16, 0.5e-16)}
+LO_AMPLITUDE = 0.3
+GATE_LEVEL = 1.5
+STEP = 2.5e-3
+
+
+def swapped(swap, pairs=PAIRS):
+    """The tables with the two pairs' values exchanged, so that a mix-up of pairs shows."""
+    if not swap:
+        return pairs, SHARE, GM, BALANCED
+    other = {"xm1": "xm3", "xm2": "xm4", "xm3": "xm1", "xm4": "xm2"}
+    pairs = {"dp": pairs["dn"], "dn": pairs["dp"]}
+    return (pairs, {name: SHARE[other[name]] for name in SHARE}, {name: GM[other[name]] for name in GM},
+            {name: BALANCED[other[name]] for name in BALANCED})
+
+
+def expected(swap, case="noise_schematic", pairs=PAIRS):
+    pairs, _, gm, balanced = swapped(swap, pairs)
+    pins = 1 / (HELD_GAIN * COUPLING_GAIN)
+    conversion = (math.pi / 2)**2 * pins
+    fold = abs(FOLD_HELD / FOLD_BALANCED)**2
+
+    ahead = sum(HELD[name][0] - HELD[name][1] for name in ("xmp", "xmn", "xmc", "xmt")) * pins
+    after_core = sum(HELD[name][0] for name in ("xmsp", "xmsn", "xmcp", "xmcn", "xmlp", "xmln"))
+    after = (after_core + OUTSIDE * outside_count(case)) * pins
+    coupling = sum(COUPLING_OWN.values()) / COUPLING_GAIN
+    static = ahead + after + coupling
+
+    # a triangle LO has the slope 4 A f, so the averaged steering transconductance is I / A
+    white = flicker = cap = 0.0
+    for source, pair in pairs.items():
+        steering = pair["current"] / LO_AMPLITUDE
+        devices_here = [name for name in QUAD if QUAD[name][0] == source]
+        thermal = sum((balanced[name][0] - balanced[name][1]) / gm[name] for name in devices_here)
+        gate = sum(balanced[name][1] / gm[name]**2 for name in devices_here)
+        white += steering * thermal
+        flicker += steering**2 * gate
+        cap += ((steering + pair["charge"])**2 - steering**2) * gate
+    white, flicker, cap = (fold * conversion * value for value in (white, flicker, cap))
+
+    held_total = sum(total for total, _ in HELD.values()) + OUTSIDE * outside_count(case)
+    coupling_total = sum(COUPLING_OWN.values()) + COUPLING_OTHER * coupling_other_count(case)
+    old = held_total / HELD_GAIN / COUPLING_GAIN + coupling_total / COUPLING_GAIN
+
+    def nv(value):
+        return 1e9 * math.sqrt(value)
+    return {
+        "noise_ahead_nv": nv(ahead), "noise_after_nv": nv(after), "noise_coupling_nv": nv(coupling),
+        "noise_static_nv": nv(static), "switch_white_nv": nv(white), "switch_flicker_nv": nv(flicker),
+        "switch_cap_nv": nv(cap), "noise_switch_nv": nv(white + flicker + cap),
+        "input_nv": nv((math.pi / 2)**2 * static + white + flicker + cap),
+        "input_old_nv": nv(old) * math.pi / 2 * 10**(3 / 20),
+        "coupling_loss_db": -10 * math.log10(COUPLING_GAIN),
+        "fold_balanced_db": -10 * math.log10(fold),
+        "quad_pair_ma": 1.5, "quad_gm_ms": 18.75,
+    }
+
+
+def test_expected_parts_by_hand():
+    # a hand check of the table above, so that expected() can't drift with the code
+    parts = expected(False)
+    assert parts["noise_ahead_nv"] == pytest.approx(1e9 * math.sqrt(5.2e-17 / 20))
+    # dp: (1e-3 / 0.3) * (3e-17 / 10e-3 + 2e-17 / 20e-3) = 1.3333e-17
+    # dn: (2e-3 / 0.3) * (4e-17 / 5e-3 + 1e-17 / 40e-3) = 5.5e-17; times 5 for the fold, over 20 to the pins
+    white = (1e-3 / 0.3 * 4e-15 + 2e-3 / 0.3 * 8.25e-15) * 5 * (math.pi / 2)**2 / 20
+    assert parts["switch_white_nv"] == pytest.approx(1e9 * math.sqrt(white))
+
+
+# writing the bench's files
+
+def write_raw(path, vectors, complex_values=False):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test bench", "Date: none", "Plotname: written by the test",
+             f"Flags: {'complex' if complex_values else 'real'}", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        for index, name in enumerate(names):
+            value = vectors[name][point]
+            text = f"{value.real:.15e},{value.imag:.15e}" if complex_values else f"{value:.15e}"
+            lines.append((f" {point}\t" if index == 0 else "\t") + text)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def outside_count(case):
+    found = devices(CASES / case)
+    return len([name for name in found if _noisy(name) and not name.startswith(("m.xcore.", "r.xcore."))])
+
+
+def coupling_other_count(case):
+    found = devices(CASES / case)
+    return len([name for name in found
+                if _noisy(name) and name not in COUPLING_OWN and not name.startswith("m.xcore.")])
+
+
+def _noisy(name):
+    return name[0] in "mr"
+
+
+def core_keys(folder, flat):
+    """{device: [(ngspice name, share)]} of the core's fourteen devices."""
+    found = devices(folder, "xcore")
+    keys = {}
+    for device in HELD:
+        if flat:
+            names = [next(name for name in found if name.startswith(f"m.xcore.{finger}.")) for finger in FINGERS[device]]
+        else:
+            names = [next(name for name in found if f".{device}." in name)]
+        keys[device] = list(zip(names, SHARES[len(names)]))
+    return keys
+
+
+def noise_plot(path, found, values, gain, frequency, other):
+    vectors = {"frequency": [frequency], "i(@c.xcore.cwdp[i])": [0.0]}
+    total_sum = 0.0
+    for name in found:
+        if not _noisy(name):
+            continue
+        total, flicker = values.get(name, (other, 0.0))
+        total_sum += total
+        if name.startswith("m."):
+            vectors[f"onoise.{name}"] = [total]
+            vectors[f"onoise.{name}.1overf"] = [flicker]
+            vectors[f"onoise.{name}.id"] = [total - flicker]
+        else:
+            vectors[f"onoise_{name}"] = [total]
+            vectors[f"onoise_{name}_1overf"] = [flicker]
+            vectors[f"onoise_{name}_thermal"] = [total - flicker]
+    vectors["onoise_spectrum"] = [total_sum]
+    vectors["inoise_spectrum"] = [total_sum / gain]
+    write_raw(path, vectors)
+
+
+def op_plot(path, core, keys, share, gm, pairs, step):
+    gates = {"lp": GATE_LEVEL + step, "ln": GATE_LEVEL - step}
+    vectors = {"v(lp)": [gates["lp"]], "v(ln)": [gates["ln"]],
+               "v(xcore.dp)": [pairs["dp"]["level"] + abs(step) * 0.04],
+               "v(xcore.dn)": [pairs["dn"]["level"] + abs(step) * 0.04]}
+    for name in core:
+        if name.startswith("m."):
+            vectors[f"i(@{name}[id])"] = [1e-6]
+    for device, (source, gate) in QUAD.items():
+        moved = gates[gate] - GATE_LEVEL - abs(step) * 0.04
+        current = pairs[source]["current"] * share[device] + gm[device] * moved
+        for name, part in keys[device]:
+            # a finger listed with its drain on the common source reads negative
+            sign = -1 if core[name].nets[0] == source else 1
+            vectors[f"i(@{name}[id])"] = [sign * part * current]
+    write_raw(path, vectors)
+
+
+def build(tmp_path, case="noise_schematic", swap=False):
+    shutil.copy(CASES / "noise_kit.spice", tmp_path / "noise_kit.spice")
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / case, folder)
+    found = devices(folder)
+    keys = core_keys(folder, case == "noise_flat")
+    pairs, share, gm, balanced = swapped(swap)
+
+    def spread(table):
+        return {name: (part * total, part * flicker) for device, (total, flicker) in table.items()
+                for name, part in keys[device]}
+    held = spread(HELD)
+    held.update({name: (0.0, 0.0) for name in found if name.startswith("m.xcore.") and name not in held})
+    noise_plot(folder / "noise_held.raw", found, held, HELD_GAIN, F_IF, OUTSIDE)
+    noise_plot(folder / "noise_balanced.raw", found, spread(balanced), 1e-12, F_IF, 1e-19)
+    coupling = {name: (0.0, 0.0) for name in found if name.startswith("m.xcore.")}
+    coupling.update({name: (value, 0.0) for name, value in COUPLING_OWN.items()})
+    noise_plot(folder / "noise_coupling.raw", found, coupling, COUPLING_GAIN, F_RF, COUPLING_OTHER)
+
+    core = devices(folder, "xcore")
+    op_plot(folder / "op_balanced.raw", core, keys, share, gm, pairs, 0.0)
+    op_plot(folder / "op_plus.raw", core, keys, share, gm, pairs, STEP)
+    op_plot(folder / "op_minus.raw", core, keys, share, gm, pairs, -STEP)
+
+    admittance = {}
+    for source, sign in (("dp", -1), ("dn", 1)):
+        capacitance = pairs[source]["charge"] / (2 * F_LO)
+        admittance[f"v(xcore.{source})"] = [sign / (0.02 + 2j * math.pi * F_LO * capacitance)]
+    write_raw(folder / "source_admittance.raw", {"frequency": [F_LO + 0j], **admittance}, complex_values=True)
+    for name, value in (("fold_held.raw", FOLD_HELD), ("fold_balanced.raw", FOLD_BALANCED)):
+        write_raw(folder / name, {"frequency": [F_IF + 0j], "v(ifp)": [value / 2 + 0j], "v(ifn)": [-value / 2 + 0j]},
+                  complex_values=True)
+
+    time = np.arange(4.47e-9, 6.7e-9, 1e-12)
+    triangle = LO_AMPLITUDE * 2 / math.pi * np.arcsin(np.sin(2 * math.pi * F_LO * time))
+    write_raw(folder / "lo_gates.raw", {"time": time, "v(lp2)": 1.4 + triangle / 2, "v(ln2)": 1.4 - triangle / 2})
+    return folder
+
+
+def estimate_cli(folder):
+    return run_module("measure.noise", folder)
+
+
+@pytest.mark.parametrize("case", ["noise_schematic", "noise_flat"])
+@pytest.mark.parametrize("swap", [False, True])
+def test_known_parts(tmp_path, case, swap):
+    done = estimate_cli(build(tmp_path, case, swap))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    for name, value in expected(swap, case).items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+    assert found["lo_gate_mv"] == pytest.approx(300, rel=5e-3)
+    assert found["lo_slope_mv_ps"] == pytest.approx(4 * LO_AMPLITUDE * F_LO * 1e-9, rel=1e-6)
+    assert found["quad_source_ff"] == pytest.approx(1e15 * 1.5e-3 / (2 * F_LO), rel=1e-6)
+
+
+def test_pair_mix_up_would_show():
+    # one pair's current with the other pair's devices must move every switching part
+    right = expected(False)
+    crossed = {"dp": dict(PAIRS["dp"], current=PAIRS["dn"]["current"]),
+               "dn": dict(PAIRS["dn"], current=PAIRS["dp"]["current"])}
+    wrong = expected(False, pairs=crossed)
+    for name in ("switch_white_nv", "switch_flicker_nv", "switch_cap_nv"):
+        assert abs(wrong[name] / right[name] - 1) > 0.05, name
+
+
+# the LO reader on a sine
+
+def lo_plot(tmp_path, amplitude, frequency, periods=4.0, step=1e-12):
+    time = np.arange(0, periods / frequency, step)
+    wave = amplitude * np.sin(2 * math.pi * frequency * time + 0.3)
+    path = tmp_path / "lo.raw"
+    write_raw(path, {"time": time, "v(a)": 1.2 + wave / 2, "v(b)": 1.2 - wave / 2})
+    return read_raw(path)
+
+
+def test_lo_sine_amplitude_and_slope(tmp_path):
+    amplitude, slope = lo_at_gates(lo_plot(tmp_path, 0.35, F_LO), "a", "b", F_LO)
+    assert amplitude == pytest.approx(0.35, rel=1e-4)
+    assert slope == pytest.approx(2 * math.pi * F_LO * 0.35, rel=1e-3)
+
+
+@pytest.mark.parametrize("claimed, periods, message", [
+    (1.8e9, 4.0, "repeats every"),
+    (F_LO, 1.2, "at least 2"),
+])
+def test_lo_reader_refuses(tmp_path, claimed, periods, message):
+    with pytest.raises(MeasureError, match=message):
+        lo_at_gates(lo_plot(tmp_path, 0.35, F_LO, periods), "a", "b", claimed)
+
+
+# inputs that must void the figure
+
+FILES = ["noise_held.raw", "noise_balanced.raw", "noise_coupling.raw", "op_balanced.raw", "op_plus.raw",
+         "op_minus.raw", "source_admittance.raw", "fold_held.raw", "fold_balanced.raw", "lo_gates.raw",
+         "run.sp", "cells.spice"]
+
+
+def assert_void(done, message):
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert message in done.stderr, done.stderr
+
+
+@pytest.mark.parametrize("name", FILES)
+def test_missing_file_voids(tmp_path, name):
+    folder = build(tmp_path)
+    (folder / name).unlink()
+    done = estimate_cli(folder)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def replace(path, old, new):
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new, 1))
+
+
+def set_value(path, name, text):
+    """Write text as the one value of a vector, in place of the number there."""
+    head, values = path.read_text().split("Values:\n", 1)
+    names = [line.split("\t")[2] for line in head.split("Variables:\n", 1)[1].splitlines()]
+    lines = values.splitlines()
+    index = names.index(name)
+    lines[index] = lines[index].split("\t")[0] + "\t" + text
+    path.write_text(head + "Values:\n" + "\n".join(lines) + "\n")
+
+
+def test_nan_device_part_voids(tmp_path):
+    folder = build(tmp_path)
+    set_value(folder / "noise_held.raw", "onoise.m.xcore.xgm.xmp.msky130_fd_pr__nfet_01v8.1overf", "nan")
+    assert_void(estimate_cli(folder), "is nan")
+
+
+def test_garbled_number_voids(tmp_path):
+    folder = build(tmp_path)
+    set_value(folder / "op_plus.raw", "v(xcore.dp)", "7.001e-0x")
+    assert_void(estimate_cli(folder), "not a number")
+
+
+def test_truncated_file_voids(tmp_path):
+    folder = build(tmp_path)
+    path = folder / "noise_balanced.raw"
+    path.write_text(path.read_text().rsplit("\n", 3)[0] + "\n")
+    assert_void(estimate_cli(folder), "truncated")
+
+
+def test_missing_flicker_part_voids(tmp_path):
+    folder = build(tmp_path)
+    path = folder / "noise_held.raw"
+    replace(path, "\tonoise.m.xcore.xgm.xmp.msky130_fd_pr__nfet_01v8.1overf\t",
+            "\tonoise.m.xcore.xgm.xmp.msky130_fd_pr__nfet_01v8.flicker\t")
+    assert_void(estimate_cli(folder), "has no 1overf vector")
+
+
+def test_unknown_device_voids(tmp_path):
+    folder = build(tmp_path)
+    replace(folder / "noise_coupling.raw", "\tonoise_rif\t", "\tonoise_rfoo\t")
+    assert_void(estimate_cli(folder), "belongs to no device")
+
+
+def test_parts_that_miss_the_total_void(tmp_path):
+    folder = build(tmp_path)
+    set_value(folder / "noise_held.raw", "onoise_spectrum", "9.0e-15")
+    assert_void(estimate_cli(folder), "add up to")
+
+
+def test_wrong_frequency_voids(tmp_path):
+    folder = build(tmp_path)
+    replace(folder / "noise_coupling.raw", "1.800000000000000e+09", "1.790000000000000e+09")
+    assert_void(estimate_cli(folder), "not 1.8e+09 Hz")
+
+
+def test_unbalanced_quad_voids(tmp_path):
+    folder = build(tmp_path)
+    set_value(folder / "op_balanced.raw", "v(lp)", "1.5001")
+    assert_void(estimate_cli(folder), "not balanced")
+
+
+def test_source_current_of_the_wrong_sense_voids(tmp_path):
+    folder = build(tmp_path)
+    path = folder / "source_admittance.raw"
+    value = -read_raw(path).value("v(xcore.dp)")
+    set_value(path, "v(xcore.dp)", f"{value.real:.15e},{value.imag:.15e}")
+    assert_void(estimate_cli(folder), "not a capacitance")
+
+
+def test_quad_group_missing_voids(tmp_path):
+    folder = build(tmp_path, "noise_flat")
+    text = (folder / "run.sp").read_text()
+    for finger in ("X7 ", "X14 ", "X25 "):
+        line = next(line for line in text.splitlines() if line.startswith(finger))
+        text = text.replace(line + "\n", "")
+    (folder / "run.sp").write_text(text)
+    assert_void(estimate_cli(folder), "quad's devices sit on")
