@@ -15,13 +15,14 @@ VT5 t5 0 {vdd}
 VHALF half 0 {vdd}
 
 * core driven directly: RF gates from VRF and LO gates at VLO +- 200 mV, each through a 50 ohm
-* source whose noise is excluded from the figure
+* source whose noise is excluded from the figure; ELON mirrors VLOP, so one source sets the LO
+* difference
 XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
 VIN gps vrf dc 0 ac 1
 RGP gps gp 50 noisy=0
 RGN vrf gn 50 noisy=0
 VLOP lps vlo 0.2
-VLON lns vlo -0.2
+ELON lns vlo lps vlo -1
 RLP lps lp 50 noisy=0
 RLN lns ln 50 noisy=0
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas mixer_core
@@ -71,7 +72,6 @@ alter @ifoldn[acmag] = 1
 ac lin 1 10meg 10meg
 write fold_held.raw v(ifp) v(ifn)
 alter vlop dc = 0
-alter vlon dc = 0
 ac lin 1 10meg 10meg
 write fold_balanced.raw v(ifp) v(ifn)
 
@@ -84,19 +84,19 @@ write op_balanced.raw
 noise v(ifp,ifn) VIN lin 1 10meg 10meg 1
 write noise_balanced.raw
 
-* 5 mV differential steps on the LO gates, for the quad's transconductance
+* 5 mV differential steps on the LO gates, for each device's transconductance, then the quad's
+* steering over the LO swing
 alter vlop dc = 2.5m
-alter vlon dc = -2.5m
 op
 write op_plus.raw
 alter vlop dc = -2.5m
-alter vlon dc = 2.5m
 op
 write op_minus.raw
+dc vlop -0.225 0.225 2.5m
+write quad_sweep.raw
 
 * 1 A out of DP and into DN at the LO frequency, for the common-source capacitance
 alter vlop dc = 0
-alter vlon dc = 0
 alter @vin[acmag] = 0
 alter @idp[acmag] = 1
 alter @idn[acmag] = 1

@@ -29,11 +29,21 @@ class Core(NamedTuple):
     quad: dict
 
 
+class Lo(NamedTuple):
+    amplitude: float
+    slope: float
+    time: np.ndarray
+    difference: np.ndarray
+    start: float
+    stop: float
+
+
 class Switch(NamedTuple):
     white: float
     flicker: float
     cap: float
     current: float
+    steering: float
     gm: float
     capacitance: float
 
@@ -207,7 +217,8 @@ def fold_transimpedance(plot, frequency):
 
 
 def lo_at_gates(plot, positive, negative, frequency):
-    """(peak differential amplitude in V, mean slope at the zero crossings in V/s)."""
+    """Lo(peak differential amplitude in V, mean slope at the zero crossings in V/s, the record, and
+    the first and last crossing that bound whole periods)."""
     time = plot.vector("time").real
     difference = (plot.vector(f"v({positive})") - plot.vector(f"v({negative})")).real
     if not (np.isfinite(time).all() and np.isfinite(difference).all()):
@@ -244,7 +255,35 @@ def lo_at_gates(plot, positive, negative, frequency):
         raise MeasureError(f"{plot.path}: the LO at the gates repeats every {np.mean(spacing):.5g} s, "
                            f"not every {period:.5g} s")
     amplitude = (difference.max() - difference.min()) / 2
-    return amplitude, float(np.mean(np.abs(slopes)))
+    periods = (len(times) - 1) // 2
+    return Lo(amplitude, float(np.mean(np.abs(slopes))), time, difference, times[0], times[2 * periods])
+
+
+def steering(sweep, quad, node_names, source_net, lo):
+    """The pair's differential transconductance averaged over whole periods of the LO at the gates.
+
+    The sweep holds the balanced quad with the gate difference stepped over the LO swing, so the
+    pair's output (one gate's devices less the other's) and its slope are known at every LO level.
+    """
+    swing = (sweep.vector(f"v({node_names[LO_GATES[0]]})") - sweep.vector(f"v({node_names[LO_GATES[1]]})")).real
+    if swing.size < 5 or (np.diff(swing) <= 0).any():
+        raise MeasureError(f"{sweep.path}: the LO difference does not rise through the sweep")
+    if swing[0] > lo.difference.min() or swing[-1] < lo.difference.max():
+        raise MeasureError(f"{sweep.path}: the sweep covers {swing[0]:.3g} to {swing[-1]:.3g} V, the LO at the "
+                           f"gates {lo.difference.min():.3g} to {lo.difference.max():.3g} V")
+    output = np.zeros(swing.size)
+    for gate, sign in zip(LO_GATES, (1, -1)):
+        for name in quad[(source_net, gate)]:
+            current = np.abs(sweep.vector(f"i(@{name}[id])").real)
+            if not np.isfinite(current).all():
+                raise MeasureError(f"{sweep.path}: {name} has a current that is not finite")
+            output += sign * current
+    slope = np.gradient(output, swing)
+
+    inside = (lo.time > lo.start) & (lo.time < lo.stop)
+    time = np.concatenate(([lo.start], lo.time[inside], [lo.stop]))
+    level = np.interp(time, lo.time, lo.difference)
+    return float(np.trapezoid(np.interp(level, swing, slope), time) / (lo.stop - lo.start))
 
 
 def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_ratio):
@@ -265,16 +304,17 @@ def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_r
 
     capacitance = source_capacitance(read_raw(folder / "source_admittance.raw"), node_names, f_lo)
     copy_nodes = nodes(folder, copy_name)
-    amplitude, slope = lo_at_gates(read_raw(folder / "lo_gates.raw"), copy_nodes[LO_GATES[0]],
-                                   copy_nodes[LO_GATES[1]], f_lo)
+    lo = lo_at_gates(read_raw(folder / "lo_gates.raw"), copy_nodes[LO_GATES[0]], copy_nodes[LO_GATES[1]], f_lo)
+    sweep = read_raw(folder / "quad_sweep.raw")
 
     white = flicker = cap = 0.0
-    currents, gms = [], []
+    currents, steerings, gms = [], [], []
     for source in SOURCES:
         current = pair_current(op, groups.quad, source)
 
-        # pair transconductance averaged over a period: 2 I over the slope, at each of two crossings
-        steering = 4 * current * f_lo / slope
+        # For a short crossing this is 4 I f_LO over the slope, the pair current over the LO slope
+        # at each of two crossings a period; the sweep also counts the time spent near them.
+        average = steering(sweep, groups.quad, node_names, source, lo)
 
         # The common source steps by the gate noise at each crossing. We take all of that charge as
         # passing through the device that turns on, which bounds the term from above.
@@ -287,12 +327,13 @@ def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_r
                 total, own_flicker = noise_balanced[name]
                 thermal_sum += (total - own_flicker) / gm
                 flicker_sum += own_flicker / gm**2
-        white += fold_ratio * steering * thermal_sum
-        flicker += fold_ratio * steering**2 * flicker_sum
-        cap += fold_ratio * ((steering + charge)**2 - steering**2) * flicker_sum
+        white += fold_ratio * average * thermal_sum
+        flicker += fold_ratio * average**2 * flicker_sum
+        cap += fold_ratio * ((average + charge)**2 - average**2) * flicker_sum
         currents.append(current)
-    return (Switch(white, flicker, cap, float(np.mean(currents)), float(np.mean(gms)),
-                   float(np.mean(list(capacitance.values())))), amplitude, slope)
+        steerings.append(average)
+    return (Switch(white, flicker, cap, float(np.mean(currents)), float(np.mean(steerings)), float(np.mean(gms)),
+                   float(np.mean(list(capacitance.values())))), lo)
 
 
 # the estimate
@@ -332,8 +373,7 @@ def estimate(folder, core_name="xcore", coupling_name="xcrf", copy_name="xcopy",
     fold_held = fold_transimpedance(read_raw(folder / "fold_held.raw"), f_if)
     fold_balanced = fold_transimpedance(read_raw(folder / "fold_balanced.raw"), f_if)
     fold_ratio = (fold_held / fold_balanced)**2
-    switch, amplitude, slope = switching(folder, core_name, f_lo, copy_name, balanced_parts, groups,
-                                         fold_ratio)
+    switch, lo = switching(folder, core_name, f_lo, copy_name, balanced_parts, groups, fold_ratio)
     conversion = (math.pi / 2)**2 * to_pins
     switched = {"white": switch.white * conversion, "flicker": switch.flicker * conversion,
                 "cap": switch.cap * conversion}
@@ -358,9 +398,10 @@ def estimate(folder, core_name="xcore", coupling_name="xcrf", copy_name="xcopy",
         "input_old_nv": old_nv,
         "coupling_loss_db": -10 * math.log10(coupling_gain),
         "fold_balanced_db": -10 * math.log10(fold_ratio),
-        "lo_gate_mv": 1e3 * amplitude,
-        "lo_slope_mv_ps": 1e-9 * slope,
+        "lo_gate_mv": 1e3 * lo.amplitude,
+        "lo_slope_mv_ps": 1e-9 * lo.slope,
         "quad_pair_ma": 1e3 * switch.current,
+        "quad_steering_ms": 1e3 * switch.steering,
         "quad_gm_ms": 1e3 * switch.gm,
         "quad_source_ff": 1e15 * switch.capacitance,
     }

@@ -51,6 +51,8 @@ BALANCED = {"xm1": (2.3e-16, 2e-16), "xm2": (1.2e-16, 1e-16), "xm3": (3.4e-16, 3
 LO_AMPLITUDE = 0.3
 GATE_LEVEL = 1.5
 STEP = 2.5e-3
+SWEEP = np.linspace(-0.45, 0.45, 181)
+SPREAD = 0.05
 
 
 def swapped(swap, pairs=PAIRS):
@@ -75,10 +77,11 @@ def expected(swap, case="noise_schematic", pairs=PAIRS):
     coupling = sum(COUPLING_OWN.values()) / COUPLING_GAIN
     static = ahead + after + coupling
 
-    # a triangle LO has the slope 4 A f, so the averaged steering transconductance is I / A
+    # the pair's output is I tanh(v / SPREAD); a triangle LO spends equal time at every level, so
+    # the steering transconductance averages to I tanh(A / SPREAD) / A
     white = flicker = cap = 0.0
     for source, pair in pairs.items():
-        steering = pair["current"] / LO_AMPLITUDE
+        steering = pair["current"] * math.tanh(LO_AMPLITUDE / SPREAD) / LO_AMPLITUDE
         devices_here = [name for name in QUAD if QUAD[name][0] == source]
         thermal = sum((balanced[name][0] - balanced[name][1]) / gm[name] for name in devices_here)
         gate = sum(balanced[name][1] / gm[name]**2 for name in devices_here)
@@ -102,6 +105,7 @@ def expected(swap, case="noise_schematic", pairs=PAIRS):
         "coupling_loss_db": -10 * math.log10(COUPLING_GAIN),
         "fold_balanced_db": -10 * math.log10(fold),
         "quad_pair_ma": 1.5, "quad_gm_ms": 18.75,
+        "quad_steering_ms": 1e3 * 1.5e-3 * math.tanh(LO_AMPLITUDE / SPREAD) / LO_AMPLITUDE,
     }
 
 
@@ -111,7 +115,7 @@ def test_expected_parts_by_hand():
     assert parts["noise_ahead_nv"] == pytest.approx(1e9 * math.sqrt(5.2e-17 / 20))
     # dp: (1e-3 / 0.3) * (3e-17 / 10e-3 + 2e-17 / 20e-3) = 1.3333e-17
     # dn: (2e-3 / 0.3) * (4e-17 / 5e-3 + 1e-17 / 40e-3) = 5.5e-17; times 5 for the fold, over 20 to the pins
-    white = (1e-3 / 0.3 * 4e-15 + 2e-3 / 0.3 * 8.25e-15) * 5 * (math.pi / 2)**2 / 20
+    white = (1e-3 / 0.3 * 4e-15 + 2e-3 / 0.3 * 8.25e-15) * 5 * (math.pi / 2)**2 / 20 * math.tanh(6)
     assert parts["switch_white_nv"] == pytest.approx(1e9 * math.sqrt(white))
 
 
@@ -200,6 +204,20 @@ def op_plot(path, core, keys, share, gm, pairs, step):
     write_raw(path, vectors)
 
 
+def sweep_plot(path, core, keys, pairs):
+    vectors = {"v(lp)": GATE_LEVEL + SWEEP / 2, "v(ln)": GATE_LEVEL - SWEEP / 2}
+    for name in core:
+        if name.startswith("m."):
+            vectors[f"i(@{name}[id])"] = np.full(SWEEP.size, 1e-6)
+    for device, (source, gate) in QUAD.items():
+        side = 1 if gate == "lp" else -1
+        current = pairs[source]["current"] * (1 + side * np.tanh(SWEEP / SPREAD)) / 2
+        for name, part in keys[device]:
+            sign = -1 if core[name].nets[0] == source else 1
+            vectors[f"i(@{name}[id])"] = sign * part * current
+    write_raw(path, vectors)
+
+
 def build(tmp_path, case="noise_schematic", swap=False):
     shutil.copy(CASES / "noise_kit.spice", tmp_path / "noise_kit.spice")
     folder = tmp_path / "run"
@@ -223,6 +241,7 @@ def build(tmp_path, case="noise_schematic", swap=False):
     op_plot(folder / "op_balanced.raw", core, keys, share, gm, pairs, 0.0)
     op_plot(folder / "op_plus.raw", core, keys, share, gm, pairs, STEP)
     op_plot(folder / "op_minus.raw", core, keys, share, gm, pairs, -STEP)
+    sweep_plot(folder / "quad_sweep.raw", core, keys, pairs)
 
     admittance = {}
     for source, sign in (("dp", -1), ("dn", 1)):
@@ -250,7 +269,7 @@ def test_known_parts(tmp_path, case, swap):
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     for name, value in expected(swap, case).items():
-        assert found[name] == pytest.approx(value, rel=1e-6), name
+        assert found[name] == pytest.approx(value, rel=1e-5), name
     assert found["lo_gate_mv"] == pytest.approx(300, rel=5e-3)
     assert found["lo_slope_mv_ps"] == pytest.approx(4 * LO_AMPLITUDE * F_LO * 1e-9, rel=1e-6)
     assert found["quad_source_ff"] == pytest.approx(1e15 * 1.5e-3 / (2 * F_LO), rel=1e-6)
@@ -277,9 +296,10 @@ def lo_plot(tmp_path, amplitude, frequency, periods=4.0, step=1e-12):
 
 
 def test_lo_sine_amplitude_and_slope(tmp_path):
-    amplitude, slope = lo_at_gates(lo_plot(tmp_path, 0.35, F_LO), "a", "b", F_LO)
-    assert amplitude == pytest.approx(0.35, rel=1e-4)
-    assert slope == pytest.approx(2 * math.pi * F_LO * 0.35, rel=1e-3)
+    lo = lo_at_gates(lo_plot(tmp_path, 0.35, F_LO), "a", "b", F_LO)
+    assert lo.amplitude == pytest.approx(0.35, rel=1e-4)
+    assert lo.slope == pytest.approx(2 * math.pi * F_LO * 0.35, rel=1e-3)
+    assert (lo.stop - lo.start) * F_LO == pytest.approx(3, rel=1e-6)
 
 
 @pytest.mark.parametrize("claimed, periods, message", [
@@ -294,7 +314,7 @@ def test_lo_reader_refuses(tmp_path, claimed, periods, message):
 # inputs that must void the figure
 
 FILES = ["noise_held.raw", "noise_balanced.raw", "noise_coupling.raw", "op_balanced.raw", "op_plus.raw",
-         "op_minus.raw", "source_admittance.raw", "fold_held.raw", "fold_balanced.raw", "lo_gates.raw",
+         "op_minus.raw", "quad_sweep.raw", "source_admittance.raw", "fold_held.raw", "fold_balanced.raw", "lo_gates.raw",
          "run.sp", "cells.spice"]
 
 
@@ -386,6 +406,14 @@ def test_source_current_of_the_wrong_sense_voids(tmp_path):
     value = -read_raw(path).value("v(xcore.dp)")
     set_value(path, "v(xcore.dp)", f"{value.real:.15e},{value.imag:.15e}")
     assert_void(estimate_cli(folder), "not a capacitance")
+
+
+def test_sweep_short_of_the_lo_voids(tmp_path):
+    folder = build(tmp_path)
+    plot = read_raw(folder / "quad_sweep.raw")
+    inside = np.abs(SWEEP) <= 0.25
+    write_raw(folder / "quad_sweep.raw", {name: values[inside] for name, values in plot.vectors.items()})
+    assert_void(estimate_cli(folder), "the sweep covers")
 
 
 def test_quad_group_missing_voids(tmp_path):
