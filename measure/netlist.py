@@ -266,6 +266,8 @@ def _walk(netlist, subcircuit, instances, local, relative, ngspice, found, names
         terminals = tokens[1:count + 1]
         model = cell or (tokens[count + 1] if letter in "md" and len(tokens) > count + 1 else letter)
         key = f"{letter}.{'.'.join(instances)}.{element}" if instances else element
+        if key in found:
+            raise MeasureError(f"{path}:{number}: {element} appears twice in one subcircuit")
         found[key] = Device(model, tuple(net_name(net) for net in terminals))
         for net in terminals:
             names.setdefault(net_name(net), node_name(net))

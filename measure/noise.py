@@ -289,9 +289,10 @@ def steering(sweep, quad, node_names, source_net, lo):
 def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_ratio):
     """Switch(white, flicker, cap, ...) with the three terms in V^2/Hz at the IF output.
 
-    The balanced quad's noise reaches the IF through the fold nodes as they are loaded at the
-    crossing; fold_ratio, the held over the balanced transimpedance squared, puts it on the
-    held core's scale, where the gain that refers it to the pins was taken.
+    The terms follow Darabi and Abidi, "Noise in RF-CMOS Mixers: A Simple Physical Model". The
+    balanced quad's noise reaches the IF through the fold nodes as they are loaded at the crossing,
+    so fold_ratio, the held over the balanced transimpedance squared, puts it on the held core's
+    scale, where the gain that refers it to the pins was taken.
     """
     node_names = nodes(folder, core_name)
     op = read_raw(folder / "op_balanced.raw")
@@ -319,6 +320,7 @@ def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_r
         # The common source steps by the gate noise at each crossing. We take all of that charge as
         # passing through the device that turns on, which bounds the term from above.
         charge = 2 * f_lo * capacitance[source]
+        # drain noise over g_m for the white part, and gate-referred flicker
         thermal_sum = flicker_sum = 0.0
         for gate in LO_GATES:
             gm = transconductance(plus, minus, groups.quad, node_names, source, gate)
@@ -327,6 +329,8 @@ def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_r
                 total, own_flicker = noise_balanced[name]
                 thermal_sum += (total - own_flicker) / gm
                 flicker_sum += own_flicker / gm**2
+        # White noise with S_id in proportion to g_m averages to <G> S_id / g_m per device. Slow gate
+        # noise moves both crossings of the pair the same way and adds <G> v_n to the output.
         white += fold_ratio * average * thermal_sum
         flicker += fold_ratio * average**2 * flicker_sum
         cap += fold_ratio * ((average + charge)**2 - average**2) * flicker_sum

@@ -100,6 +100,7 @@ def test_unknown_instance_fails():
     ("XQ VSS DP DN LP LN FP FN lo_quad", "XQ VSS DP DN LP LN FP FN lo_quads", "not defined"),
     ("XQ VSS DP DN LP LN FP FN lo_quad", "XQ VSS DP DN LP LN FP lo_quad", "7 ports"),
     ("CWDN DN VSS 15f", "QWDN DN VSS DP npn", "does not take"),
+    ("CWDN DN VSS 15f", "CWDP DN VSS 15f", "appears twice"),
     (".ends mixer_core", "", "has no .ends"),
     ('.include "../noise_kit.spice"', '.include "../kit.spice"', "does not exist"),
     ('.include "../noise_kit.spice"', '.lib "../noise_kit.spice" tt', ".lib"),

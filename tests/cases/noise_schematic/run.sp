@@ -28,7 +28,7 @@ VIN gps vrf dc 0 ac 1
 RGP gps gp 50 noisy=0
 RGN vrf gn 50 noisy=0
 VLOP lps vlo 0.2
-VLON lns vlo -0.2
+ELON lns vlo lps vlo -1
 RLP lps lp 50 noisy=0
 RLN lns ln 50 noisy=0
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas mixer_core
