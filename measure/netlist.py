@@ -12,7 +12,7 @@ class Device(NamedTuple):
     nets: tuple
 
 
-# terminal count of the element letters that the reader takes; X and anything else are read apart
+# terminals of each element letter that the reader takes; X lines are subcircuit calls
 TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2, "w": 2,
              "e": 4, "g": 4, "s": 4, "m": 4}
 GLOBAL_NETS = {"0"}
