@@ -12,7 +12,7 @@ class Device(NamedTuple):
     nets: tuple
 
 
-# terminal count of the element letters that the reader takes; X and anything else are read apart
+# terminals of each element letter that the reader takes; X lines are subcircuit calls
 TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2, "w": 2,
              "e": 4, "g": 4, "s": 4, "m": 4}
 GLOBAL_NETS = {"0"}
@@ -266,6 +266,8 @@ def _walk(netlist, subcircuit, instances, local, relative, ngspice, found, names
         terminals = tokens[1:count + 1]
         model = cell or (tokens[count + 1] if letter in "md" and len(tokens) > count + 1 else letter)
         key = f"{letter}.{'.'.join(instances)}.{element}" if instances else element
+        if key in found:
+            raise MeasureError(f"{path}:{number}: {element} appears twice in one subcircuit")
         found[key] = Device(model, tuple(net_name(net) for net in terminals))
         for net in terminals:
             names.setdefault(net_name(net), node_name(net))
