@@ -129,3 +129,45 @@ VDD by a resistor replica whose drop grows with temperature, while the diode loa
 1.05 V, so the cascode runs out of room. The VLO replica's PMOS leg also nears triode at 1.65 V,
 which pulls the RF drains down. One scratch attempt, loads of 9/0.5 in place of 18/1, made the
 cascode's margin worse (-77 mV) and was dropped. The case stays open in signoff/pending.
+
+Headroom at the hot end of the low supply, and the fix
+------------------------------------------------------
+
+The case above, and fast silicon at 105 C and 1.65 V (conv gave 7.34 dB there, below the 8 dB of
+the specification, with the PMOS cascode 109 mV and the RF pair 32 mV into triode), were traced in
+an operating-point sweep of the chain at five corners (scratch decks on the kit's models). Two
+stacks meet at the fold node and failed for different reasons:
+
+- The NMOS stack hangs from VLO, and VLO could not rise, because the PMOS mirrors of the bias
+  (L = 1 at the reference's density) needed 0.27 V of V_DS at tt and 0.33 V at 105 C. The tail and
+  tail cascode (300/0.5 each) needed 0.22 V each at 105 C, and the RF pair 0.2 V.
+- The PMOS stack got all its room from a PCAS hung a fixed resistor drop below VDD, so the PMOS
+  source kept its margin while the cascode took every volt that the supply lost and the loads'
+  V_GS gained.
+
+The fix, in four steps checked at each corner: the bias mirrors went to L = 0.5 at twice the width
+(V_dsat 0.15 V at tt), the tail pair to 600/0.5 with its references doubled, and the RF pair to
+320/0.5. The tail cascode's and RF gate's replica resistors came down to 1.6 times the tail's V_dsat
+and 0.9 of the old tail node, which the ss_cold margins allow. The VLO replica runs at 24 I_REF on
+two thirds of the resistance, so its PMOS leaves saturation with VLO still 0.14 V below VDD. PCAS
+now comes from a divider between VDD and a load replica, with a cascode-density diode below its
+midpoint, so the room splits between the PMOS source and cascode at every corner. With the
+cascodes at 192/0.15, the sources at 585/0.5 and the loads at 22/1 (overdrive 12 % lower), the
+least margin on the extracted core is 55 mV at ss_cold and 65 to 70 mV at both hot low-supply
+crossings, held by the rows sat_least, sat_least_tt_hot_low and sat_least_ff_hot_low.
+
+Extracted margins differ from the schematic's
+---------------------------------------------
+
+The first headroom run on the extracted core gave the RF pair 24 mV more margin at 105 C and
+1.65 V than the schematic. The schematic had 5 um fingers and the layout 27 to 30 um fingers, and
+the kit's models are binned by finger width, so the two simulated different thresholds. The
+schematic's finger counts now follow the layout script's split.
+
+Cascode current of the extracted core read zero
+-----------------------------------------------
+
+The compression search's cascode current read about 1e-18 A on the extracted core. Magic draws
+some fingers with drain and source swapped, and ngspice gives [id] in each finger's own conduction
+sense, so the sum that negated the swapped fingers cancelled. The readout now adds every finger on
+the IF node's side as it is.
