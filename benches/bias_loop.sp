@@ -1,5 +1,6 @@
 Schimix bias_loop: beta-multiplier loop gain, broken for AC at the K = 4 gate
 .include ../circuits/bias.spice
+.include bias_equation.spice
 
 * supply; the core has its own 0 V source, so its current is read alone
 VDD vdd 0 {vdd}
@@ -32,28 +33,23 @@ op
 * current, so it reads about 1.7 uA high at tt
 let i_ref_ua = i(vcore) / 2 * 1e6
 print i_ref_ua
+set i_op = "$&i_ref_ua"
 
-* design values, uA: this measure from an op of this bench at each corner, keyed by supply
-let vsupply = v(vdd)
-let i_design_ua = 0
-if abs(vsupply - 1.65) lt 1m
-  let i_design_ua = 17.57
-end
-if abs(vsupply - 1.8) lt 1m
-  let i_design_ua = 25.80
-end
-if abs(vsupply - 1.95) lt 1m
-  let i_design_ua = 39.42
-end
+* dead-bias guard
+dc ieq 1u 150u 0.25u
+let gap = i(veq) - i(vfq)
+meas dc loop_a when gap=0 fall=last
+let i_loop_ua = loop_a * 1e6
+print i_loop_ua
 
-* no figure unless the bias runs within 20 % of its design value
-let live = (i_design_ua gt 0) & (abs(i_ref_ua - i_design_ua) le 0.2 * i_design_ua)
+* no figure unless the op lies within 20 % of the loop's own solution
+let live = abs($i_op - i_loop_ua) le 0.2 * i_loop_ua
 if live
   ac dec 50 1k 10g
   let loop_gain = vecmax(mag(v(nb1) / v(nbg)))
   print loop_gain
 else
-  echo "bias_loop: I_REF off its design value or no design value at this supply, no loop gain"
+  echo "bias_loop: I_REF off the loop's own solution, no loop gain"
 end
 .endc
 .end

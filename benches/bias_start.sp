@@ -1,7 +1,8 @@
 Schimix bias_start: bias start-up from zero, fast and slow supply ramps
 .include ../circuits/mixer_core.spice
+.include bias_equation.spice
 
-.param tramp=10n
+.param tramp=10n rhold=1
 
 * supply: full for the op, a ramp from zero in the transient
 VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -36,38 +37,39 @@ VHALF half vdd 0
 XMREF dref nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 VREF vdd dref 0
 
+* The start-up is held released for the reference op, so a start-up that never lets go shows
+* against it. The hold opens to 1e15 ohm for the ramps. No .nodeset here: with uic it would
+* preset the core's nodes and shorten the start.
+RHOLD vdd xbias.xcore.sense {rhold}
+
 .options method=gear maxord=2 noinit
 
 .control
 set num_threads=1
+
+* reference
 op
 let i_ref_ua = i(vref) / 4 * 1e6
 let vfull = v(vdd)
 print i_ref_ua
-
-* design values, uA: this measure from an op of this bench at each corner, keyed by supply
-let i_design_ua = 0
-if abs(vfull - 1.65) lt 1m
-  let i_design_ua = 17.27
-end
-if abs(vfull - 1.8) lt 1m
-  let i_design_ua = 25.99
-end
-if abs(vfull - 1.95) lt 1m
-  let i_design_ua = 40.56
-end
-
-* no figure unless the bias runs within 20 % of its design value, at the op and at the end of
-* each run; the 2 % band is taken around the op
-let live = (i_design_ua gt 0) & (abs(i_ref_ua - i_design_ua) le 0.2 * i_design_ua)
-set op_live = "$&live"
 set i_op = "$&i_ref_ua"
-set i_design = "$&i_design_ua"
 set v_full = "$&vfull"
 set gp_op = "$&v(gp)"
 set lp_op = "$&v(lp)"
 
+* dead-bias guard
+dc ieq 1u 150u 0.25u
+let gap = i(veq) - i(vfq)
+meas dc loop_a when gap=0 fall=last
+let i_loop_ua = loop_a * 1e6
+print i_loop_ua
+let live = abs($i_op - i_loop_ua) le 0.2 * i_loop_ua
+set op_live = "$&live"
+set i_design = "$&i_loop_ua"
+
 * fast ramp
+alterparam rhold=1e15
+reset
 save v(vdd) i(vref) v(gp) v(lp)
 tran 1n 1u uic
 let i_ua = i(vref) / 4 * 1e6
@@ -114,7 +116,7 @@ if $op_live & $fast_settled & settled
     echo "bias_start: a coupling gate not settled by the end of a run, no coupling settling time"
   end
 else
-  echo "bias_start: I_REF off its design value or not settled by the end of a run, no settling time"
+  echo "bias_start: I_REF off the loop's own solution or not settled by the end of a run, no settling time"
 end
 .endc
 .end
