@@ -3,9 +3,10 @@ Comparator input offset, slow differential ramp
 VDD vdd 0 {vdd}
 
 * IF nodes
-* 1.0 V common mode, 500 ohm and 0.5 pF each, 10 kohm across
+* common mode vcm, the core's IF level at this corner, set by the command that runs this deck;
+* 500 ohm and 0.5 pF each, 10 kohm across
 * ramp from -10 mV to +10 mV in 0.1 mV steps per clock
-VCM cm 0 1.0
+VCM cm 0 {vcm}
 VRP srcp cm PWL(0 -5m 50n -5m 20.05u 5m)
 VRN srcn cm PWL(0 5m 50n 5m 20.05u -5m)
 RSP srcp inp 500

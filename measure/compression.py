@@ -2,15 +2,11 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 from measure.gain import conversion
-from measure.waveform import MeasureError, fail, figure, printed, printed_value, read_table, read_text
+from measure.ngspice import Runner, deck_body
+from measure.waveform import MeasureError, fail, figure, printed, printed_value, read_table
 
 
 class Search:
@@ -90,33 +86,6 @@ def _next(runs, g0_db, drop, low, high):
 
 # runs of the template deck
 
-END = re.compile(r"\s*\.end\s*$", re.IGNORECASE)
-LOG_FAULT = re.compile(r"^\s*(?:error|fatal)\b(?!\s*=)|Timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-
-
-INCLUDE = re.compile(r"""^(\s*\.include\s+)["']?([^"'\s]+)["']?\s*$""", re.IGNORECASE)
-
-
-def deck_body(path):
-    lines = read_text(path).splitlines()
-    if not lines:
-        raise MeasureError(f"{path}: empty deck")
-    body = [_absolute_include(line, Path(path).resolve().parent) for line in lines[1:]]
-    ends = [index for index, line in enumerate(body) if END.match(line)]
-    return "\n".join(body[:ends[-1]] if ends else body)
-
-
-def _absolute_include(line, folder):
-    """Each run sits in a folder of its own, so a relative .include is read from the template's folder."""
-    match = INCLUDE.match(line)
-    if not match or Path(match[2]).is_absolute():
-        return line
-    target = folder / match[2]
-    if not target.is_file():
-        raise MeasureError(f"{line.strip()}: no file {target}")
-    return f'{match[1]}"{target}"'
-
-
 def least_cascode(text, source):
     """The least of the cascode currents that a run prints, in amperes."""
     values = [value for _, value in printed(text, source, lambda name: name == "cascode_min")]
@@ -128,44 +97,17 @@ def least_cascode(text, source):
 class Bench:
     def __init__(self, arguments):
         self.arguments = arguments
-        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
-        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
-        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         self.body = deck_body(arguments.deck)
-        self.ngspice = shutil.which("ngspice")
-        if self.ngspice is None:
-            raise MeasureError("ngspice is not on the PATH")
+        self.runner = Runner()
         self.cascode = {}
         self.pins = {}
 
     def gain(self, amplitude):
-        folder = self.folder / f"a{round(amplitude * 1e6)}"
-        folder.mkdir(parents=True, exist_ok=True)
+        folder = self.runner.folder_for(f"a{round(amplitude * 1e6)}")
         table = folder / self.arguments.file
         table.unlink(missing_ok=True)
-        (folder / "run.sp").write_text(
-            f"* compression run, amp {amplitude:.9g} V, corner {self.corner}\n"
-            f".include \"{self.header}\"\n"
-            f".include \"{self.netlist}\"\n"
-            f"{self.body}\n"
-            f".param amp={amplitude:.9g}\n"
-            ".end\n")
-
-        # Line-buffer ngspice, or a message on stderr can land inside a printed number.
-        command = [self.ngspice, "-b", "run.sp"]
-        if shutil.which("stdbuf"):
-            command = ["stdbuf", "-oL"] + command
+        text = self.runner.run(folder, f"compression run, amp {amplitude:.9g} V", self.body, {"amp": amplitude})
         log = folder / "run.log"
-        with log.open("w") as output:
-            done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL)
-        text = read_text(log)
-        if done.returncode != 0:
-            raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
-        for line in text.splitlines():
-            if LOG_FAULT.search(line):
-                raise MeasureError(f"{log}: {line.strip()[:200]}")
 
         start = printed_value(text, log, "win_start")
         stop = printed_value(text, log, "win_stop")
@@ -179,13 +121,6 @@ class Bench:
         print(f"# amp {amplitude * 1e3:.4f} mV: rf {rf_peak * 1e3:.4f} mV, if {if_peak * 1e3:.4f} mV, "
               f"gain {gain:.4f} dB, least cascode current {self.cascode[amplitude] * 1e6:.4g} uA", flush=True)
         return gain
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main(argv=None):
