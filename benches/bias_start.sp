@@ -38,8 +38,8 @@ XMREF dref nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20
 VREF vdd dref 0
 
 * The start-up is held released for the reference op, so a start-up that never lets go shows
-* against it. The hold opens to 1e15 ohm for the ramps. No .nodeset here: with uic it would
-* preset the core's nodes and shorten the start.
+* against it. The hold opens to 1e15 ohm for the ramps. A .nodeset is left out because with uic
+* it would preset the core's nodes and shorten the start.
 RHOLD vdd xbias.xcore.sense {rhold}
 
 .options method=gear maxord=2 noinit

@@ -97,16 +97,62 @@ Characteristics
      - 2.95
      - 4.68
      - 7.53
-   * - Comparator offset sigma, mV
+   * - Comparator offset sigma at the IF level, mV (R3)
      - at most 2.5
      -
-     - 1.16
+     - 1.21
      -
 
 The noise figure misses its limit and is an open item. The supply current at ff_hot is above
 7 mA, where the specification sets no limit.
 
 .. image:: img/gain_corners.png
+
+Offset trim
+-----------
+
+The trim DAC steers binary-weighted PMOS currents between the two loads, so its step at the IF is
+a current over the load's g_m and scales with the load overdrive. Its range at ss_cold is therefore
+a little over half that at ff_hot, while the untrimmed offset does not scale with it. The trim_range
+bench takes the range and step from operating points at codes 0, 32 and 63 with the LO quiet, and
+the untrimmed offset at code 32 with the half-LSB cell on from a short transient with the LO
+running and the RF quiet, averaged over ten LO periods. The figures are from run R3 named in the
+README. The first four rows are single runs without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, mV differential
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Range, code 0 to code 63
+     - 64.5
+     - 88.1
+     - 116.5
+   * - Step (LSB)
+     - 1.02
+     - 1.40
+     - 1.85
+   * - Half-LSB cell
+     - 0.51
+     - 0.70
+     - 0.93
+   * - Reach from code 32, positive and negative offsets
+     - 31.7 and 32.8
+     - 43.4 and 44.8
+     - 57.3 and 59.2
+   * - Reach in the weaker direction, least of 30 samples
+     - 28.7
+     -
+     - 52.3
+   * - Untrimmed offset sigma, 30 samples
+     - 3.30
+     -
+     - 4.33
+
+The reach must be at least four times the untrimmed sigma at both corners. It is 8.7 times at
+ss_cold and 12.1 times at ff_hot.
 
 Noise estimate
 --------------

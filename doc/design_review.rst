@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported the faults that they could show. A second reading of
-the plan added S1 and S2. The table keeps each case, what was changed, the run that covers it now
+the plan added S1 and S2, and the review of the first-cut circuit added the V rows. The table keeps each case, what was changed, the run that covers it now
 and what that run gives. Figures are from the schematic, in the sign-off run named in the README.
 
 .. list-table::
@@ -77,11 +77,12 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
    * - R8
      - Both bias rows passed on a dead bias.
      - moderate
-     - Both bias benches print no figure unless I_REF is within 20 % of its design value at that
-       corner. bias_start runs a fast and a slow ramp and also needs each run to end settled.
-       Checked by hand with the start-up device removed: bias_start printed no figure.
-     - bias_start and bias_loop_gain rows
-     - settling 0.21 to 0.28 us, loop gain 0.58 to 0.63
+     - Both bias benches print no figure unless I_REF lies within 20 % of the beta multiplier's
+       own solution at that corner, which an open-loop copy of its reference pair gives apart from
+       the bias under test. bias_start runs a fast and a slow ramp and also needs each run to end
+       settled. The planted fault startup_never_fires ties the start-up's sense gate to NB1.
+     - bias_start and bias_loop_gain rows, the fault startup_never_fires
+     - settling 0.21 to 0.28 us, loop gain 0.58 to 0.63, the fault caught at every corner
    * - R9
      - The DAC's complement inputs had no source.
      - moderate
@@ -104,3 +105,37 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        compression search at tt with 105 C and 1.65 V.
      - gain_tt_hot_low, compression_tt_hot_low
      - rows met, 9.2 dB and 172.5 mV, but conv shows the RF pair 36 mV and the PMOS cascode 44 mV into triode there: still open, listed in signoff/pending
+   * - V3
+     - The DAC's range against the untrimmed spread rested on 12 whole-circuit samples, and the
+       range shrinks with the load overdrive at ss_cold.
+     - moderate
+     - The trim_range bench takes the range and step at the IF from operating points at codes 0, 32
+       and 63, with the half-LSB cell on and off, and the untrimmed offset from a 15.7 ns
+       transient with the LO running. A goal at each of ss_cold and ff_hot holds the least reach
+       of 30 samples to at least four times the offset's sigma.
+     - goals trim_reach_margin_ss_cold_mv and trim_reach_margin_ff_hot_mv
+     - reach 28.7 mV against a sigma of 3.30 mV at ss_cold, 52.3 against 4.33 at ff_hot
+   * - V4
+     - The comparator bench held its inputs at 1.0 V, while the IF common mode runs from 0.92 V
+       at ss_cold to 1.23 V at ff_hot.
+     - moderate
+     - The comparator bench first takes the IF level from an operating point of the mixer chain
+       at the run's corner and sample, then runs the comparator's ramp at that level. The chain
+       stays out of the 20 us transient, which would otherwise take several times as long.
+     - comparator_offset row
+     - 1.21 mV sigma at tt, at levels of 0.99 to 1.07 V over the samples
+   * - V5
+     - A co-simulation smoke deck sat outside make and CI, with a scratch folder under /tmp.
+     - minor
+     - Removed. The controller's own self-checking bench takes its place with the logic.
+     - CI
+     - no file refers to it
+   * - V6
+     - bias_start keyed its design current by the supply voltage, so at another process or
+       temperature on those supplies it compared against the wrong value and at a crossing
+       printed nothing.
+     - moderate
+     - The 2 % band is taken around an operating point of the bench itself, with the start-up held
+       released, and the dead-bias guard of R8 uses the open-loop solution instead of a table.
+     - bias_start and bias_loop_gain rows
+     - at tt, 105 C and 1.65 V settling 0.28 us and loop gain 0.61

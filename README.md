@@ -33,6 +33,12 @@ was SIGNOFF FAIL only because signoff/pending then held a row for the stretch ro
 signoff asks to be removed. The pending list was mended after R1. Since R1 no circuit or bench has changed but for comments
 beside devices, and the CI runs after it printed the same spec/values.csv, value for value.
 
+After R1 the comparator bench moved to the core's IF level, the bias benches took their reference
+from each run's own operating point, and the trim_range bench was added. Run R3,
+`signoff run -j 2 signoff/schimix.toml --only spec,goals,faults` at commit 9a7d689, ran every
+bench but the whole-circuit one, whose d_cosim image had not been built in that tree. It gave the
+same figures as R1 for every unchanged row, and the comparator and trim rows below.
+
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Conversion gain, dB | at least 8 | 10.84 | 10.53 | 9.64 | conv |
@@ -43,18 +49,21 @@ beside devices, and the CI runs after it printed the same spec/values.csv, value
 | Input 1 dB compression at the pins, mV peak differential | at least 50 | 142.1 | 88.9 | 192.0 | compression |
 | Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 8.67 | 8.01 | 9.54 | noise (missed, pending) |
 | Supply current while mixing, mA | at most 7 at tt | 4.68 | 2.95 | 7.53 | system |
-| Comparator offset sigma, 30 samples, mV | at most 2.5 | 1.16 | | | comparator |
+| Comparator offset sigma at the IF level, 30 samples, mV (R3) | at most 2.5 | 1.21 | | | comparator |
 | Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.58 | 0.63 | bias_loop |
 | Bias start-up, us | at most 0.4 | 0.23 | 0.28 | 0.21 | bias_start |
 | Coupling gates settled, us (project row) | at most 0.4 | 0.27 | 0.37 | 0.22 | bias_start |
 | Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 9.21 | | | conv |
 | Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 172.5 | | | compression |
 | Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 73.3 | | compression |
+| Trim reach from code 32 in the weaker direction, least of 30 samples, mV (project row, R3) | printed | | 28.7 | 52.3 | trim_range |
+| Untrimmed IF offset sigma, 30 samples, mV (project row, R3) | printed | | 3.30 | 4.33 | trim_range |
+| Reach less four times the untrimmed sigma, mV (project goal, R3) | at least 0 | | 15.5 | 34.9 | trim_range |
 
 The supply current at ss_cold and ff_hot is printed by the same runs, where no row applies. The
 noise figure is a .noise estimate with the quad held in one state, scaled by (pi/2)^2, plus a 3 dB
 switching allowance (doc/datasheet.rst). The Verilog-A model, the controller's own bench and flow,
-the drawn core and the planted faults are not built yet. signoff/pending lists them with the
+the drawn core and all planted faults but the start-up fault are not built yet. signoff/pending lists them with the
 noise row and one headroom case.
 
 One whole-circuit run (1.55 us of power-up, trim and mixing) took about 3.5 minutes of CPU at tt
@@ -96,6 +105,7 @@ Layout of the project
 | rtl/ | the SAR controller in SystemVerilog |
 | benches/ | ngspice decks for each row of the specification, and the d_cosim harness |
 | measure/ | FFT gain, compression search and offset readout (Python), tested in tests/ |
+| tests/ | pytest of measure/, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review and design failures |
 | mk/ | make fragments |
