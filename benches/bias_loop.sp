@@ -1,5 +1,6 @@
 Schimix bias_loop: beta-multiplier loop gain, broken for AC at the K = 4 gate
 .include ../circuits/bias.spice
+.include bias_equation.spice
 
 * supply; the core has its own 0 V source, so its current is read alone
 VDD vdd 0 {vdd}
@@ -13,10 +14,10 @@ VINJ inj 0 dc 0 ac 1
 
 * copies of the mirrors that the block bias hangs on PB1 and NB1, for their gate load. Their
 * drains go to low-impedance diodes in the block, so rails stand in for those here.
-XMPN 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-XMPC 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMPR 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMPL 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMPN 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+XMPC 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMPR 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+XMPL 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=0.5 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42
 XMND vdd nb1 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * the broken loop takes the K = 4 gate off NB1, so a copy of that device and its resistor
@@ -32,28 +33,23 @@ op
 * current, so it reads about 1.7 uA high at tt
 let i_ref_ua = i(vcore) / 2 * 1e6
 print i_ref_ua
+set i_op = "$&i_ref_ua"
 
-* design values, uA: this measure from an op of this bench at each corner, keyed by supply
-let vsupply = v(vdd)
-let i_design_ua = 0
-if abs(vsupply - 1.65) lt 1m
-  let i_design_ua = 17.57
-end
-if abs(vsupply - 1.8) lt 1m
-  let i_design_ua = 25.80
-end
-if abs(vsupply - 1.95) lt 1m
-  let i_design_ua = 39.42
-end
+* dead-bias guard
+dc ieq 1u 150u 0.25u
+let gap = i(veq) - i(vfq)
+meas dc loop_a when gap=0 fall=last
+let i_loop_ua = loop_a * 1e6
+print i_loop_ua
 
-* no figure unless the bias runs within 20 % of its design value
-let live = (i_design_ua gt 0) & (abs(i_ref_ua - i_design_ua) le 0.2 * i_design_ua)
+* no figure unless the op lies within 20 % of the loop's own solution
+let live = abs($i_op - i_loop_ua) le 0.2 * i_loop_ua
 if live
   ac dec 50 1k 10g
   let loop_gain = vecmax(mag(v(nb1) / v(nbg)))
   print loop_gain
 else
-  echo "bias_loop: I_REF off its design value or no design value at this supply, no loop gain"
+  echo "bias_loop: I_REF off the loop's own solution, no loop gain"
 end
 .endc
 .end

@@ -2,16 +2,12 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 from measure.core import cascode_current, core_devices, roles
 from measure.gain import conversion
-from measure.waveform import MeasureError, fail, figure, printed, printed_value, read_table, read_text
+from measure.ngspice import Runner, deck_body
+from measure.waveform import MeasureError, fail, figure, printed, printed_value, read_table
 
 
 class Search:
@@ -91,33 +87,6 @@ def _next(runs, g0_db, drop, low, high):
 
 # runs of the template deck
 
-END = re.compile(r"\s*\.end\s*$", re.IGNORECASE)
-LOG_FAULT = re.compile(r"^\s*(?:error|fatal)\b(?!\s*=)|Timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-
-
-INCLUDE = re.compile(r"""^(\s*\.include\s+)["']?([^"'\s]+)["']?\s*$""", re.IGNORECASE)
-
-
-def deck_body(path):
-    lines = read_text(path).splitlines()
-    if not lines:
-        raise MeasureError(f"{path}: empty deck")
-    body = [_absolute_include(line, Path(path).resolve().parent) for line in lines[1:]]
-    ends = [index for index, line in enumerate(body) if END.match(line)]
-    return "\n".join(body[:ends[-1]] if ends else body)
-
-
-def _absolute_include(line, folder):
-    """Each run sits in a folder of its own, so a relative .include is read from the template's folder."""
-    match = INCLUDE.match(line)
-    if not match or Path(match[2]).is_absolute():
-        return line
-    target = folder / match[2]
-    if not target.is_file():
-        raise MeasureError(f"{line.strip()}: no file {target}")
-    return f'{match[1]}"{target}"'
-
-
 def least_cascode(text, source):
     """The least of the cascode currents that a run prints, in amperes."""
     values = [value for _, value in printed(text, source, lambda name: name == "cascode_min")]
@@ -129,44 +98,17 @@ def least_cascode(text, source):
 class Bench:
     def __init__(self, arguments):
         self.arguments = arguments
-        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
-        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
-        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        self.body = cascode_probes(deck_body(arguments.deck), self.folder, self.header, self.netlist)
-        self.ngspice = shutil.which("ngspice")
-        if self.ngspice is None:
-            raise MeasureError("ngspice is not on the PATH")
+        self.runner = Runner()
+        self.body = cascode_probes(deck_body(arguments.deck), self.runner)
         self.cascode = {}
         self.pins = {}
 
     def gain(self, amplitude):
-        folder = self.folder / f"a{round(amplitude * 1e6)}"
-        folder.mkdir(parents=True, exist_ok=True)
+        folder = self.runner.folder_for(f"a{round(amplitude * 1e6)}")
         table = folder / self.arguments.file
         table.unlink(missing_ok=True)
-        (folder / "run.sp").write_text(
-            f"* compression run, amp {amplitude:.9g} V, corner {self.corner}\n"
-            f".include \"{self.header}\"\n"
-            f".include \"{self.netlist}\"\n"
-            f"{self.body}\n"
-            f".param amp={amplitude:.9g}\n"
-            ".end\n")
-
-        # Line-buffer ngspice, or a message on stderr can land inside a printed number.
-        command = [self.ngspice, "-b", "run.sp"]
-        if shutil.which("stdbuf"):
-            command = ["stdbuf", "-oL"] + command
+        text = self.runner.run(folder, f"compression run, amp {amplitude:.9g} V", self.body, {"amp": amplitude})
         log = folder / "run.log"
-        with log.open("w") as output:
-            done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL)
-        text = read_text(log)
-        if done.returncode != 0:
-            raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
-        for line in text.splitlines():
-            if LOG_FAULT.search(line):
-                raise MeasureError(f"{log}: {line.strip()[:200]}")
 
         start = printed_value(text, log, "win_start")
         stop = printed_value(text, log, "win_stop")
@@ -182,27 +124,20 @@ class Bench:
         return gain
 
 
-def cascode_probes(body, folder, header, netlist):
+def cascode_probes(body, runner):
     """The template with its cascode placeholders filled from the core's netlist, where it has them."""
     marks = [mark for mark in ("CASCODE_SAVES", "CASCODE_P", "CASCODE_N") if mark in body]
     if not marks:
         return body
     if len(marks) < 3:
         raise MeasureError(f"the template has {', '.join(marks)} but not all three cascode placeholders")
-    found = core_devices(folder, header, netlist, body.replace("CASCODE_SAVES", "")
+    found = core_devices(runner.folder, runner.header, runner.netlist, body.replace("CASCODE_SAVES", "")
                          .replace("CASCODE_P", "0").replace("CASCODE_N", "0"))
     grouped = roles(found)
     saves = " ".join(f"@{name}[id]" for name in grouped["pmos_cascode"])
     return (body.replace("CASCODE_SAVES", saves)
             .replace("CASCODE_P", cascode_current(found, grouped, "p"))
             .replace("CASCODE_N", cascode_current(found, grouped, "n")))
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main(argv=None):

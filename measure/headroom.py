@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.compression import LOG_FAULT, deck_body, environment
+from measure.ngspice import LOG_FAULT, deck_body, environment
 from measure.gain import least as least_of
 from measure.core import core_devices, roles
 from measure.waveform import MeasureError, fail, figure, read_text
