@@ -104,7 +104,33 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
      - The project's rows gain_tt_hot_low and compression_tt_hot_low run conv and the
        compression search at tt with 105 C and 1.65 V.
      - gain_tt_hot_low, compression_tt_hot_low
-     - rows met, 9.2 dB and 172.5 mV, but conv shows the RF pair 36 mV and the PMOS cascode 44 mV into triode there: still open, listed in signoff/pending
+     - closed by V2: the least margin there is 70 mV on the extracted core
+   * - V1
+     - The noise estimate counted the RF pair's 10 MHz flicker, which the quad moves to
+       f_LO +- f_IF, and multiplied a guessed 3 dB onto every contributor, while the quad's own
+       noise was never computed.
+     - serious
+     - The static .noise keeps only the thermal part of the devices ahead of the quad, every device
+       after it whole, and the coupling at 1.8 GHz, times (pi/2)^2 in power. A switching term after
+       Darabi and Abidi is computed from the balanced quad at the bench's own operating point. The
+       contributions are grouped by the nets on each device's terminals, so the bench runs on the
+       extracted core. Each part and the old figure are printed.
+     - noise row, every corner
+     - 5.79 / 5.36 / 6.62 nV/rtHz at tt / ss_cold / ff_hot on the extracted core, against 7; the old
+       figure 8.00 / 8.58 at tt / ff_hot
+   * - V2
+     - The core's headroom was misallocated: the quad kept 0.5 to 0.7 V, while the RF pair, the tail
+       cascode and the PMOS cascode fell into triode at 105 C and 1.65 V.
+     - serious
+     - Wider tail pair and RF pair, L = 0.5 bias mirrors so VLO can rise, replica resistors at
+       1.6 times the tail's V_dsat, and PCAS from a divider between VDD and a load replica so the
+       PMOS source and cascode share the room at every corner (doc/failures.rst). The headroom
+       bench prints the least margin of every stacked device.
+     - rows sat_least (every corner), sat_least_tt_hot_low, sat_least_ff_hot_low,
+       gain_ff_hot_low; make crossings
+     - least margin 55 mV at ss_cold, 70 at tt, 93 at ff_hot, 70 and 65 mV at tt and ff at 105 C and
+       1.65 V, on the extracted core; slow silicon with low resistors at 105 C and 1.65 V stays
+       listed at -23 mV (doc/crossings.rst)
    * - V3
      - The DAC's range against the untrimmed spread rested on 12 whole-circuit samples, and the
        range shrinks with the load overdrive at ss_cold.
@@ -139,3 +165,22 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        released, and the dead-bias guard of R8 uses the open-loop solution instead of a table.
      - bias_start and bias_loop_gain rows
      - at tt, 105 C and 1.65 V settling 0.28 us and loop gain 0.61
+   * - V7
+     - Once the core is drawn, every bench simulates the extracted core, whose devices are
+       renumbered finger by finger, so a probe of a device inside it voids the run.
+     - serious
+     - No deck probes a device inside the core. The saturation margins, the compression search's
+       cascode current and the noise bench's groups find their devices in the netlist by the nets
+       on their terminals (measure/netlist.py, measure/core.py). conv only reads labelled nets.
+     - every bench of signoff/schimix.toml, run on the extracted core at tt with signoff sim
+     - every bench printed its figures at tt on the extracted core
+   * - V8
+     - The extraction slows every transient, so the whole-circuit run could pass its time limit and
+       CI its two hours.
+     - serious
+     - The core is drawn with fingers of 24 to 30 um, so the extracted core has 144 active fingers and 18 dummies, not
+       370. One extracted system run at tt took 13.9 minutes of wall time with three other runs
+       beside it, and the bench now allows 30. The DAC's range is taken at DC, and the compression
+       point is searched in at most nine runs.
+     - CI wall time in the README
+     - see the README for the CI run's wall time
