@@ -1,17 +1,13 @@
 """Saturation margins of the mixer core's stacked devices, found by the nets on their terminals."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
-from measure.ngspice import LOG_FAULT, deck_body, environment
-from measure.gain import least as least_of
 from measure.core import core_devices, roles
-from measure.waveform import MeasureError, fail, figure, read_text
+from measure.gain import least as least_of
+from measure.ngspice import Runner, deck_body
+from measure.waveform import MeasureError, fail, figure
 
 PROBE = re.compile(r"^\s*@(\S+)\[(vds|vdsat)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
@@ -36,34 +32,15 @@ def margins(text, grouped, source):
     return least
 
 
-def run(deck, folder, netlist, header, instance):
+def run(deck, instance):
+    runner = Runner()
     body = deck_body(deck)
-    grouped = roles(core_devices(folder, header, netlist, body, instance))
+    grouped = roles(core_devices(runner.folder, runner.header, runner.netlist, body, instance))
 
     probes = "\n".join(f"print @{name}[vds] @{name}[vdsat]" for names in grouped.values() for name in names)
-    (folder / "run.sp").write_text(
-        f"* headroom run, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}\n"
-        f".include \"{header}\"\n"
-        ".include cells.spice\n"
-        f"{body}\n"
-        ".control\nset num_threads=1\nop\n"
-        f"{probes}\n"
-        ".endc\n.end\n")
-
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise MeasureError("ngspice is not on the PATH")
-    log = folder / "run.log"
-    with log.open("w") as output:
-        done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = read_text(log)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
-    for line in text.splitlines():
-        if LOG_FAULT.search(line):
-            raise MeasureError(f"{log}: {line.strip()[:200]}")
-    return margins(text, grouped, log), {role: len(names) for role, names in grouped.items()}
+    control = f".control\nset num_threads=1\nop\n{probes}\n.endc"
+    text = runner.run(runner.folder, "headroom run", f"{body}\n{control}", {})
+    return margins(text, grouped, runner.folder / "run.log"), {role: len(n) for role, n in grouped.items()}
 
 
 def main(argv=None):
@@ -73,13 +50,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        least, counts = run(arguments.deck, folder, Path(environment("SIGNOFF_NETLIST")),
-                            Path(environment("SIGNOFF_HEADER")).resolve(), arguments.instance)
-    except MeasureError as error:
-        return fail(parser.prog, error)
-
-    try:
+        least, counts = run(arguments.deck, arguments.instance)
         role, value = least_of(least)
     except MeasureError as error:
         return fail(parser.prog, error)
