@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported the faults that they could show. A second reading of
-the plan added S1 and S2, and the review of the first-cut circuit added the V rows. The table keeps each case, what was changed, the run that covers it now
-and what that run gives. Figures are from the schematic, in the sign-off run named in the README.
+the plan added S1 and S2, and the review of the first-cut circuit added the V rows. The table
+keeps each case, what was changed, the run that covers it now and what that run gives. The R and
+S rows give the figures of the first cut's schematic, in sign-off run R1 at commit 2e421d9. The V
+rows give figures of the extracted core in run R5, the CI run named in the README, unless a row
+names another run. Every row may name another run, as R8 does.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +85,7 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        the bias under test. bias_start runs a fast and a slow ramp and also needs each run to end
        settled. The planted fault startup_never_fires ties the start-up's sense gate to NB1.
      - bias_start and bias_loop_gain rows, the fault startup_never_fires
-     - settling 0.21 to 0.28 us, loop gain 0.58 to 0.63, the fault caught at every corner
+     - in R5: settling 0.16 to 0.27 us, loop gain 0.58 to 0.63, the fault caught at every corner
    * - R9
      - The DAC's complement inputs had no source.
      - moderate
@@ -116,8 +119,8 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        contributions are grouped by the nets on each device's terminals, so the bench runs on the
        extracted core. Each part and the old figure are printed.
      - noise row, every corner
-     - 5.79 / 5.36 / 6.62 nV/rtHz at tt / ss_cold / ff_hot on the extracted core, against 7; the old
-       figure 8.00 / 8.58 at tt / ff_hot
+     - 5.79 / 5.36 / 6.62 nV/rtHz at tt / ss_cold / ff_hot, against 7; the old figure beside it
+       8.00 / 7.49 / 8.58
    * - V2
      - The core's headroom was misallocated: the quad kept 0.5 to 0.7 V, while the RF pair, the tail
        cascode and the PMOS cascode fell into triode at 105 C and 1.65 V.
@@ -140,7 +143,7 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        transient with the LO running. A goal at each of ss_cold and ff_hot holds the least reach
        of 30 samples to at least four times the offset's sigma.
      - goals trim_reach_margin_ss_cold_mv and trim_reach_margin_ff_hot_mv
-     - reach 28.7 mV against a sigma of 3.30 mV at ss_cold, 52.3 against 4.33 at ff_hot
+     - reach 24.3 mV against a sigma of 3.42 mV at ss_cold, 52.4 against 4.48 at ff_hot
    * - V4
      - The comparator bench held its inputs at 1.0 V, while the IF common mode runs from 0.92 V
        at ss_cold to 1.23 V at ff_hot.
@@ -149,7 +152,7 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        at the run's corner and sample, then runs the comparator's ramp at that level. The chain
        stays out of the 20 us transient, which would otherwise take several times as long.
      - comparator_offset row
-     - 1.21 mV sigma at tt, at levels of 0.99 to 1.07 V over the samples
+     - 1.14 mV sigma at tt over 30 samples; levels of 0.93 to 1.04 V at the crossings (run X1)
    * - V5
      - A co-simulation smoke deck sat outside make and CI, with a scratch folder under /tmp.
      - minor
@@ -164,7 +167,7 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
      - The 2 % band is taken around an operating point of the bench itself, with the start-up held
        released, and the dead-bias guard of R8 uses the open-loop solution instead of a table.
      - bias_start and bias_loop_gain rows
-     - at tt, 105 C and 1.65 V settling 0.28 us and loop gain 0.61
+     - settling 0.16 to 0.27 us and loop gain 0.58 to 0.63 at the three corners, and figures at every crossing (doc/crossings.rst)
    * - V7
      - Once the core is drawn, every bench simulates the extracted core, whose devices are
        renumbered finger by finger, so a probe of a device inside it voids the run.
@@ -173,7 +176,7 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        cascode current and the noise bench's groups find their devices in the netlist by the nets
        on their terminals (measure/netlist.py, measure/core.py). conv only reads labelled nets.
      - every bench of signoff/schimix.toml, run on the extracted core at tt with signoff sim
-     - every bench printed its figures at tt on the extracted core
+     - every bench printed its figures on the extracted core at every corner in R5
    * - V8
      - The extraction slows every transient, so the whole-circuit run could pass its time limit and
        CI its two hours.
@@ -183,4 +186,4 @@ and what that run gives. Figures are from the schematic, in the sign-off run nam
        beside it, and the bench now allows 30. The DAC's range is taken at DC, and the compression
        point is searched in at most nine runs.
      - CI wall time in the README
-     - see the README for the CI run's wall time
+     - R5 took 43 min 54 s on 8 cores; its system runs took 15.0 to 16.4 minutes each

@@ -52,7 +52,10 @@ scaling and the 3 dB allowance, against the specification's 7. A sweep from 1 MH
 
 A device breakdown (R1's noise deck at tt rerun with a summary point) shows the RF pair at 74 % of
 the output noise, 57 % of that flicker. The static method counts the RF pair's 10 MHz flicker, which a running
-mixer moves to the LO harmonics. The row stays open with the figure of attempt 2.
+mixer moves to the LO harmonics. The row stays open with the figure of attempt 2. The estimate was
+later rebuilt (doc/datasheet.rst, "Noise estimate"): the RF pair's flicker is dropped, and the
+quad's switching noise is computed in place of the 3 dB. On the extracted core it gives 5.8 to
+6.6 nV/rtHz over the three corners, and the row is met.
 
 Coupling gates settled in 1.2 to 1.8 us
 ---------------------------------------
@@ -128,7 +131,7 @@ cascode 44 mV below saturation, and the tail cascode at -1 mV. The fold node is 
 VDD by a resistor replica whose drop grows with temperature, while the diode loads' V_GS stays near
 1.05 V, so the cascode runs out of room. The VLO replica's PMOS leg also nears triode at 1.65 V,
 which pulls the RF drains down. One scratch attempt, loads of 9/0.5 in place of 18/1, made the
-cascode's margin worse (-77 mV) and was dropped. The case stays open in signoff/pending.
+cascode's margin worse (-77 mV) and was dropped. The next entry closes the case.
 
 Headroom at the hot end of the low supply, and the fix
 ------------------------------------------------------

@@ -40,7 +40,7 @@ def system_plot(folder):
     lower.set_ylabel("trim code")
     lower.set_xlabel("time, us")
     lower.grid(alpha=0.3)
-    figure.suptitle("Whole-circuit run at tt, schematic: start-up, trim, then mixing", fontsize=10)
+    figure.suptitle("Whole-circuit run at tt, extracted core: start-up, trim, then mixing", fontsize=10)
     figure.tight_layout()
     figure.savefig(IMAGES / "system_tt.png", dpi=90)
 
@@ -54,7 +54,7 @@ def gain_plot(folder):
     axes.set_ylabel("conversion gain, dB")
     axes.set_ylim(0, 14)
     axes.legend(loc="lower right", fontsize=8)
-    axes.set_title("conv bench, schematic", fontsize=10)
+    axes.set_title("conv bench, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(IMAGES / "gain_corners.png", dpi=90)
 

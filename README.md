@@ -26,54 +26,60 @@ with the LO running.
 Results
 -------
 
-All figures come from the schematic (no layout is drawn yet), in the sign-off run R1:
-`signoff run signoff/schimix.toml` at commit 2e421d9, the corners tt (1.8 V, 27 C), ss_cold
-(ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 105 C, low). Its verdict
-was SIGNOFF FAIL only because signoff/pending then held a row for the stretch row iip3, which
-signoff asks to be removed. The pending list was mended after R1. Since R1 no circuit or bench has changed but for comments
-beside devices, and the CI runs after it printed the same spec/values.csv, value for value.
+Every figure below comes from run R5: `.ci/run` on a clean clone of commit 0af4e2f with an empty
+HOME, which ran pytest (127 passed), `signoff run signoff/schimix.toml` (SIGNOFF OPEN, everything
+that failed is in signoff/pending) and `signoff run signoff/mixer_core.toml` (SIGNOFF PASS). The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.95 V, 105 C, low).
 
-After R1 the comparator bench moved to the core's IF level, the bias benches took their reference
-from each run's own operating point, and the trim_range bench was added. Run R3,
-`signoff run -j 2 signoff/schimix.toml --only spec,goals,faults` at commit 9a7d689, ran every
-bench but the whole-circuit one, whose d_cosim image had not been built in that tree. It gave the
-same figures as R1 for every unchanged row, and the comparator and trim rows below.
+The mixer core is simulated from its extracted layout in every bench. The bias, couplings, trim
+DAC, comparator and the kit's standard cells around it are schematic, so signoff's table says
+"met on the schematic" for the mix. The run folders show the flat extracted core (164 devices) in
+each deck's cells.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, dB | at least 8 | 10.84 | 10.53 | 9.64 | conv |
-| Gain spread over the corners, dB | at most 3 | 1.20 | | | conv |
-| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.78 | 10.44 | 9.61 | system |
-| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 1.89 | 3.37 | system |
-| IF offset before trim, largest of 6 samples, mV | printed | | 5.80 | 9.29 | system |
-| Input 1 dB compression at the pins, mV peak differential | at least 50 | 142.1 | 88.9 | 192.0 | compression |
-| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 8.67 | 8.01 | 9.54 | noise (missed, pending) |
-| Supply current while mixing, mA | at most 7 at tt | 4.68 | 2.95 | 7.53 | system |
-| Comparator offset sigma at the IF level, 30 samples, mV (R3) | at most 2.5 | 1.21 | | | comparator |
+| Conversion gain, dB | at least 8 | 11.17 | 10.90 | 10.40 | conv |
+| Gain spread over the corners, dB | at most 3 | 0.77 | | | conv |
+| Whole-circuit gain after start-up and trim, dB | at least 8 | 11.11 | 10.81 | 10.36 | system |
+| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 1.78 | 1.74 | system |
+| IF offset before trim, largest of 6 samples, mV | printed | | 7.80 | 9.03 | system |
+| Input 1 dB compression at the pins, mV peak differential | at least 50 | 120.7 | 76.4 | 182.7 | compression |
+| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.79 | 5.36 | 6.62 | noise |
+| Supply current while mixing, mA | at most 7 at tt | 4.88 | 2.96 | 8.16 | system |
+| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.14 | | | comparator |
 | Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.58 | 0.63 | bias_loop |
-| Bias start-up, us | at most 0.4 | 0.23 | 0.28 | 0.21 | bias_start |
-| Coupling gates settled, us (project row) | at most 0.4 | 0.27 | 0.37 | 0.22 | bias_start |
-| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 9.21 | | | conv |
-| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 172.5 | | | compression |
-| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 73.3 | | compression |
-| Trim reach from code 32 in the weaker direction, least of 30 samples, mV (project row, R3) | printed | | 28.7 | 52.3 | trim_range |
-| Untrimmed IF offset sigma, 30 samples, mV (project row, R3) | printed | | 3.30 | 4.33 | trim_range |
-| Reach less four times the untrimmed sigma, mV (project goal, R3) | at least 0 | | 15.5 | 34.9 | trim_range |
+| Bias start-up, us | at most 0.4 | 0.20 | 0.27 | 0.16 | bias_start |
+| Coupling gates settled, us (project row) | at most 0.4 | 0.23 | 0.31 | 0.18 | bias_start |
+| Least saturation margin of the stacked devices, mV (project row) | at least 50 | 69.9 | 55.2 | 92.7 | headroom |
+| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.92 | | | conv |
+| Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 70.4 | | | headroom |
+| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 138.8 | | | compression |
+| Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 10.05 | conv |
+| Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 65.4 | headroom |
+| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 61.0 | | compression |
+| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 24.3 | 52.4 | trim_range |
+| Untrimmed IF offset sigma, 30 samples, mV | printed | | 3.42 | 4.48 | trim_range |
+| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 10.6 | 34.4 | trim_range |
+| Conversion gain of the core alone, dB (signoff/mixer_core.toml, netlist "layout") | at least 8 | 11.17 | 10.90 | 10.40 | conv |
 
 The supply current at ss_cold and ff_hot is printed by the same runs, where no row applies. The
-noise figure is a .noise estimate with the quad held in one state, scaled by (pi/2)^2, plus a 3 dB
-switching allowance (doc/datasheet.rst). The Verilog-A model, the controller's own bench and flow,
-and the planted faults in circuits and logic are not built yet. signoff/pending lists them with the
-noise row and one headroom case.
+noise figure is the three-part estimate of doc/datasheet.rst. Beside it the bench prints the first
+cut's all-at-10-MHz estimate with a flat 3 dB allowance, 8.00 / 7.49 / 8.58 nV/rtHz. The planted
+faults startup_never_fires (bias_start) and cascode_well_on_vdd (LVS of the drawn core) were both
+caught in R5. The crossings outside CI are in doc/crossings.rst, from run X1.
 
-One whole-circuit run (1.55 us of power-up, trim and mixing) took about 3.5 minutes of CPU at tt
-in a scratch run with an earlier core and a stand-in DAC. In R1, where every core was busy, each of
-the 15 system runs took 7.8 to 8.7 minutes of wall time (from its deck's and its log's file times). The system bench allows 20 minutes a run.
+Not built yet, and listed in signoff/pending: the Verilog-A model with its rows, the controller's
+own bench, reset test and flow, and the planted faults in the logic and for the model. One crossing
+outside CI, slow silicon with low resistors at 105 C and 1.65 V, leaves the RF pair 23 mV below
+saturation and is listed there too.
 
-R1 took 21 min 47 s of wall time and 166 min of CPU on 8 cores. The whole of CI, run R2, took
-22 min 21 s of wall time and 169 min of CPU: `.ci/run` on a clean clone of commit c7fd8c1 (the
-circuits and benches of R1, with the documents added), with the package installs, pytest
-(68 passed) and the same sign-off run, which ended SIGNOFF OPEN with the figures above.
+R5 took 43 min 54 s of wall time on 8 cores, with the package installs. Its 248 ngspice runs add up
+to 330 minutes, taken from each run's deck and log file times. That sum counts each run's wall
+time under a full machine, so it bounds the CPU time from above. The 15 whole-circuit runs on the
+extracted core took 15.0 to 16.4 minutes each and are most of that time, since the 1.55 us
+transient keeps its 5 ps step across 164 core devices. The system bench allows 30 minutes a run.
+One extracted system run at tt, with three other runs beside it, took 13.9 minutes.
 
 Drawn core
 ----------
@@ -84,6 +90,8 @@ them on met1 to met4 and labels the ports. The RF pair is interdigitated about i
 runs XM1 XM2 XM3 XM4 XM4 XM3 XM2 XM1 so that all four share one centroid, the PMOS sources and the
 loads are common-centroid, and every row ends in a dummy finger. Each PMOS cascode has its own
 n-well tied to its fold node, and the 1 pF fold-node capacitors sit beside the FP and FN trunks.
+Fingers are 24 to 30 um wide, so the extracted core has 144 active fingers and 18 dummies, and
+the schematic's finger counts follow the layout's, so both use the same model bins.
 
 ![Mixer core layout](doc/img/mixer_core_layout.png)
 
@@ -91,17 +99,12 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make layout-image`)
 
 `signoff/mixer_core.toml` checks the drawn core alone: Magic's and KLayout's DRC, LVS in netgen, and
 the conversion gain of the extracted core with the bias, couplings and trim DAC as schematic
-(benches/conv_core.sp). Its planted fault ties the well of the cascode XMCP to VDD, and LVS catches
-it. `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS with these figures.
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Conversion gain, extracted core, dB | at least 8 | 10.89 | 10.92 | 9.59 | conv |
-
-The extracted core holds 116 transistor fingers (14 of them dummies) and the two MIM capacitors.
-The conv deck at tt took 33.8 s in ngspice on the extracted core and 20.6 s on the schematic, the
-two run side by side.
-signoff/schimix.toml still simulates the core's schematic, now without its wire-load estimates.
+(benches/conv.sp). Its planted fault ties the well of the cascode XMCP to VDD, and LVS catches it.
+In R5 it ended SIGNOFF PASS (area 14069 um2). The main configuration lists mixer_core with the
+same layout in place of its three children, so every bench there simulates the extracted core.
+Benches read only labelled nets of the core. The saturation margins, the compression search's
+cascode current and the noise bench's groups find their devices by the nets on their terminals
+(measure/netlist.py and measure/core.py).
 
 Set-up and use
 --------------
@@ -119,6 +122,7 @@ make setup      # installs the Python packages (numpy, scipy, pytest, matplotlib
 make demo       # builds the controller's d_cosim image, then the whole-circuit run at tt
 make layout     # draws build/layout/mixer_core.gds (needs $PYTHON_EXE with klayout, and magic)
 make test       # pytest, then signoff run on both configurations, then the open items
+make crossings  # each block's shortest bench at the crossings of doc/crossings.rst, outside CI
 ```
 
 `make demo` prints the gain, both offsets, the trim code and the supply current of one
@@ -133,10 +137,10 @@ Layout of the project
 | circuits/ | hand-written SPICE subcircuits, one block a file |
 | rtl/ | the SAR controller in SystemVerilog |
 | benches/ | ngspice decks for each row of the specification, and the d_cosim harness |
-| measure/ | FFT gain, compression search and offset readout (Python), tested in tests/ |
+| measure/ | FFT gain, compression search, offset readout, noise estimate, saturation margins and the netlist reader (Python), tested in tests/ |
 | layout/ | the mixer core's layout script and the script for its picture |
 | tests/ | pytest of measure/, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | datasheet, design review and design failures |
-| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| crossings/ | the configuration of the crossings run outside CI (make crossings) |
+| doc/ | datasheet, design review, crossings and design failures |
 | mk/ | make fragments |
