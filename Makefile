@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup demo test pytest signoff plots clean layout layout-image
-all: cosim layout
+all: model cosim layout
 
 setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
+include mk/model.mk
 include mk/cosim.mk
 include mk/crossings.mk
 

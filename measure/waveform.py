@@ -44,7 +44,7 @@ class Table:
         return self.data[:, found[0]]
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -57,8 +57,8 @@ def read_table(path):
 
     lines = text.splitlines()
     names = lines[0].split()
-    if names[0] != "time":
-        raise MeasureError(f"{path}: the header starts with {names[0]!r}, not 'time' "
+    if names[0] != scale:
+        raise MeasureError(f"{path}: the header starts with {names[0]!r}, not {scale!r} "
                            "(write it with wr_singlescale and wr_vecnames set)")
     if not text.endswith("\n"):
         raise MeasureError(f"{path}: the last row has no line end, so the file is truncated")
@@ -84,8 +84,8 @@ def read_table(path):
     steps = np.diff(data[:, 0])
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"{path}: time does not increase at data row {row + 1} "
-                           f"({data[row, 0]:.9g} s after {data[row - 1, 0]:.9g} s)")
+        raise MeasureError(f"{path}: {scale} does not increase at data row {row + 1} "
+                           f"({data[row, 0]:.9g} after {data[row - 1, 0]:.9g})")
     return Table(path, names, data)
 
 

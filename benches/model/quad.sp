@@ -1,0 +1,48 @@
+Schimix model: switching quad at the LO frequency into the folded load, IF nodes held
+* measure.model fills in the probe core and the operating point of blocks_ac.sp
+
+VDD vdd 0 {vdd}
+XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
+
+* RF at 1.8 GHz and LO at 1.79 GHz from 50 ohm, as in the conversion run
+VRFP rfs_p 0 dc 0 sin(0 {amp/2} 1.8e9)
+VRFN rfs_n 0 dc 0 sin(0 {-amp/2} 1.8e9)
+RRFP rfs_p rfp 50
+RRFN rfs_n rfn 50
+VLOP los_p 0 dc 0 sin(0 {alo/2} 1.79e9)
+VLON los_n 0 dc 0 sin(0 {-alo/2} 1.79e9)
+RLOP los_p lop 50
+RLON los_n lon 50
+XCRF rfp rfn gp gn vrf 0 coupling
+XCLO lop lon lp ln vlo 0 coupling
+
+* The fold nodes move, so the current that the quad passes between them at its crossings counts.
+XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas fp fn mixer_core_probe
+VIFP ifp 0 {op_ifp}
+VIFN ifn 0 {op_ifn}
+XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 0
+VT3 t3 0 0
+VT4 t4 0 0
+VT5 t5 0 {vdd}
+VHALF half 0 {vdd}
+
+.options method=gear maxord=2
+.save v(gp) v(gn) v(lop) v(lon) i(vifp) i(vifn)
+.tran 5p 110n 0 5p
+
+.control
+set num_threads=1
+run
+linearize v(gp) v(gn) v(lop) v(lon) i(vifp) i(vifn)
+let gate = v(gp) - v(gn)
+let lo = v(lop) - v(lon)
+let if_current = i(vifp) - i(vifn)
+set wr_singlescale
+set wr_vecnames
+wrdata quad.dat gate lo if_current
+quit
+.endc
+.end

@@ -1,0 +1,307 @@
+"""Behaviour model's parameters from block runs, its gain against the transistors, and its IIP3."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import quad as integrate
+from scipy.optimize import brentq, curve_fit
+
+from measure.gain import conversion
+from measure.ngspice import Runner, deck_body, environment
+from measure.waveform import MeasureError, fail, figure, printed, read_table, read_text, tone, window
+
+F_RF = 1.8e9
+F_LO = 1.79e9
+F_IF = F_RF - F_LO
+BENCH_LOAD_C = 0.5e-12
+BENCH_LOAD_R = 10e3
+SUBCKT = re.compile(r"^\s*\.subckt\s+mixer_core\s+(.*)$", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+CIRCUIT_INCLUDE = re.compile(r"""^\s*\.include\s+["']?[^"'\s]*circuits/""", re.IGNORECASE)
+
+
+# probe core
+
+def probe_core(netlist_text, source):
+    """mixer_core renamed mixer_core_probe, with its fold nodes FP and FN brought out as ports.
+
+    Only the port list changes, so the extracted devices and capacitances stay as they are. The fold
+    nets keep their names in the extraction because they are labelled in the layout.
+    """
+    lines = netlist_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if SUBCKT.match(line)]
+    if len(starts) != 1:
+        raise MeasureError(f"{source}: {len(starts)} definitions of mixer_core, not one")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines)) if ENDS.match(lines[index])), None)
+    if end is None:
+        raise MeasureError(f"{source}: mixer_core has no .ends")
+
+    header = [lines[start]]
+    index = start + 1
+    while index < end and lines[index].lstrip().startswith("+"):
+        header.append(lines[index])
+        index += 1
+    ports = " ".join([SUBCKT.match(header[0])[1]] + [line.lstrip()[1:] for line in header[1:]]).split()
+    body = lines[index:end]
+    nets = {token.lower() for line in body if not line.lstrip().startswith("*") for token in line.split()[1:]}
+    for net in ("fp", "fn"):
+        if net in (port.lower() for port in ports):
+            raise MeasureError(f"{source}: mixer_core already has a port {net}")
+        if net not in nets:
+            raise MeasureError(f"{source}: mixer_core has no net {net} to bring out")
+    return "\n".join([".subckt mixer_core_probe " + " ".join(ports + ["fp", "fn"])] + body + [".ends mixer_core_probe"])
+
+
+# fits
+
+def pair_law(volts, pair_p, pair_n, span=0.2):
+    """(gm, i_sat) of i = i_sat tanh(gm v / i_sat), fitted to the pair's differential current within +-span."""
+    current = -(pair_p - pair_n)
+    centre = np.interp(0.0, volts, current)
+    current = current - centre
+    inside = np.abs(volts) <= span + 1e-9
+    if np.count_nonzero(inside) < 9:
+        raise MeasureError(f"only {np.count_nonzero(inside)} points of the pair's sweep lie within {span} V")
+    slope = np.polyfit(volts[np.abs(volts) <= 0.02 + 1e-9], current[np.abs(volts) <= 0.02 + 1e-9], 1)[0]
+    if not slope > 0:
+        raise MeasureError(f"the pair's transconductance is {slope:.4g} S, not positive")
+
+    def law(v, gm, i_sat):
+        return i_sat * np.tanh(gm * v / i_sat)
+
+    start = (slope, max(np.max(np.abs(current[inside])), 1e-6))
+    (gm, i_sat), _ = curve_fit(law, volts[inside], current[inside], p0=start, maxfev=2000)
+    if not (gm > 0 and i_sat > 0):
+        raise MeasureError(f"the pair's fit gives gm {gm:.4g} S and i_sat {i_sat:.4g} A")
+    return float(gm), float(i_sat)
+
+
+def load_law(volts, current, v_op, span=0.01):
+    """(beta, v_t, i_branch) of the load's square law through its current and slope at v_op.
+
+    current is the load's less the cascode's, so its value with the load cut off at the sweep's low
+    end is the branch current.
+    """
+    if not (volts[0] < v_op - 0.3 and v_op + span <= volts[-1]):
+        raise MeasureError(f"the load's sweep from {volts[0]:.3g} to {volts[-1]:.3g} V does not reach "
+                           f"0.3 V below and {span} V above the operating point {v_op:.4g} V")
+    i_branch = -float(current[0])
+    near = np.abs(volts - v_op) <= span + 1e-9
+    slope, level = np.polyfit(volts[near] - v_op, current[near], 1)
+    i_load = level + i_branch
+    if not (i_branch > 0 and i_load > 0 and slope > 0):
+        raise MeasureError(f"the load sweep gives a branch current {i_branch:.4g} A, a load current "
+                           f"{i_load:.4g} A and a slope {slope:.4g} S at {v_op:.4g} V")
+    overdrive = 2 * i_load / slope
+    return float(slope**2 / (2 * i_load)), float(v_op - overdrive), i_branch
+
+
+def fold_split(frequency, fold, if_node):
+    """(k_fold, f_fold) of a first-order split k / (1 + j f / f_fold), from the fold-to-IF and IF-to-IF transfers."""
+    ratio = np.abs(fold / if_node)
+    k_fold = float(ratio[0])
+    if not 0 < k_fold <= 1.02:
+        raise MeasureError(f"the fold split at {frequency[0]:.3g} Hz is {k_fold:.4g}")
+    below = np.nonzero(ratio < k_fold / math.sqrt(2))[0]
+    if below.size == 0:
+        raise MeasureError(f"the fold split does not fall by 3 dB up to {frequency[-1]:.3g} Hz")
+    index = below[0]
+    # pole from the two points around the 3 dB fall, on a log frequency axis
+    share = (ratio[index - 1] - k_fold / math.sqrt(2)) / (ratio[index - 1] - ratio[index])
+    f_fold = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+    return min(k_fold, 1.0), float(f_fold)
+
+
+def fundamental(amplitude, width):
+    """Peak fundamental of tanh(amplitude sin(theta) / width)."""
+    value, _ = integrate(lambda theta: math.tanh(amplitude * math.sin(theta) / width) * math.sin(theta),
+                         0, math.pi, limit=200)
+    return 2 * value / math.pi
+
+
+def switching_width(a1, amplitude):
+    """The width v_sw whose tanh switching function has the fundamental a1 at this LO amplitude."""
+    if not 0 < a1 < 0.999 * 4 / math.pi:
+        raise MeasureError(f"the quad's fundamental {a1:.4g} lies outside 0 to 4/pi")
+    return brentq(lambda width: fundamental(amplitude, width) - a1, 1e-4 * amplitude, 1e3 * amplitude, xtol=1e-9)
+
+
+# runs
+
+def printed_values(text, source, names):
+    found = dict(printed(text, source, lambda name: name in names))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{source}: no line for {', '.join(missing)}")
+    return found
+
+
+class Bench:
+    def __init__(self):
+        self.runner = Runner()
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.probe = probe_core(read_text(self.runner.netlist), self.runner.netlist)
+        self.parameters = {}
+
+    def run(self, name, deck, params, title):
+        folder = self.runner.folder_for(name)
+        body = self.probe + "\n" + deck_body(deck)
+        text = self.runner.run(folder, title, body, {"vdd": self.vdd, **params})
+        return folder, text
+
+    def blocks(self, deck_ac, deck_fold, deck_dc, deck_load):
+        folder, text = self.run("blocks_ac", deck_ac, {}, "model blocks, operating point and AC")
+        log = folder / "run.log"
+        names = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo",
+                 "rf_gain", "rf_g", "rf_c", "lo_gain", "lo_g", "lo_c"]
+        found = printed_values(text, log, names)
+        self.op = {name: found[name] for name in names[:6]}
+        for name in ("rf_g", "rf_c", "lo_g", "lo_c"):
+            if not found[name] >= 0:
+                raise MeasureError(f"{log}: {name} is {found[name]:.4g}, a negative pin admittance")
+        self.parameters.update(a_rf=found["rf_gain"], g_rf=found["rf_g"], c_rf=found["rf_c"],
+                               a_lo=found["lo_gain"], g_lo=found["lo_g"], c_lo=found["lo_c"])
+
+        folder, _ = self.run("fold", deck_fold, self.op, "model blocks, fold split")
+        fold = read_table(folder / "fold.dat", scale="frequency")
+        if_node = read_table(folder / "if.dat", scale="frequency")
+        if len(fold.time) != len(if_node.time) or np.any(fold.time != if_node.time):
+            raise MeasureError(f"{folder}: the two AC runs have different frequencies")
+        frequency = fold.time
+        fold_transfer = fold.column("fold_re") + 1j * fold.column("fold_im")
+        if_transfer = if_node.column("if_re") + 1j * if_node.column("if_im")
+        self.parameters["k_fold"], self.parameters["f_fold"] = fold_split(frequency, fold_transfer, if_transfer)
+
+        # IF node admittance of the core and DAC, one side, less the bench's own load
+        admittance = 2 / if_transfer - (2 / BENCH_LOAD_R + 2j * math.pi * frequency * BENCH_LOAD_C)
+        at = int(np.argmin(np.abs(frequency - 100e6)))
+        self.parameters["c_out"] = max(float(admittance[at].imag / (2 * math.pi * frequency[at])), 0.0)
+        self.g_out = float(admittance[0].real)
+
+        folder, text = self.run("blocks_dc", deck_dc, self.op, "model blocks, DC laws")
+        log = folder / "run.log"
+        found = printed_values(text, log, ["dac_p", "dac_n"])
+        pair = read_table(folder / "pair.dat", scale="v-sweep")
+        self.parameters["gm"], self.parameters["i_sat"] = pair_law(
+            pair.time, pair.column("pair_p"), pair.column("pair_n"))
+        folder, _ = self.run("load", deck_load, self.op, "model blocks, load law")
+        load = read_table(folder / "load.dat", scale="v-sweep")
+        beta, v_t, feed = load_law(load.column("load_v"), load.column("load_i"), self.op["op_ifp"])
+        # the DAC code 32 puts 31 units and the half cell on IFP, 32 units on IFN
+        i_lsb = found["dac_n"] / 32
+        self.parameters.update(beta=beta, v_t=v_t, i_lsb=i_lsb, i_half=found["dac_p"] - 31 * i_lsb)
+
+        # The branch currents of both sides follow from the balance at the operating point, the IFP side's
+        # from its sweep. Their difference is the offset current.
+        v_p, v_n = self.op["op_ifp"], self.op["op_ifn"]
+        across = (v_p - v_n) / BENCH_LOAD_R
+        branch_n = 0.5 * beta * (v_n - v_t) ** 2 - across - found["dac_n"]
+        self.parameters["i_os"] = feed - branch_n
+        self.parameters["i_branch"] = 0.5 * (feed + branch_n)
+
+    def quad(self, deck, amp, alo):
+        folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo}, "model blocks, switching quad")
+        table = read_table(folder / "quad.dat")
+        start, stop = 10e-9, 110e-9
+        gate = abs(tone(*window(table, table.column("gate"), start, stop), F_RF))
+        if_current = abs(tone(*window(table, table.column("if_current"), start, stop), F_IF))
+        lo_pins = abs(tone(*window(table, table.column("lo"), start, stop), F_LO))
+        if not (gate > 0 and if_current > 0 and lo_pins > 0):
+            raise MeasureError(f"{folder}: no gate, IF or LO tone")
+        # IF current = gm V_gate (a1 / 2) k_fold, with the IF nodes held
+        a1 = 2 * if_current / (self.parameters["gm"] * gate * self.parameters["k_fold"])
+        lo_gate = self.parameters["a_lo"] * lo_pins
+        self.a1 = a1
+        self.parameters["v_sw"] = switching_width(a1, lo_gate)
+
+    def write(self):
+        path = self.runner.folder / "model_parameters.txt"
+        path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in sorted(self.parameters.items())))
+        return path
+
+
+def model_params(parameters):
+    return {**parameters, "i_soft": 0.01 * parameters["i_branch"], "v_soft": 10e-3}
+
+
+def transistor_conv(bench, deck):
+    """conv's deck through the run's own netlist; its includes of the circuits are the netlist's to give."""
+    body = "\n".join(line for line in deck_body(deck).splitlines() if not CIRCUIT_INCLUDE.match(line))
+    folder = bench.runner.folder_for("conv_transistors")
+    bench.runner.run(folder, "conversion, transistors", body, {"vdd": bench.vdd})
+    gain, _, _ = conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
+    return gain
+
+
+def model_conv(bench, deck):
+    folder = bench.runner.folder_for("conv_model")
+    bench.runner.run(folder, "conversion, model", deck_body(deck), {"vdd": bench.vdd, **model_params(bench.parameters)})
+    gain, _, _ = conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
+    return gain
+
+
+def two_tone(bench, deck, amp):
+    """(pin amplitude per tone, IF fundamental, mean third-order product) of one two-tone run of the model."""
+    folder = bench.runner.folder_for(f"two_tone_{round(amp * 1e6)}")
+    bench.runner.run(folder, f"two tones, model, amp {amp:.9g} V", deck_body(deck),
+                     {"vdd": bench.vdd, "amp": amp, **model_params(bench.parameters)})
+    table = read_table(folder / "two_tone.dat")
+    start, stop = 50e-9, 550e-9
+    ifd = window(table, table.column("ifd"), start, stop)
+    rfd = window(table, table.column("rfd"), start, stop)
+    pins = 0.5 * (abs(tone(*rfd, 1.8e9)) + abs(tone(*rfd, 1.802e9)))
+    wanted = 0.5 * (abs(tone(*ifd, 10e6)) + abs(tone(*ifd, 12e6)))
+    third = 0.5 * (abs(tone(*ifd, 8e6)) + abs(tone(*ifd, 14e6)))
+    if not (pins > 0 and wanted > 0 and third > 0):
+        raise MeasureError(f"{folder}: a tone or product is missing")
+    return pins, wanted, third
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.model", description=__doc__)
+    parser.add_argument("--decks", default="benches/model", help="folder of the model bench's decks")
+    parser.add_argument("--conv", default="benches/conv.sp", help="the transistors' conversion deck")
+    parser.add_argument("--amp", type=float, default=10e-3, help="RF EMF of the quad run, V")
+    parser.add_argument("--alo", type=float, default=0.4, help="LO EMF, V")
+    parser.add_argument("--tones", type=float, nargs=2, default=[10e-3, 20e-3], help="EMF of each tone, two runs, V")
+    arguments = parser.parse_args(argv)
+    decks = Path(arguments.decks)
+
+    try:
+        bench = Bench()
+        bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
+        bench.quad(decks / "quad.sp", arguments.amp, arguments.alo)
+        written = bench.write()
+        for name, value in sorted(bench.parameters.items()):
+            print(f"# {name} = {value:.6g}")
+        print(f"# quad fundamental {bench.a1:.4f}, IF conductance of the core {bench.g_out * 1e3:.4g} mS, "
+              f"parameters in {written}", flush=True)
+
+        transistors = transistor_conv(bench, Path(arguments.conv))
+        model = model_conv(bench, decks / "model_conv.sp")
+
+        runs = [two_tone(bench, decks / "model_two_tone.sp", amp) for amp in arguments.tones]
+    except MeasureError as error:
+        return fail(parser.prog, error)
+
+    (low_pins, low_wanted, low_third), (high_pins, high_wanted, high_third) = runs
+    slope = math.log(high_third / low_third) / math.log(high_pins / low_pins)
+    iip3 = low_pins * math.sqrt(low_wanted / low_third)
+    print(f"gain_transistors_db = {figure(transistors)}")
+    print(f"gain_model_db = {figure(model)}")
+    print(f"gain_error_db = {figure(abs(model - transistors))}")
+    print(f"im3_slope = {figure(slope)}")
+    if not 2.5 <= slope <= 3.5:
+        return fail(parser.prog, MeasureError(f"the third-order products grow as amplitude^{slope:.3g}, "
+                                              "so the tones are not in the third-order range"))
+    print(f"iip3_mv = {figure(iip3 * 1e3)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+// Schimix behaviour model: coupling, RF pair, switching quad, fold split, cut-off and diode loads
+`include "constants.vams"
+`include "disciplines.vams"
+
+module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, HALF);
+    inout VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN;
+    input T0, T1, T2, T3, T4, T5, HALF;
+    electrical VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, HALF;
+
+    // Fold-node signal currents, one volt per ampere
+    electrical FOLDP, FOLDN;
+
+    // pins and couplings
+    parameter real g_rf = 0 from [0:inf);
+    parameter real c_rf = 0 from [0:inf);
+    parameter real a_rf = 1 from (0:inf);
+    parameter real g_lo = 0 from [0:inf);
+    parameter real c_lo = 0 from [0:inf);
+    parameter real a_lo = 1 from (0:inf);
+
+    // RF pair
+    parameter real gm = 10m from (0:inf);
+    parameter real i_sat = 1m from (0:inf);
+
+    // quad
+    parameter real v_sw = 50m from (0:inf);
+
+    // fold split and cascode cut-off
+    parameter real k_fold = 1 from (0:1];
+    parameter real f_fold = 1G from (0:inf);
+    parameter real i_branch = 400u from (0:inf);
+    parameter real i_soft = 5u from (0:inf);
+
+    // diode loads
+    parameter real beta = 10m from (0:inf);
+    parameter real v_t = 0.5 from (0:inf);
+    parameter real v_soft = 20m from (0:inf);
+    parameter real c_out = 0 from [0:inf);
+
+    // offset and trim DAC
+    parameter real i_os = 0;
+    parameter real i_lsb = 1.5u from [0:inf);
+    parameter real i_half = 0.75u from [0:inf);
+    parameter real v_edge = 50m from (0:inf);
+
+    real v_gate, v_lo_gate, i_pair, s, i_quad;
+    real i_bp, i_bn, i_on_p, i_on_n, ov_p, ov_n, v_half_rail, code, half, up, down;
+
+    analog function real bit;
+        input v, threshold, width;
+        real v, threshold, width;
+        bit = 0.5 * (1 + tanh((v - threshold) / width));
+    endfunction
+
+    analog function real soft_positive;
+        input x, width;
+        real x, width;
+        soft_positive = 0.5 * (x + sqrt(x * x + 4 * width * width));
+    endfunction
+
+    analog begin
+        // pin admittances
+        I(RFP, VSS) <+ g_rf * V(RFP, VSS) + c_rf * ddt(V(RFP, VSS));
+        I(RFN, VSS) <+ g_rf * V(RFN, VSS) + c_rf * ddt(V(RFN, VSS));
+        I(LOP, VSS) <+ g_lo * V(LOP, VSS) + c_lo * ddt(V(LOP, VSS));
+        I(LON, VSS) <+ g_lo * V(LON, VSS) + c_lo * ddt(V(LON, VSS));
+
+        // RF pair and quad
+        v_gate = a_rf * V(RFP, RFN);
+        i_pair = i_sat * tanh(gm * v_gate / i_sat);
+        v_lo_gate = a_lo * V(LOP, LON);
+        s = tanh(v_lo_gate / v_sw);
+        i_quad = 0.5 * i_pair * s;
+
+        // fold split, first order
+        I(FOLDP, VSS) <+ V(FOLDP, VSS) - k_fold * i_quad + ddt(V(FOLDP, VSS)) / (`M_TWO_PI * f_fold);
+        I(FOLDN, VSS) <+ V(FOLDN, VSS) + k_fold * i_quad + ddt(V(FOLDN, VSS)) / (`M_TWO_PI * f_fold);
+
+        // branch currents, cut off at zero by the PMOS cascodes
+        i_bp = i_branch + 0.5 * i_os - V(FOLDP, VSS);
+        i_bn = i_branch - 0.5 * i_os - V(FOLDN, VSS);
+        i_on_p = soft_positive(i_bp, i_soft);
+        i_on_n = soft_positive(i_bn, i_soft);
+        I(VDD, IFP) <+ i_on_p;
+        I(VDD, IFN) <+ i_on_n;
+
+        // trim DAC, a low bit steers its current to IFP
+        v_half_rail = 0.5 * V(VDD, VSS);
+        code = bit(V(T0, VSS), v_half_rail, v_edge) + 2 * bit(V(T1, VSS), v_half_rail, v_edge)
+             + 4 * bit(V(T2, VSS), v_half_rail, v_edge) + 8 * bit(V(T3, VSS), v_half_rail, v_edge)
+             + 16 * bit(V(T4, VSS), v_half_rail, v_edge) + 32 * bit(V(T5, VSS), v_half_rail, v_edge);
+        half = bit(V(HALF, VSS), v_half_rail, v_edge);
+        up = i_lsb * (63 - code) + i_half * half;
+        down = i_lsb * code;
+        I(VDD, IFP) <+ up;
+        I(VDD, IFN) <+ down;
+
+        // diode loads, V_GS = V_T + sqrt(2 I / beta)
+        ov_p = soft_positive(V(IFP, VSS) - v_t, v_soft);
+        ov_n = soft_positive(V(IFN, VSS) - v_t, v_soft);
+        I(IFP, VSS) <+ 0.5 * beta * ov_p * ov_p + c_out * ddt(V(IFP, VSS));
+        I(IFN, VSS) <+ 0.5 * beta * ov_n * ov_n + c_out * ddt(V(IFN, VSS));
+    end
+endmodule
