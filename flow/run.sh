@@ -17,6 +17,9 @@ cd "$run"
 
 # Clear earlier results, because make skips a stage whose output is newer than its inputs.
 rm -rf logs objects reports results
+
+# The flow's own make must not inherit flags from a make that started this script.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run" \
      NUM_CORES="$cores" finish >flow.log 2>&1; then
   tail -n 20 flow.log >&2
