@@ -12,6 +12,7 @@ setup:
 
 include mk/cosim.mk
 include mk/crossings.mk
+include mk/sweep.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all

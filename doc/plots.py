@@ -59,6 +59,32 @@ def gain_plot(folder):
     figure.savefig(IMAGES / "gain_corners.png", dpi=90)
 
 
+def gain_temperature_plot(path=Path(__file__).resolve().parent / "data" / "gain_temperature.csv"):
+    with open(path) as stream:
+        entries = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    if not entries:
+        raise SystemExit(f"plots: no runs in {path}")
+    figure, axes = plt.subplots(figsize=(5, 3.5))
+    styles = {"1.65": "-", "1.95": ":"}
+    colours = {"ss": "tab:blue", "tt": "tab:green", "ff": "tab:red"}
+    for process, vdd in dict.fromkeys((entry["process"], entry["vdd_v"]) for entry in entries):
+        chosen = [entry for entry in entries if (entry["process"], entry["vdd_v"]) == (process, vdd)]
+        temperature = [float(entry["temp_c"]) for entry in chosen]
+        gain = [float(entry["gain_db"]) if entry["gain_db"] else np.nan for entry in chosen]
+        axes.plot(temperature, gain, styles.get(vdd, "-."), marker="o", markersize=3,
+                  color=colours.get(process), label=f"{process}, {vdd} V")
+    axes.axhline(8, color="black", linestyle="--", linewidth=1, label="limit, 8 dB")
+    failed = sum(1 for entry in entries if entry["failure"])
+    axes.set_xlabel("temperature, C")
+    axes.set_ylabel("conversion gain, dB")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower left", fontsize=7, ncol=2)
+    axes.set_title("Transistors, extracted core, make gain-temperature"
+                   + (f"\n{failed} runs failed, see the CSV" if failed else ""), fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "gain_temperature.png", dpi=100)
+
+
 def _values(folder, row):
     """{where: value} of one row, from the run's spec/values.csv."""
     with open(folder / "spec" / "values.csv") as table:
@@ -73,6 +99,7 @@ def main():
     IMAGES.mkdir(exist_ok=True)
     system_plot(folder)
     gain_plot(folder)
+    gain_temperature_plot()
 
 
 if __name__ == "__main__":
