@@ -14,6 +14,7 @@ include mk/model.mk
 include mk/cosim.mk
 include mk/crossings.mk
 include mk/logic.mk
+include mk/sweep.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all
