@@ -1,6 +1,8 @@
 """Draws the datasheet's plots from a sign-off run's folder (default build/signoff/schimix)."""
 
 import csv
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure.waveform import read_table
+from measure.waveform import read_table, tone, window
 
 LO_PERIOD = 1 / 1.79e9
 IMAGES = Path(__file__).resolve().parent / "img"
@@ -85,6 +87,83 @@ def gain_temperature_plot(path=Path(__file__).resolve().parent / "data" / "gain_
     figure.savefig(IMAGES / "gain_temperature.png", dpi=100)
 
 
+CORNERS = ["ss_cold", "tt", "ff_hot"]
+COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
+SEARCH_RUN = re.compile(r"^# amp \S+ mV: rf (\S+) mV, if \S+ mV, gain (\S+) dB")
+
+
+def compression_plot(folder):
+    figure, axes = plt.subplots(figsize=(5, 3.5))
+    p1db = _values(folder, "compression")
+    for corner in CORNERS:
+        log = folder / "spec" / "compression" / corner / "command.log"
+        runs = sorted((float(match[1]), float(match[2]))
+                      for match in map(SEARCH_RUN.match, log.read_text().splitlines()) if match)
+        if len(runs) < 3:
+            raise SystemExit(f"plots: {log} has {len(runs)} search runs")
+        pins, gain = zip(*runs)
+        axes.plot(pins, gain, marker="o", markersize=3, color=COLOURS[corner],
+                  label=f"{corner}, P1dB {p1db[corner]:.0f} mV")
+    axes.axvline(50, color="black", linestyle="--", linewidth=1, label="limit, 50 mV")
+    axes.set_xscale("log")
+    axes.set_xlabel("RF at the pins, mV peak differential")
+    axes.set_ylabel("conversion gain, dB")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title("Compression search, transistors, extracted core", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "compression.png", dpi=100)
+
+
+NOISE_PARTS = [("noise_ahead_nv", "RF pair and tail,\nthermal"), ("noise_after_nv", "after the quad"),
+               ("noise_coupling_nv", "coupling"), ("switch_white_nv", "switching,\nwhite"),
+               ("switch_flicker_nv", "switching,\nflicker"), ("switch_cap_nv", "switching,\nC at sources"),
+               ("input_nv", "total")]
+
+
+def noise_plot(folder):
+    figure, axes = plt.subplots(figsize=(6.5, 3.2))
+    width = 0.26
+    for index, corner in enumerate(CORNERS):
+        found = _printed(folder / "spec" / "noise" / corner / "post.log")
+        values = [found[name] for name, _ in NOISE_PARTS]
+        axes.bar(np.arange(len(NOISE_PARTS)) + (index - 1) * width, values, width, color=COLOURS[corner], label=corner)
+    axes.axhline(7, color="black", linestyle="--", linewidth=1, label="limit on the total, 7")
+    axes.set_xticks(np.arange(len(NOISE_PARTS)), [label for _, label in NOISE_PARTS], fontsize=7)
+    axes.set_ylabel("input-referred, nV/rtHz")
+    axes.legend(fontsize=7)
+    axes.set_title("Noise estimate at 10 MHz by part, extracted core", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "noise_parts.png", dpi=100)
+
+
+def two_tone_plot(folder, corner="tt", amplitude_uv=5000):
+    run = folder / "spec" / "model" / corner
+    table = read_table(run / f"two_tone_{amplitude_uv}" / "two_tone.dat")
+    time, values = window(table, table.column("ifd"), 50e-9, 550e-9)
+    frequencies = np.arange(1, 16) * 2e6
+    levels = [20 * math.log10(abs(tone(time, values, frequency))) for frequency in frequencies]
+    iip3 = _values(folder, "iip3")[corner]
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.stem(frequencies / 1e6, levels, bottom=-160, basefmt=" ")
+    axes.set_ylim(-160, 0)
+    axes.set_xlabel("IF frequency, MHz")
+    axes.set_ylabel("V(IFP) - V(IFN), dBV peak")
+    axes.grid(alpha=0.3)
+    axes.set_title(f"Model, two tones of {amplitude_uv / 1e3:g} mV EMF at {corner}: IIP3 {iip3:.0f} mV", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "model_two_tone.png", dpi=100)
+
+
+def _printed(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name.strip()] = float(value)
+    return found
+
+
 def _values(folder, row):
     """{where: value} of one row, from the run's spec/values.csv."""
     with open(folder / "spec" / "values.csv") as table:
@@ -99,6 +178,9 @@ def main():
     IMAGES.mkdir(exist_ok=True)
     system_plot(folder)
     gain_plot(folder)
+    compression_plot(folder)
+    noise_plot(folder)
+    two_tone_plot(folder)
     gain_temperature_plot()
 
 

@@ -17,6 +17,7 @@ from measure.waveform import MeasureError, fail, figure, printed, read_table, re
 F_RF = 1.8e9
 F_LO = 1.79e9
 F_IF = F_RF - F_LO
+PROBE = 20e6
 BENCH_LOAD_C = 0.5e-12
 BENCH_LOAD_R = 10e3
 SUBCKT = re.compile(r"^\s*\.subckt\s+mixer_core\s+(.*)$", re.IGNORECASE)
@@ -182,6 +183,8 @@ class Bench:
         at = int(np.argmin(np.abs(frequency - 100e6)))
         self.parameters["c_out"] = max(float(admittance[at].imag / (2 * math.pi * frequency[at])), 0.0)
         self.g_out = float(admittance[0].real)
+        self.held_admittance = complex(np.interp(PROBE, frequency, admittance.real),
+                                       np.interp(PROBE, frequency, admittance.imag))
 
         folder, text = self.run("blocks_dc", deck_dc, self.op, "model blocks, DC laws")
         log = folder / "run.log"
@@ -204,8 +207,9 @@ class Bench:
         self.parameters["i_os"] = feed - branch_n
         self.parameters["i_branch"] = 0.5 * (feed + branch_n)
 
-    def quad(self, deck, amp, alo):
-        folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo}, "model blocks, switching quad")
+    def quad(self, deck, amp, alo, probe):
+        folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo, "probe": probe},
+                             "model blocks, switching quad")
         table = read_table(folder / "quad.dat")
         start, stop = 10e-9, 110e-9
         gate = abs(tone(*window(table, table.column("gate"), start, stop), F_RF))
@@ -218,6 +222,15 @@ class Bench:
         lo_gate = self.parameters["a_lo"] * lo_pins
         self.a1 = a1
         self.parameters["v_sw"] = switching_width(a1, lo_gate)
+
+        # IF admittance of one side while the quad switches, against the held quad's
+        current = tone(*window(table, table.column("if_current"), start, stop), PROBE)
+        voltage = tone(*window(table, table.column("if_voltage"), start, stop), PROBE)
+        if not abs(voltage) > 0:
+            raise MeasureError(f"{folder}: no {PROBE:g} Hz probe on the IF nodes")
+        switching = -current / voltage
+        self.parameters["g_cross"] = float((switching - self.held_admittance).real / 2)
+        self.switching_admittance = switching
 
     def write(self):
         path = self.runner.folder / "model_parameters.txt"
@@ -268,19 +281,21 @@ def main(argv=None):
     parser.add_argument("--conv", default="benches/conv.sp", help="the transistors' conversion deck")
     parser.add_argument("--amp", type=float, default=10e-3, help="RF EMF of the quad run, V")
     parser.add_argument("--alo", type=float, default=0.4, help="LO EMF, V")
-    parser.add_argument("--tones", type=float, nargs=2, default=[10e-3, 20e-3], help="EMF of each tone, two runs, V")
+    parser.add_argument("--probe", type=float, default=10e-3, help="differential IF probe of the quad run, V")
+    parser.add_argument("--tones", type=float, nargs=2, default=[5e-3, 10e-3], help="EMF of each tone, two runs, V")
     arguments = parser.parse_args(argv)
     decks = Path(arguments.decks)
 
     try:
         bench = Bench()
         bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
-        bench.quad(decks / "quad.sp", arguments.amp, arguments.alo)
+        bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe)
         written = bench.write()
         for name, value in sorted(bench.parameters.items()):
             print(f"# {name} = {value:.6g}")
-        print(f"# quad fundamental {bench.a1:.4f}, IF conductance of the core {bench.g_out * 1e3:.4g} mS, "
-              f"parameters in {written}", flush=True)
+        print(f"# quad fundamental {bench.a1:.4f}; IF admittance of one side at {PROBE / 1e6:g} MHz "
+              f"{bench.held_admittance * 1e3:.4g} mS with the quad held, {bench.switching_admittance * 1e3:.4g} mS "
+              f"switching; parameters in {written}", flush=True)
 
         transistors = transistor_conv(bench, Path(arguments.conv))
         model = model_conv(bench, decks / "model_conv.sp")

@@ -36,6 +36,7 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
     parameter real v_t = 0.5 from (0:inf);
     parameter real v_soft = 20m from (0:inf);
     parameter real c_out = 0 from [0:inf);
+    parameter real g_cross = 0;
 
     // offset and trim DAC
     parameter real i_os = 0;
@@ -100,5 +101,8 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
         ov_n = soft_positive(V(IFN, VSS) - v_t, v_soft);
         I(IFP, VSS) <+ 0.5 * beta * ov_p * ov_p + c_out * ddt(V(IFP, VSS));
         I(IFN, VSS) <+ 0.5 * beta * ov_n * ov_n + c_out * ddt(V(IFN, VSS));
+
+        // the quad's crossings pass differential fold current, which the cascodes show across the IF
+        I(IFP, IFN) <+ g_cross * V(IFP, IFN);
     end
 endmodule

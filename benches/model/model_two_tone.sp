@@ -1,6 +1,6 @@
 Schimix model: two tones at 1.800 and 1.802 GHz, IF products at 8, 10, 12 and 14 MHz
 .include model_chain.spice
-.param amp=10m alo=0.4
+.param amp=5m alo=0.4
 
 * amp is each tone's EMF, peak differential
 VRFP1 rfs_p 0 dc 0 sin(0 {amp/2} 1.8e9)

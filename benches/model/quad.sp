@@ -18,8 +18,9 @@ XCLO lop lon lp ln vlo 0 coupling
 
 * The fold nodes move, so the current that the quad passes between them at its crossings counts.
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas fp fn mixer_core_probe
-VIFP ifp 0 {op_ifp}
-VIFN ifn 0 {op_ifn}
+* IF nodes held, with a small 20 MHz differential probe for their admittance while the quad switches
+VIFP ifp 0 dc {op_ifp} sin({op_ifp} {probe/2} 20e6)
+VIFN ifn 0 dc {op_ifn} sin({op_ifn} {-probe/2} 20e6)
 XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
 VT0 t0 0 0
 VT1 t1 0 0
@@ -30,19 +31,20 @@ VT5 t5 0 {vdd}
 VHALF half 0 {vdd}
 
 .options method=gear maxord=2
-.save v(gp) v(gn) v(lop) v(lon) i(vifp) i(vifn)
+.save v(gp) v(gn) v(lop) v(lon) v(ifp) v(ifn) i(vifp) i(vifn)
 .tran 5p 110n 0 5p
 
 .control
 set num_threads=1
 run
-linearize v(gp) v(gn) v(lop) v(lon) i(vifp) i(vifn)
+linearize v(gp) v(gn) v(lop) v(lon) v(ifp) v(ifn) i(vifp) i(vifn)
 let gate = v(gp) - v(gn)
 let lo = v(lop) - v(lon)
 let if_current = i(vifp) - i(vifn)
+let if_voltage = v(ifp) - v(ifn)
 set wr_singlescale
 set wr_vecnames
-wrdata quad.dat gate lo if_current
+wrdata quad.dat gate lo if_current if_voltage
 quit
 .endc
 .end
