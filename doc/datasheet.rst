@@ -26,7 +26,7 @@ At start-up the bias settles, the LO runs with the RF quiet, and a SAR controlle
 outputs. A half-LSB cell is on during the search, so the residual lies within half an LSB of the
 comparator's own offset. The comparator's clock stops when the search ends.
 
-All figures below come from the CI run R5 named in the README, on the extracted core, unless a
+All figures below come from the CI run R7 named in the README, on the extracted core, unless a
 line says otherwise.
 
 Pins
@@ -63,11 +63,35 @@ Pins
      - output
      - comparator decision, high when V(IFP) > V(IFN)
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.65 to 1.95 V
+   * - Temperature
+     - -40 to 105 C
+   * - RF source
+     - 50 ohm per side, 1.8 GHz
+   * - LO
+     - 1.79 GHz sine, 400 mV peak differential EMF from 50 ohm per side
+   * - IF load
+     - 0.5 pF on each output and 10 kohm across them
+   * - Calibration clock
+     - 10 MHz, 0 to VDD from 50 ohm
+
+The CI corners are tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.95 V, 105 C, resistors and capacitors low).
+
 Characteristics
 ---------------
 
-All figures are from the CI run R5 named in the README, with the core extracted from its layout and
-the blocks around it as schematic.
+All figures are from the CI run R7 named in the README, with the core extracted from its layout and
+the blocks around it as schematic. The model rows compare the Verilog-A model with that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +156,43 @@ the blocks around it as schematic.
      - 0.27
      - 0.20
      - 0.16
+   * - Model gain against the transistors, magnitude, dB
+     - at most 0.5
+     - 0.032
+     - 0.019
+     - 0.020
+   * - IIP3 of the model at the pins, peak differential per tone, mV
+     - at least 250 (stretch)
+     - 1104
+     - 755
+     - 888
 
 The supply current at ff_hot is above 7 mA, where the specification sets no limit. At 105 C and
 1.65 V the gain is 10.92 dB at tt and 10.05 dB at ff, with least margins of 70.4 and 65.4 mV.
 
 .. image:: img/gain_corners.png
+
+Gain over temperature and supply
+--------------------------------
+
+``make gain-temperature`` runs the conv bench at -40, -10, 27, 60 and 105 C and at 1.65 and
+1.95 V for each of the three process corners, each keeping its own resistor and capacitor corner,
+and records every run in doc/data/gain_temperature.csv, failures too (run S1, at commit d289eef,
+whose circuits are those of R7). All 30 runs gave a figure. The gain stays between 10.05 dB (ff,
+1.65 V, 105 C) and 11.49 dB (ss, 1.95 V, 105 C). Fast silicon loses gain at the hot end, where
+the quad's overdrive grows against the fixed LO swing.
+
+.. image:: img/gain_temperature.png
+
+Compression
+-----------
+
+The compression bench steps the RF amplitude up by 1.4 times from 30 mV EMF until the gain falls
+1 dB below its value at 5 mV, then refines the crossing, in at most nine runs. The curve flattens
+and then drops where the PMOS cascode's current reaches zero on the peaks of the IF current, so
+the 1 dB point moves with the cascode current, which is least at ss_cold.
+
+.. image:: img/compression.png
 
 Offset trim
 -----------
@@ -148,7 +204,7 @@ bench takes the range and step from operating points at codes 0, 32 and 63 with 
 the untrimmed offset at code 32 with the half-LSB cell on from a short transient with the LO
 running and the RF quiet, averaged over ten LO periods. The first four rows are single runs without
 mismatch (run T1, ``signoff sim signoff/schimix.toml trim_range --corner C --samples 0`` at commit
-0af4e2f), and the last two are from the 30 samples of run R5. All are on the extracted core.
+0af4e2f), and the last two are from the 30 samples of run R7. All are on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +285,7 @@ balanced,
   by the gate noise, and the bench takes the whole charge through the device turning on, so this
   term is an upper bound.
 
-In R5 the parts were, in nV/rtHz at the pins:
+In R7 the parts were, in nV/rtHz at the pins:
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +318,8 @@ In R5 the parts were, in nV/rtHz at the pins:
      - 7.49
      - 8.00
      - 8.58
+
+.. image:: img/noise_parts.png
 
 The bench prints every part and, beside the figure, the first cut's all-at-10-MHz estimate with a
 flat 3 dB allowance (input_old_nv) as a conservative bound. The quad's white noise that leaks to
@@ -296,18 +354,243 @@ Start-up and trim
      - gain window, supply current averaged
 
 The bias settles in 0.16 to 0.27 us after the supply reaches 90 %, and the coupling gates in
-0.18 to 0.31 us (bias_start bench, R5).
+0.18 to 0.31 us (bias_start bench, R7).
 
 .. image:: img/system_tt.png
 
-The gain and whole-circuit plots are drawn by doc/plots.py from R5's own files (``make plots``
-on that run's folder).
+The gain, compression, noise, two-tone and whole-circuit plots are drawn by doc/plots.py from
+R7's own files (``make plots`` on that run's folder), and the temperature plot from S1's CSV.
+
+Behaviour model
+---------------
+
+model/schimix.va is a Verilog-A model of the whole IP for OpenVAF (``make model`` compiles it,
+and signoff loads the OSDI file in every run). It has the IP's analog pins, VDD, VSS, RFP, RFN,
+LOP, LON, IFP and IFN, plus the trim code T0 to T5 and HALF as inputs. It reads as the circuit's
+equations, in order from the pins:
+
+- Each pin sees a conductance and a capacitance to VSS (g_rf, c_rf, g_lo, c_lo), the couplings'
+  input admittance at 1.8 and 1.79 GHz, so the 50 ohm sources load the model as they load the
+  chip.
+- The gates see v_g = a_rf V(RFP, RFN) and v_lo = a_lo V(LOP, LON), the couplings' transfers.
+- The RF pair gives i_pair = i_sat tanh(gm v_g / i_sat).
+- The quad multiplies it by s = tanh(v_lo / v_sw), so each fold node takes i_pair s / 2.
+- The fold split passes k_fold of that current on, through a first-order pole at f_fold
+  (the fold capacitors and the cascodes' input).
+- Each branch current is i_branch +- i_os/2 less the folded signal, clipped smoothly at zero,
+  which is where the PMOS cascode cuts off.
+- The DAC adds i_lsb (63 - code) + i_half HALF to IFP and i_lsb code to IFN.
+- Each load is the diode's own law, I = (beta/2)(V - v_t)^2, that is V_GS = v_t +
+  sqrt(2 I / beta), beside c_out, and g_cross across IFP and IFN is the conductance that the
+  switching quad adds through the cascodes.
+
+The model uses no cross, timer, transition, idtmod or absdelay, since OpenVAF is continuous-time
+only. Logic inputs pass through a tanh of 50 mV width about VDD/2.
+
+The model bench (``measure.model``, decks in benches/model/) characterises every parameter at the
+run's corner from its blocks: the drawn core from its extraction, and the bias, couplings and DAC
+as schematic. The extracted netlist carries the schematic's names for the core's inner nets, so
+the bench copies the extracted core with the fold nets fp and fn brought out as ports and changes
+nothing else. It then runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Conditions
+     - Parameters
+   * - blocks_ac
+     - operating point, then AC of each coupling into the core's gates
+     - a_rf, g_rf, c_rf, a_lo, g_lo, c_lo, and the operating point that the other runs hold
+   * - fold
+     - quad held in one state, AC currents into the fold nodes and then the IF nodes
+     - k_fold, f_fold, c_out
+   * - blocks_dc
+     - fold and IF nodes held, gates swept +-300 mV
+     - gm, i_sat (tanh fitted within +-200 mV), i_lsb, i_half
+   * - load
+     - fold nodes free, IFP swept from 600 mV below to 80 mV above its operating point
+     - i_branch (at cut-off), beta and v_t (through the current and slope at the operating
+       point), i_os
+   * - quad
+     - RF and LO running as in conv, IF nodes held with a 10 mV differential probe at 20 MHz
+     - v_sw, from the quad's fundamental a1 = 2 I_IF / (gm v_g k_fold), and g_cross
+   * - conv_transistors and conv_model
+     - conv's deck through the run's netlist, and the model in the same conditions
+     - gain_error_db
+   * - two_tone_5000 and two_tone_10000
+     - the model with tones at 1.800 and 1.802 GHz of 5 and 10 mV EMF each
+     - iip3_mv, from the 5 mV run. The bench fails if the products do not grow as the third
+       power (slope 2.5 to 3.5)
+
+The quad run lets the fold nodes move, so the current that the quad passes between them at its
+crossings counts in a1, together with the loss in its common-source capacitance at 1.8 GHz. The
+parameters at each corner, from R7 (each run folder keeps them in model_parameters.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Unit
+     - ss_cold
+     - tt
+     - ff_hot
+   * - a_rf
+     - RF coupling, pins to gates at 1.8 GHz
+     - ratio
+     - 0.8902
+     - 0.8803
+     - 0.8672
+   * - g_rf
+     - RF pin conductance
+     - uS
+     - 1346
+     - 1287
+     - 1285
+   * - c_rf
+     - RF pin capacitance
+     - fF
+     - 980.6
+     - 955.8
+     - 941.3
+   * - a_lo
+     - LO coupling, pins to gates at 1.79 GHz
+     - ratio
+     - 0.9656
+     - 0.9618
+     - 0.9564
+   * - g_lo
+     - LO pin conductance
+     - uS
+     - 1079
+     - 1180
+     - 1305
+   * - c_lo
+     - LO pin capacitance
+     - fF
+     - 307.7
+     - 306
+     - 310.1
+   * - gm
+     - RF pair, differential transconductance
+     - mS
+     - 15.14
+     - 18.3
+     - 21.71
+   * - i_sat
+     - RF pair, tanh limit
+     - mA
+     - 1.682
+     - 2.892
+     - 5.347
+   * - v_sw
+     - quad, switching width
+     - mV
+     - 216.2
+     - 219.4
+     - 273.9
+   * - k_fold
+     - fold split at low frequency
+     - ratio
+     - 0.9481
+     - 0.9471
+     - 0.9338
+   * - f_fold
+     - fold split pole
+     - MHz
+     - 295.6
+     - 465.8
+     - 667.6
+   * - i_branch
+     - branch current into each load
+     - uA
+     - 186.8
+     - 369.5
+     - 667.6
+   * - i_os
+     - offset current, IFP less IFN
+     - nA
+     - -262.7
+     - -199
+     - -154.2
+   * - beta
+     - load, square-law beta
+     - mA/V^2
+     - 6.792
+     - 4.631
+     - 3.084
+   * - v_t
+     - load, threshold
+     - mV
+     - 632
+     - 545.9
+     - 431.9
+   * - c_out
+     - IF node capacitance of core and DAC
+     - fF
+     - 314.8
+     - 378.5
+     - 450.5
+   * - g_cross
+     - conductance across IFP and IFN
+     - uS
+     - 6.952
+     - 20.24
+     - 72.34
+   * - i_lsb
+     - DAC unit current
+     - uA
+     - 0.9249
+     - 1.51
+     - 2.501
+   * - i_half
+     - half-LSB cell current
+     - uA
+     - 0.9352
+     - 1.516
+     - 2.502
+
+The runs are without mismatch, so i_os is only the residual of the load law fitted on IFP and used
+on IFN, about 0.1 mV at the IF. With mismatch the same readout gives the sample's offset.
+
+The gain error is 0.032, 0.019 and 0.020 dB at ss_cold, tt and ff_hot (R7, model against the
+extracted core), against 0.5. The IIP3 from the two-tone run is 1104, 755 and 888 mV at the pins,
+peak differential per tone (stretch limit 250). It is the intercept of the weak nonlinearity (the
+pair's tanh and the loads' square law). The cascode cut-off is a hard limit that sets in at a peak
+IF current of about i_branch / k_fold per side, well below any IIP3 figure, so in use two tones
+whose sum peaks above the 1 dB point (76 mV at ss_cold) clip there. The model leaves out the fold
+split's dependence on the cascode current and the quad's own nonlinearity beyond s.
+
+.. image:: img/model_two_tone.png
+
+Calibration controller
+----------------------
+
+rtl/sar_ctrl.sv holds code 32 for four clocks after reset, then decides one bit per rising clock
+edge from the MSB down and moves the code on the falling edge, so the DAC has half a period to
+settle. Its testbench (tb/sar_ctrl_tb.sv, ``make logic``) runs it in Icarus against a behavioural
+trim loop (tb/analog_loop.sv) with the DAC step and half-LSB cell at their tt values (1.32 and
+0.66 mV), a comparator offset of +-1.14 mV and seeded noise of 0.1 mV sigma clipped at 4 sigma.
+It sweeps the IF offset from -48 to +48 mV in 0.25 mV steps for both comparator offsets, and adds
+22 searches interrupted by a reset at each falling edge on either clock phase, 792 cases in all.
+Each case's wait, trial bits, done and CMP_EN are checked edge by edge, and the final code must lie
+between the ideal codes for the comparator's offset +-0.4 mV, or at code 0 or 63 on the right side
+past the range. A reset test starts from unknown inputs and clock and counts unknown or floating
+output bits over twelve clocks after release and at the end of the search. In R7 the testbench
+reported 0 failures of 792 cases and the reset test 0 unknown bits.
+
+The controller goes through the kit's stock OpenROAD flow (flow/, platform sky130hd) in a
+60 x 60 um die: 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the core. The flow
+repairs at the slow and fast corners and the script times the routed design at each with its
+extracted parasitics and a 5 % derate at 10 MHz. In R7 the worst setup slack was 28.45 ns (slow
+corner), the worst hold slack 0.206 ns (fast corner), with no routing DRC or antenna violations.
 
 Layout
 ------
 
 The core is drawn by layout/mixer_core.py (``make layout``) and passes Magic's and KLayout's DRC and
-netgen's LVS in R5. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
+netgen's LVS in R7. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
 cascodes, the RF pair beside the quad, the tail pair, and the loads at the bottom.
 
 .. image:: img/mixer_core_layout.png

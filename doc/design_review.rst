@@ -187,3 +187,25 @@ names another run. Every row may name another run, as R8 does.
        point is searched in at most nine runs.
      - CI wall time in the README
      - R5 took 43 min 54 s on 8 cores; its system runs took 15.0 to 16.4 minutes each
+   * - V9
+     - A model whose output is the current i·s into 1/g_m,L, with a switching width from a DC sweep
+       and compression in a tanh of the RF pair, can't come within 0.5 dB at every corner. It
+       leaves out the fold split, misses the quad's common-source capacitance at 1.8 GHz, and
+       compresses in the RF pair while the transistors compress where the PMOS cascode cuts off.
+     - serious
+     - model/schimix.va follows the circuit's equations: coupling transfer and pin admittance,
+       the pair's tanh law, a tanh switching function whose fundamental comes from a transient of
+       the quad at 1.79 GHz with its source capacitance and the folded load attached, a first-order
+       fold split, a branch current clipped smoothly at zero, the diode law beside C_out, and the
+       offset and DAC currents. The model bench characterises each from its block at the run's
+       corner.
+     - model_gain_error row, every corner
+     - 0.032, 0.019 and 0.020 dB at ss_cold, tt and ff_hot (run R7), against 0.5
+   * - V10
+     - iip3 is a stretch row and gates nothing, so a planted fault aimed at it can never be caught.
+     - moderate
+     - The model's fault rf_coupling_on_lo_bias is aimed at model_gain_error. It ties the RF
+       coupling's bias to VLO in the chain that the transistors' conversion run uses, which the
+       model's block runs don't use.
+     - fault rf_coupling_on_lo_bias
+     - caught in R7

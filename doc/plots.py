@@ -132,7 +132,7 @@ def noise_plot(folder):
     axes.set_xticks(np.arange(len(NOISE_PARTS)), [label for _, label in NOISE_PARTS], fontsize=7)
     axes.set_ylabel("input-referred, nV/rtHz")
     axes.legend(fontsize=7)
-    axes.set_title("Noise estimate at 10 MHz by part, extracted core", fontsize=9)
+    axes.set_title("Noise estimate at 10 MHz by part, extracted core\n(first three parts before the (pi/2)^2 factor)", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "noise_parts.png", dpi=100)
 

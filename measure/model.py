@@ -30,8 +30,8 @@ CIRCUIT_INCLUDE = re.compile(r"""^\s*\.include\s+["']?[^"'\s]*circuits/""", re.I
 def probe_core(netlist_text, source):
     """mixer_core renamed mixer_core_probe, with its fold nodes FP and FN brought out as ports.
 
-    Only the port list changes, so the extracted devices and capacitances stay as they are. The fold
-    nets keep their names in the extraction because they are labelled in the layout.
+    Only the port list changes, so the extracted devices and capacitances stay as they are. The
+    extracted netlist carries the schematic's names for the core's inner nets, fp and fn among them.
     """
     lines = netlist_text.splitlines()
     starts = [index for index, line in enumerate(lines) if SUBCKT.match(line)]

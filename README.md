@@ -26,60 +26,70 @@ with the LO running.
 Results
 -------
 
-Every figure below comes from run R5: `.ci/run` on a clean clone of commit 0af4e2f with an empty
-HOME, which ran pytest (127 passed), `signoff run signoff/schimix.toml` (SIGNOFF OPEN, everything
-that failed is in signoff/pending) and `signoff run signoff/mixer_core.toml` (SIGNOFF PASS). The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.95 V, 105 C, low).
+Every figure below comes from run R7: `.ci/run` on a clean clone of commit afef317 with an empty
+HOME, which ran pytest (141 passed), `signoff run signoff/schimix.toml` (SIGNOFF PASS: spec 24 of
+24, goals 3 of 3, planted faults 3 of 3 caught) and `signoff run signoff/mixer_core.toml` (SIGNOFF
+PASS). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.95 V, 105 C, low). The lock was not compared there, since a clean clone has
+no lock beside it. `signoff lock` in the working checkout reports LOCK PASS.
 
 The mixer core is simulated from its extracted layout in every bench. The bias, couplings, trim
-DAC, comparator and the kit's standard cells around it are schematic, so signoff's table says
-"met on the schematic" for the mix. The run folders show the flat extracted core (164 devices) in
-each deck's cells.
+DAC, comparator and the kit's standard cells around it are schematic, so signoff's table says "met
+on the schematic" for the mix. In the Source column, "extracted" means that mix, "model" the
+Verilog-A model, and "RTL" and "routed" the controller's testbench and its routed layout.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Conversion gain, dB | at least 8 | 11.17 | 10.90 | 10.40 | conv |
-| Gain spread over the corners, dB | at most 3 | 0.77 | | | conv |
-| Whole-circuit gain after start-up and trim, dB | at least 8 | 11.11 | 10.81 | 10.36 | system |
-| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 1.78 | 1.74 | system |
-| IF offset before trim, largest of 6 samples, mV | printed | | 7.80 | 9.03 | system |
-| Input 1 dB compression at the pins, mV peak differential | at least 50 | 120.7 | 76.4 | 182.7 | compression |
-| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.79 | 5.36 | 6.62 | noise |
-| Supply current while mixing, mA | at most 7 at tt | 4.88 | 2.96 | 8.16 | system |
-| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.14 | | | comparator |
-| Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.58 | 0.63 | bias_loop |
-| Bias start-up, us | at most 0.4 | 0.20 | 0.27 | 0.16 | bias_start |
-| Coupling gates settled, us (project row) | at most 0.4 | 0.23 | 0.31 | 0.18 | bias_start |
-| Least saturation margin of the stacked devices, mV (project row) | at least 50 | 69.9 | 55.2 | 92.7 | headroom |
-| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.92 | | | conv |
-| Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 70.4 | | | headroom |
-| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 138.8 | | | compression |
-| Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 10.05 | conv |
-| Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 65.4 | headroom |
-| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 61.0 | | compression |
-| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 24.3 | 52.4 | trim_range |
-| Untrimmed IF offset sigma, 30 samples, mV | printed | | 3.42 | 4.48 | trim_range |
-| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 10.6 | 34.4 | trim_range |
-| Conversion gain of the core alone, dB (signoff/mixer_core.toml, netlist "layout") | at least 8 | 11.17 | 10.90 | 10.40 | conv |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Conversion gain, dB | at least 8 | 11.17 | 10.90 | 10.40 | extracted | conv |
+| Gain spread over the corners, dB | at most 3 | 0.77 | | | extracted | conv |
+| Whole-circuit gain after start-up and trim, dB | at least 8 | 11.11 | 10.81 | 10.36 | extracted | system |
+| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 1.78 | 1.74 | extracted | system |
+| IF offset before trim, largest of 6 samples, mV | printed | | 7.80 | 9.03 | extracted | system |
+| Input 1 dB compression at the pins, mV peak differential | at least 50 | 120.7 | 76.4 | 182.7 | extracted | compression |
+| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.79 | 5.36 | 6.62 | extracted | noise |
+| Supply current while mixing, mA | at most 7 at tt | 4.88 | 2.96 | 8.16 | extracted | system |
+| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.14 | | | extracted | comparator |
+| Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.58 | 0.63 | schematic | bias_loop |
+| Bias start-up, us | at most 0.4 | 0.20 | 0.27 | 0.16 | schematic | bias_start |
+| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.019 | 0.032 | 0.020 | model and extracted | model |
+| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 755 | 1104 | 888 | model | model |
+| Controller testbench failures, of 792 cases | at most 0 | 0 | | | RTL | logic |
+| Controller outputs unknown after reset | at most 0 | 0 | | | RTL | logic |
+| Worst setup slack, slow and fast corners, 5 % derate, ns | at least 0 | 28.45 | | | routed | flow |
+| Worst hold slack, slow and fast corners, 5 % derate, ns | at least 0 | 0.206 | | | routed | flow |
+| Routing DRC and antenna violations | at most 0 | 0 | | | routed | flow |
+| Coupling gates settled, us (project row) | at most 0.4 | 0.23 | 0.31 | 0.18 | schematic | bias_start |
+| Least saturation margin of the stacked devices, mV (project row) | at least 50 | 69.9 | 55.2 | 92.7 | extracted | headroom |
+| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.92 | | | extracted | conv |
+| Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 70.4 | | | extracted | headroom |
+| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 138.8 | | | extracted | compression |
+| Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 10.05 | extracted | conv |
+| Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 65.4 | extracted | headroom |
+| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 61.0 | | extracted | compression |
+| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 24.3 | 52.4 | extracted | trim_range |
+| Untrimmed IF offset sigma, 30 samples, mV | printed | | 3.42 | 4.48 | extracted | trim_range |
+| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 10.6 | 34.4 | extracted | trim_range |
+| Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 11.17 | 10.90 | 10.40 | extracted | conv |
 
-The supply current at ss_cold and ff_hot is printed by the same runs, where no row applies. The
-noise figure is the three-part estimate of doc/datasheet.rst. Beside it the bench prints the first
-cut's all-at-10-MHz estimate with a flat 3 dB allowance, 8.00 / 7.49 / 8.58 nV/rtHz. The planted
-faults startup_never_fires (bias_start) and cascode_well_on_vdd (LVS of the drawn core) were both
-caught in R5. The crossings outside CI are in doc/crossings.rst, from run X1.
+The bias benches run the bias block alone, which is schematic. The supply current at ss_cold and
+ff_hot is printed by the same runs, where no row applies. The noise figure is the three-part
+estimate of doc/datasheet.rst. Beside it the bench prints the first cut's all-at-10-MHz estimate
+with a flat 3 dB allowance, 8.00 / 7.49 / 8.58 nV/rtHz. The planted faults startup_never_fires
+(bias_start), logic_wrong_sense (logic), rf_coupling_on_lo_bias (model_gain_error) and
+cascode_well_on_vdd (LVS of the drawn core) were all caught in R7. The crossings outside CI are in
+doc/crossings.rst, from run X1, and the gain from -40 to 105 C at 1.65 and 1.95 V is in
+doc/data/gain_temperature.csv, from run S1 (`make gain-temperature`, 30 runs, none failed, 10.05
+to 11.49 dB).
 
-Not built yet, and listed in signoff/pending: the Verilog-A model with its rows, the controller's
-own bench, reset test and flow, and the planted faults in the logic and for the model. One crossing
-outside CI, slow silicon with low resistors at 105 C and 1.65 V, leaves the RF pair 23 mV below
-saturation and is listed there too.
+Open, and listed in signoff/pending: one crossing outside CI, slow silicon with low resistors at
+105 C and 1.65 V, leaves the RF pair 23 mV below saturation on the extracted core (gain there
+10.5 dB). No attempt to mend it has been made yet.
 
-R5 took 43 min 54 s of wall time on 8 cores, with the package installs. Its 248 ngspice runs add up
-to 330 minutes, taken from each run's deck and log file times. That sum counts each run's wall
-time under a full machine, so it bounds the CPU time from above. The 15 whole-circuit runs on the
-extracted core took 15.0 to 16.4 minutes each and are most of that time, since the 1.55 us
-transient keeps its 5 ps step across 164 core devices. The system bench allows 30 minutes a run.
-One extracted system run at tt, with three other runs beside it, took 13.9 minutes.
+R7 took 55 min 49 s of wall time on 8 cores, with the package installs, and 403 CPU minutes (user
+398.6 and system 4.4, from bash's `time` around `.ci/run`, which counts every child process). The
+15 whole-circuit runs on the extracted core are most of that, since the 1.55 us transient keeps its
+5 ps step across 164 core devices. The system bench allows 30 minutes a run. CI is over its
+30-minute aim, and the system run is the lever for bringing it down.
 
 Drawn core
 ----------
@@ -100,7 +110,7 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make layout-image`)
 `signoff/mixer_core.toml` checks the drawn core alone: Magic's and KLayout's DRC, LVS in netgen, and
 the conversion gain of the extracted core with the bias, couplings and trim DAC as schematic
 (benches/conv.sp). Its planted fault ties the well of the cascode XMCP to VDD, and LVS catches it.
-In R5 it ended SIGNOFF PASS (area 14069 um2). The main configuration lists mixer_core with the
+In R7 it ended SIGNOFF PASS (area 14069 um2). The main configuration lists mixer_core with the
 same layout in place of its three children, so every bench there simulates the extracted core.
 Benches read only labelled nets of the core. The saturation margins, the compression search's
 cascode current and the noise bench's groups find their devices by the nets on their terminals
@@ -109,7 +119,8 @@ cascode current and the noise bench's groups find their devices by the nets on t
 Set-up and use
 --------------
 
-The project needs the tools of this machine kind: ngspice 45 with XSPICE d_cosim, Icarus Verilog,
+The project needs the tools of this machine kind: ngspice 45 with XSPICE d_cosim and OSDI,
+OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic,
 Python 3 with numpy, scipy and pytest, and the SKY130 PDK under `$PDK_ROOT`. It also needs
 `signoff`, the sign-off command installed on this machine. signoff runs every bench of
 `signoff/schimix.toml` at each corner and holds the figures to the specification's limits, which
@@ -123,7 +134,14 @@ make demo       # builds the controller's d_cosim image, then the whole-circuit 
 make layout     # draws build/layout/mixer_core.gds (needs $PYTHON_EXE with klayout, and magic)
 make test       # pytest, then signoff run on both configurations, then the open items
 make crossings  # each block's shortest bench at the crossings of doc/crossings.rst, outside CI
+make model      # compiles model/schimix.va with OpenVAF into build/model/schimix.osdi
+make logic      # the controller's testbench and reset test in Icarus
+make gain-temperature  # conv over -40 to 105 C and 1.65 and 1.95 V at three corners, outside CI
+make plots      # the datasheet's plots from build/signoff/schimix and doc/data
 ```
+
+The controller's flow runs as the flow bench of signoff (`bash flow/run.sh`), which builds it from
+the RTL in the run's own folder.
 
 `make demo` prints the gain, both offsets, the trim code and the supply current of one
 whole-circuit run at the typical corner, with six mismatch samples beside it. `.ci/run` installs
@@ -136,11 +154,14 @@ Layout of the project
 |---|---|
 | circuits/ | hand-written SPICE subcircuits, one block a file |
 | rtl/ | the SAR controller in SystemVerilog |
+| tb/ | the controller's self-checking testbench, its behavioural trim loop and the reset test |
+| flow/ | the controller's OpenROAD flow: config.mk, SDC, the run script and its timing scripts |
+| model/ | the Verilog-A behaviour model |
 | benches/ | ngspice decks for each row of the specification, and the d_cosim harness |
-| measure/ | FFT gain, compression search, offset readout, noise estimate, saturation margins and the netlist reader (Python), tested in tests/ |
+| measure/ | FFT gain, compression search, offset readout, noise estimate, saturation margins, the netlist reader and the model's characterisation (Python), tested in tests/ |
 | layout/ | the mixer core's layout script and the script for its picture |
 | tests/ | pytest of measure/, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | the configuration of the crossings run outside CI (make crossings) |
-| doc/ | datasheet, design review, crossings and design failures |
+| doc/ | datasheet, design review, crossings and design failures, the plots' script, the sweep script and its data |
 | mk/ | make fragments |
