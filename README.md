@@ -112,9 +112,10 @@ the conversion gain of the extracted core with the bias, couplings and trim DAC 
 (benches/conv.sp). Its planted fault ties the well of the cascode XMCP to VDD, and LVS catches it.
 In R7 it ended SIGNOFF PASS (area 14069 um2). The main configuration lists mixer_core with the
 same layout in place of its three children, so every bench there simulates the extracted core.
-Benches read only labelled nets of the core. The saturation margins, the compression search's
-cascode current and the noise bench's groups find their devices by the nets on their terminals
-(measure/netlist.py and measure/core.py).
+Benches read only labelled nets of the core. The model bench also uses the fold nets fp and fn,
+which the extracted netlist names after the schematic, as ports of a copy of that netlist. The
+saturation margins, the compression search's cascode current and the noise bench's groups find
+their devices by the nets on their terminals (measure/netlist.py and measure/core.py).
 
 Set-up and use
 --------------
