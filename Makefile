@@ -44,6 +44,6 @@ layout-image: layout
 clean:
 	rm -rf build spec
 
-# datasheet plots from the last sign-off run
+# datasheet plots from the last sign-off run; RUN names it in the titles
 plots:
-	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/schimix
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/schimix $(RUN)

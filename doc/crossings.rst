@@ -111,3 +111,43 @@ still holds at 10.5 dB. The case is listed in signoff/pending as headroom_ss_hot
 The fast, hot, low-supply corner is held in CI by the rows gain_ff_hot_low and
 sat_least_ff_hot_low, and typical silicon there by gain_tt_hot_low, sat_least_tt_hot_low and
 compression_tt_hot_low.
+
+Attempts at the slow, hot, low-supply case
+------------------------------------------
+
+The headroom bench gives every stacked device's margin in seconds, so three changes were tried on
+scratch copies of the circuit at commit 92e47a2 with ``signoff sim`` (the crossing with ``--corner
+ss_cold_rc_low --at temp=105 --at vdd=1.65``, and the three CI corners without mismatch). The least
+margin there starts at -23.1 mV in the RF pair, with 497 mV in the quad, 78 mV in the tail and
+58 mV in the tail cascode. At ss_cold the tail and tail cascode have only 55 and 57 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Crossing, least margin, mV
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1. RF gate replica resistor from 18.9 to 17.2 um long (VRF about 30 mV lower)
+     - 12.4 (RF pair)
+     - 43.2
+     - 35.5
+     - 49.6
+   * - 2. as 1, and the tail cascode's replica resistor from 7.4 to 6.6 um
+     - 13.3 (RF pair)
+     - 52.6
+     - 43.2
+     - 68.3
+   * - 3. LO coupling biased from VDD in place of VLO
+     - 67.6 (tail cascode)
+     - 70.0
+     - 55.4
+     - 93.6
+
+Moving the tail node down only trades the RF pair's margin against the tail's, which ss_cold
+can't spare. The room is above the RF pair, where the quad has half a volt, but VLO can't rise
+past its PMOS source's V_dsat below VDD. Attempt 3 gives the quad that room, and the VLO replica
+and its 24 I_REF would go. It has not been adopted. The LO would then peak 0.2 V above VDD at the
+quad's gates, which needs a look at the devices' gate voltage limits, and the gain, noise,
+compression, start-up and whole-circuit benches would all have to run again at every corner.

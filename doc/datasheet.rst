@@ -359,7 +359,7 @@ The bias settles in 0.16 to 0.27 us after the supply reaches 90 %, and the coupl
 .. image:: img/system_tt.png
 
 The gain, compression, noise, two-tone and whole-circuit plots are drawn by doc/plots.py from
-R7's own files (``make plots`` on that run's folder), and the temperature plot from S1's CSV.
+R7's own files (``make plots RUN=R7`` on that run's folder), and the temperature plot from S1's CSV.
 
 Behaviour model
 ---------------
@@ -581,7 +581,8 @@ output bits over twelve clocks after release and at the end of the search. In R7
 reported 0 failures of 792 cases and the reset test 0 unknown bits.
 
 The controller goes through the kit's stock OpenROAD flow (flow/, platform sky130hd) in a
-60 x 60 um die: 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the core. The flow
+60 x 60 um die. In R7 it placed 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the
+core. The flow
 repairs at the slow and fast corners and the script times the routed design at each with its
 extracted parasitics and a 5 % derate at 10 MHz. In R7 the worst setup slack was 28.45 ns (slow
 corner), the worst hold slack 0.206 ns (fast corner), with no routing DRC or antenna violations.

@@ -208,4 +208,4 @@ names another run. Every row may name another run, as R8 does.
        coupling's bias to VLO in the chain that the transistors' conversion run uses, which the
        model's block runs don't use.
      - fault rf_coupling_on_lo_bias
-     - caught in R7
+     - caught in R7, gain error 1.64 to 3.00 dB over the three corners

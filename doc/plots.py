@@ -16,6 +16,7 @@ from measure.waveform import read_table, tone, window
 
 LO_PERIOD = 1 / 1.79e9
 IMAGES = Path(__file__).resolve().parent / "img"
+RUN = {"name": "the last sign-off run"}
 
 
 def lo_average(time, value, step=2e-9):
@@ -42,7 +43,7 @@ def system_plot(folder):
     lower.set_ylabel("trim code")
     lower.set_xlabel("time, us")
     lower.grid(alpha=0.3)
-    figure.suptitle("Whole-circuit run at tt, extracted core: start-up, trim, then mixing", fontsize=10)
+    figure.suptitle(f"Whole-circuit run at tt, extracted core, {RUN['name']}: start-up, trim, then mixing", fontsize=10)
     figure.tight_layout()
     figure.savefig(IMAGES / "system_tt.png", dpi=90)
 
@@ -56,7 +57,7 @@ def gain_plot(folder):
     axes.set_ylabel("conversion gain, dB")
     axes.set_ylim(0, 14)
     axes.legend(loc="lower right", fontsize=8)
-    axes.set_title("conv bench, extracted core", fontsize=10)
+    axes.set_title(f"conv bench, extracted core, {RUN['name']}", fontsize=10)
     figure.tight_layout()
     figure.savefig(IMAGES / "gain_corners.png", dpi=90)
 
@@ -110,7 +111,7 @@ def compression_plot(folder):
     axes.set_ylabel("conversion gain, dB")
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, loc="lower left")
-    axes.set_title("Compression search, transistors, extracted core", fontsize=9)
+    axes.set_title(f"Compression search, extracted core, {RUN['name']}", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "compression.png", dpi=100)
 
@@ -132,7 +133,7 @@ def noise_plot(folder):
     axes.set_xticks(np.arange(len(NOISE_PARTS)), [label for _, label in NOISE_PARTS], fontsize=7)
     axes.set_ylabel("input-referred, nV/rtHz")
     axes.legend(fontsize=7)
-    axes.set_title("Noise estimate at 10 MHz by part, extracted core\n(first three parts before the (pi/2)^2 factor)", fontsize=9)
+    axes.set_title(f"Noise estimate at 10 MHz by part, extracted core, {RUN['name']}\n(first three parts before the (pi/2)^2 factor)", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "noise_parts.png", dpi=100)
 
@@ -150,7 +151,7 @@ def two_tone_plot(folder, corner="tt", amplitude_uv=5000):
     axes.set_xlabel("IF frequency, MHz")
     axes.set_ylabel("V(IFP) - V(IFN), dBV peak")
     axes.grid(alpha=0.3)
-    axes.set_title(f"Model, two tones of {amplitude_uv / 1e3:g} mV EMF at {corner}: IIP3 {iip3:.0f} mV", fontsize=9)
+    axes.set_title(f"Model, {RUN['name']}, two tones of {amplitude_uv / 1e3:g} mV EMF at {corner}: IIP3 {iip3:.0f} mV", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "model_two_tone.png", dpi=100)
 
@@ -175,6 +176,8 @@ def _values(folder, row):
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/schimix")
+    if len(sys.argv) > 2:
+        RUN["name"] = f"run {sys.argv[2]}"
     IMAGES.mkdir(exist_ok=True)
     system_plot(folder)
     gain_plot(folder)

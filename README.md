@@ -76,14 +76,18 @@ ff_hot is printed by the same runs, where no row applies. The noise figure is th
 estimate of doc/datasheet.rst. Beside it the bench prints the first cut's all-at-10-MHz estimate
 with a flat 3 dB allowance, 8.00 / 7.49 / 8.58 nV/rtHz. The planted faults startup_never_fires
 (bias_start), logic_wrong_sense (logic), rf_coupling_on_lo_bias (model_gain_error) and
-cascode_well_on_vdd (LVS of the drawn core) were all caught in R7. The crossings outside CI are in
+cascode_well_on_vdd (LVS of the drawn core) were all caught in R7. The model's fault left the gain
+error at 1.64 to 3.00 dB over the three corners, and the logic fault failed all 792 cases. The crossings outside CI are in
 doc/crossings.rst, from run X1, and the gain from -40 to 105 C at 1.65 and 1.95 V is in
 doc/data/gain_temperature.csv, from run S1 (`make gain-temperature`, 30 runs, none failed, 10.05
 to 11.49 dB).
 
 Open, and listed in signoff/pending: one crossing outside CI, slow silicon with low resistors at
 105 C and 1.65 V, leaves the RF pair 23 mV below saturation on the extracted core (gain there
-10.5 dB). No attempt to mend it has been made yet.
+10.5 dB). Of three recorded attempts (doc/crossings.rst), the two bias shifts give the margin back
+only at ss_cold's expense, and biasing the LO coupling from VDD clears it (67.6 mV) but is not
+adopted yet, because the LO would then peak above VDD at the quad's gates and every bench would
+need running again.
 
 R7 took 55 min 49 s of wall time on 8 cores, with the package installs, and 403 CPU minutes (user
 398.6 and system 4.4, from bash's `time` around `.ci/run`, which counts every child process). The
