@@ -179,8 +179,7 @@ Gain over temperature and supply
 1.95 V for each of the three process corners, each keeping its own resistor and capacitor corner,
 and records every run in doc/data/gain_temperature.csv, failures too (run S1, at commit d289eef,
 whose circuits are those of R7). All 30 runs gave a figure. The gain stays between 10.05 dB (ff,
-1.65 V, 105 C) and 11.49 dB (ss, 1.95 V, 105 C). Fast silicon loses gain at the hot end, where
-the quad's overdrive grows against the fixed LO swing.
+1.65 V, 105 C) and 11.49 dB (ss, 1.95 V, 105 C). Fast silicon loses the most gain at the hot end.
 
 .. image:: img/gain_temperature.png
 
@@ -188,9 +187,11 @@ Compression
 -----------
 
 The compression bench steps the RF amplitude up by 1.4 times from 30 mV EMF until the gain falls
-1 dB below its value at 5 mV, then refines the crossing, in at most nine runs. The curve flattens
-and then drops where the PMOS cascode's current reaches zero on the peaks of the IF current, so
-the 1 dB point moves with the cascode current, which is least at ss_cold.
+1 dB below its value at 5 mV, then refines the crossing, in at most nine runs, and prints the
+least PMOS cascode current of the run nearest the answer. In R7 that current falls from 321 to
+3.4 uA at tt and from 156 to 0.6 uA at ss_cold, so there the gain drops where the cascode cuts off
+on the peaks of the IF current. At ff_hot 49 uA of 600 uA is left, so the fast corner compresses
+before cut-off.
 
 .. image:: img/compression.png
 
@@ -557,9 +558,9 @@ on IFN, about 0.1 mV at the IF. With mismatch the same readout gives the sample'
 The gain error is 0.032, 0.019 and 0.020 dB at ss_cold, tt and ff_hot (R7, model against the
 extracted core), against 0.5. The IIP3 from the two-tone run is 1104, 755 and 888 mV at the pins,
 peak differential per tone (stretch limit 250). It is the intercept of the weak nonlinearity (the
-pair's tanh and the loads' square law). The cascode cut-off is a hard limit that sets in at a peak
-IF current of about i_branch / k_fold per side, well below any IIP3 figure, so in use two tones
-whose sum peaks above the 1 dB point (76 mV at ss_cold) clip there. The model leaves out the fold
+pair's tanh and the loads' square law). The cascode cut-off is a hard limit that sets in where the
+quad's current into one fold node peaks at about i_branch / k_fold, well below any IIP3 figure, so
+two tones whose summed peak nears the single-tone 1 dB point (76 mV at ss_cold) are clipped there. The model leaves out the fold
 split's dependence on the cascode current and the quad's own nonlinearity beyond s.
 
 .. image:: img/model_two_tone.png
@@ -582,8 +583,7 @@ reported 0 failures of 792 cases and the reset test 0 unknown bits.
 
 The controller goes through the kit's stock OpenROAD flow (flow/, platform sky130hd) in a
 60 x 60 um die. In R7 it placed 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the
-core. The flow
-repairs at the slow and fast corners and the script times the routed design at each with its
+core. The flow repairs at the slow and fast corners and the script times the routed design at each with its
 extracted parasitics and a 5 % derate at 10 MHz. In R7 the worst setup slack was 28.45 ns (slow
 corner), the worst hold slack 0.206 ns (fast corner), with no routing DRC or antenna violations.
 

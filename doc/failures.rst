@@ -202,6 +202,6 @@ extra conductance, which the model places across IFP and IFN (g_cross). The erro
 Controller synthesised for a 100 ps clock
 -----------------------------------------
 
-The first pass of the flow read the SDC's ``-period 100`` for ABC as 100 ps and synthesised the
-controller for speed. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS to 100000, so synthesis works
-to the 10 MHz clock that the SDC gives the timing.
+While flow/config.mk was written, the flow read the SDC's ``-period 100`` for ABC as 100 ps and
+synthesised the controller for speed. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS to 100000,
+so synthesis works to the 10 MHz clock that the SDC gives the timing.

@@ -182,7 +182,6 @@ class Bench:
         admittance = 2 / if_transfer - (2 / BENCH_LOAD_R + 2j * math.pi * frequency * BENCH_LOAD_C)
         at = int(np.argmin(np.abs(frequency - 100e6)))
         self.parameters["c_out"] = max(float(admittance[at].imag / (2 * math.pi * frequency[at])), 0.0)
-        self.g_out = float(admittance[0].real)
         self.held_admittance = complex(np.interp(PROBE, frequency, admittance.real),
                                        np.interp(PROBE, frequency, admittance.imag))
 
@@ -242,20 +241,22 @@ def model_params(parameters):
     return {**parameters, "i_soft": 0.01 * parameters["i_branch"], "v_soft": 10e-3}
 
 
+def conversion_gain(bench, name, body, params):
+    """Gain in dB of one conversion run, over conv's own window of one IF period."""
+    folder = bench.runner.folder_for(name)
+    bench.runner.run(folder, name.replace("_", ", "), body, {"vdd": bench.vdd, **params})
+    gain, _, _ = conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
+    return gain
+
+
 def transistor_conv(bench, deck):
     """conv's deck through the run's own netlist; its includes of the circuits are the netlist's to give."""
     body = "\n".join(line for line in deck_body(deck).splitlines() if not CIRCUIT_INCLUDE.match(line))
-    folder = bench.runner.folder_for("conv_transistors")
-    bench.runner.run(folder, "conversion, transistors", body, {"vdd": bench.vdd})
-    gain, _, _ = conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
-    return gain
+    return conversion_gain(bench, "conv_transistors", body, {})
 
 
 def model_conv(bench, deck):
-    folder = bench.runner.folder_for("conv_model")
-    bench.runner.run(folder, "conversion, model", deck_body(deck), {"vdd": bench.vdd, **model_params(bench.parameters)})
-    gain, _, _ = conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
-    return gain
+    return conversion_gain(bench, "conv_model", deck_body(deck), model_params(bench.parameters))
 
 
 def two_tone(bench, deck, amp):
@@ -282,6 +283,7 @@ def main(argv=None):
     parser.add_argument("--amp", type=float, default=10e-3, help="RF EMF of the quad run, V")
     parser.add_argument("--alo", type=float, default=0.4, help="LO EMF, V")
     parser.add_argument("--probe", type=float, default=10e-3, help="differential IF probe of the quad run, V")
+    # Two tones of 10 mV each already bring the branch near cut-off at ss_cold.
     parser.add_argument("--tones", type=float, nargs=2, default=[5e-3, 10e-3], help="EMF of each tone, two runs, V")
     arguments = parser.parse_args(argv)
     decks = Path(arguments.decks)

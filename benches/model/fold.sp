@@ -4,8 +4,9 @@ Schimix model: fold split and IF admittance, quad held in one state
 VDD vdd 0 {vdd}
 XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
 
-* Balanced, the quad passes fold current across to the other side through its off pair,
-* so it is held switched, as it is for most of each LO cycle.
+* Balanced, the quad passes fold current across to the other side through each pair's second
+* device, so it is held switched, as it is for most of each LO cycle. 0.3 V is past the LO's
+* 0.19 V peak at the gates.
 VGP gp 0 {op_vrf}
 VGN gn 0 {op_vrf}
 VLP lp 0 {op_vlo + 0.3}

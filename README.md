@@ -77,8 +77,8 @@ estimate of doc/datasheet.rst. Beside it the bench prints the first cut's all-at
 with a flat 3 dB allowance, 8.00 / 7.49 / 8.58 nV/rtHz. The planted faults startup_never_fires
 (bias_start), logic_wrong_sense (logic), rf_coupling_on_lo_bias (model_gain_error) and
 cascode_well_on_vdd (LVS of the drawn core) were all caught in R7. The model's fault left the gain
-error at 1.64 to 3.00 dB over the three corners, and the logic fault failed all 792 cases. The crossings outside CI are in
-doc/crossings.rst, from run X1, and the gain from -40 to 105 C at 1.65 and 1.95 V is in
+error at 1.64 to 3.00 dB over the three corners, and the logic fault failed all 792 cases. The
+crossings outside CI are in doc/crossings.rst, from run X1, and the gain from -40 to 105 C at 1.65 and 1.95 V is in
 doc/data/gain_temperature.csv, from run S1 (`make gain-temperature`, 30 runs, none failed, 10.05
 to 11.49 dB).
 
