@@ -47,7 +47,7 @@ XRRF VRR VSS VSS sky130_fd_pr__res_high_po W=6.1 L=18.9
 * LO gate level: a quad-density diode on 0.70 V, the RF drains at tt. 24 I_REF (about 540 uA)
 * on 1.3 kohm, so at 105 C and 1.65 V its PMOS leaves saturation with VLO still 0.14 V below VDD
 XMPL VLO PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=384 L=0.5 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42
-XMLO VLO VLO VLR VSS sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+XMLO VLO VLO VLR VSS sky130_fd_pr__nfet_01v8 W=192 L=0.15 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=5.52 L=20.7
 
 * PMOS cascode gate: a divider from VDD to a load replica puts PMID about halfway between VDD and

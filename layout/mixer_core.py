@@ -12,7 +12,7 @@ SIZES = {
     "rf_pair": (320, 0.5),          # XMP, XMN
     "tail_cascode": (600, 0.5),     # XMC
     "tail": (600, 0.5),             # XMT
-    "quad": (120, 0.15),            # XM1 to XM4
+    "quad": (240, 0.15),            # XM1 to XM4
     "pmos_source": (585, 0.5),      # XMSP, XMSN
     "pmos_cascode": (192, 0.15),     # XMCP, XMCN
     "load": (22, 1.0),              # XMLP, XMLN
