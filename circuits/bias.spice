@@ -44,11 +44,13 @@ XMPR VRF PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=64 ad=37.12 as=38.28
 XMRF VRF VRF VRR VSS sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 XRRF VRR VSS VSS sky130_fd_pr__res_high_po W=6.1 L=18.9
 
-* LO gate level: a quad-density diode on 0.70 V, the RF drains at tt. 24 I_REF (about 540 uA)
-* on 1.3 kohm, so at 105 C and 1.65 V its PMOS leaves saturation with VLO still 0.14 V below VDD
+* LO gate level: a quad-density diode on about 2.1 kohm, which asks for more than the PMOS source
+* can give, so the PMOS runs just out of saturation and VLO sits 0.07 to 0.11 V below VDD at every
+* corner. The RF drains then get the quad's whole surplus, which slow silicon with low resistors at
+* 105 C and 1.65 V needs
 XMPL VLO PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=384 L=0.5 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42
 XMLO VLO VLO VLR VSS sky130_fd_pr__nfet_01v8 W=192 L=0.15 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
-XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=5.52 L=20.7
+XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=5.52 L=34
 
 * PMOS cascode gate: a divider from VDD to a load replica puts PMID about halfway between VDD and
 * the IF level, and a cascode-density diode hangs PCAS below it, so the fold node sits at PMID.
