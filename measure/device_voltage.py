@@ -102,12 +102,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        terminals, found, highest = run(arguments.deck, arguments.instance, arguments.f_lo, arguments.settle,
-                               arguments.periods)
+        terminals, found, highest = run(arguments.deck, arguments.instance, arguments.f_lo,
+                                        arguments.settle, arguments.periods)
         picks = {kind: worst(found, kind) for kind in KINDS}
     except MeasureError as error:
         return fail(parser.prog, error)
 
+    # The extraction draws some fingers with drain and source swapped, so a group's largest |V_GS|
+    # and |V_GD| come out alike.
     groups = {}
     for name in found:
         groups.setdefault(role(terminals, name), []).append(name)
