@@ -15,6 +15,7 @@ include mk/cosim.mk
 include mk/crossings.mk
 include mk/logic.mk
 include mk/sweep.mk
+include mk/convergence.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all

@@ -5,10 +5,12 @@ Schimix conv: 1.8 GHz to 10 MHz conversion gain
 .include ../circuits/trim_dac.spice
 .include chain.spice
 .param amp=10m alo=0.4
+* largest time step; a convergence run sets it with --at max_step=...
+.param max_step=5p
 
 .options method=gear maxord=2
 .save v(ifp) v(ifn) v(rfp) v(rfn)
-.tran 5p 120n 0 5p
+.tran 5p 120n 0 {max_step}
 
 .control
 set num_threads=1

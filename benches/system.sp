@@ -3,6 +3,8 @@ Schimix system: power-up, bias start-up, SAR trim with the LO running, then mixi
 .include ../circuits/schimix.spice
 .include sar_logic.spice
 .param amp=10m alo=0.4
+* largest time step; a convergence run sets it with --at max_step=...
+.param max_step=5p
 
 * supply ramps from 0 over 0.1 us; the LO and the clock run from the start
 VDD vdd 0 pwl(0 0 0.1u {vdd})
@@ -13,9 +15,9 @@ VLON los_n 0 dc 0 sin(0 {-alo/2} 1.79e9)
 RLOP los_p lop 50
 RLON los_n lon 50
 
-* RF at 1.8 GHz from 1.35 us, quiet before
-VRFP rfs_p 0 dc 0 sin(0 {amp/2} 1.8e9 1.35u)
-VRFN rfs_n 0 dc 0 sin(0 {-amp/2} 1.8e9 1.35u)
+* RF at 1.8 GHz from 1.245 us, quiet before
+VRFP rfs_p 0 dc 0 sin(0 {amp/2} 1.8e9 1.245u)
+VRFN rfs_n 0 dc 0 sin(0 {-amp/2} 1.8e9 1.245u)
 RRFP rfs_p rfp 50
 RRFN rfs_n rfn 50
 
@@ -36,11 +38,11 @@ XSAR vdd 0 clk rstn cmp t0 t1 t2 t3 t4 t5 cmp_en done sar_logic
 
 .options method=gear maxord=2
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done) v(cmp_en) i(vdd)
-.tran 5p 1.55u 0 5p
+.tran 5p 1.365u 0 {max_step}
 
 * done must rise, or the supply figure is void
 .meas tran done_at when v(done)={vdd/2} rise=1
-.meas tran supply_a avg i(vdd) from=1.45u to=1.55u
+.meas tran supply_a avg i(vdd) from=1.265u to=1.365u
 .meas tran supply_ma param='-1000*supply_a + 0*done_at'
 
 .control
