@@ -5,8 +5,9 @@ Schimix conv: 1.8 GHz to 10 MHz conversion gain
 .include ../circuits/trim_dac.spice
 .include chain.spice
 .param amp=10m alo=0.4
-* largest time step; a convergence run sets it with --at max_step=...
-.param max_step=5p
+* largest time step, from make convergence: 10 ps moves the gain by at most 0.005 dB against 5 ps
+* at the three corners
+.param max_step=10p
 
 .options method=gear maxord=2
 .save v(ifp) v(ifn) v(rfp) v(rfn)

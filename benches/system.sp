@@ -3,8 +3,10 @@ Schimix system: power-up, bias start-up, SAR trim with the LO running, then mixi
 .include ../circuits/schimix.spice
 .include sar_logic.spice
 .param amp=10m alo=0.4
-* largest time step; a convergence run sets it with --at max_step=...
-.param max_step=5p
+* Largest time step, from make convergence: 10 ps moves the gain by at most 0.005 dB and the offsets
+* by 1.3 uV against 5 ps at the three corners. At 20 ps ngspice steps back behind the controller's
+* co-simulation time after the controller's output edges, which is an error.
+.param max_step=10p
 
 * supply ramps from 0 over 0.1 us; the LO and the clock run from the start
 VDD vdd 0 pwl(0 0 0.1u {vdd})

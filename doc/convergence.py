@@ -24,6 +24,7 @@ LIMITS = {"gain_db": 0.02, "offset_untrimmed_signed_mv": 0.1, "offset_residual_s
 CHANGES = ["gain_change_db", "untrimmed_change_mv", "residual_change_mv"]
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERRORS = re.compile(r"^\s*Error\b.*$", re.MULTILINE | re.IGNORECASE)
 ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)\s*$", re.MULTILINE)
 NETLISTS = re.compile(r"^Not a sign-off\. (.*); runs in (\S+)$", re.MULTILINE)
 
@@ -78,11 +79,17 @@ class Job:
                 for line in path.read_text(errors="replace").splitlines():
                     if match := PRINTED.match(line):
                         found[match[1]] = float(match[2])
-        counts = ROWS.findall((runs[0] / "run.log").read_text(errors="replace")) if (runs[0] / "run.log").is_file() else []
+        log = runs[0] / "run.log"
+        counts = ROWS.findall(log.read_text(errors="replace")) if log.is_file() else []
+        # signoff sim also exits 1 when a row misses its limit, such as the supply row held to tt, so a
+        # run counts as failed only when a figure is missing.
         missing = [name for name in FIGURES[self.bench] if name not in found]
-        failure = f"no {', '.join(missing)} in {runs[0]}" if missing else ""
-        if self.exit_code and not failure:
-            failure = f"signoff sim exited {self.exit_code}"
+        failure = ""
+        if missing:
+            log = runs[0] / "run.log"
+            errors = ERRORS.findall(log.read_text(errors="replace")) if log.is_file() else []
+            failure = (f"no {', '.join(missing)}; " + (f"ngspice: {errors[0].strip()}" if errors else
+                       f"signoff sim exited {self.exit_code}") + f" ({runs[0]})")
         return ({name: found[name] for name in FIGURES[self.bench] if name in found},
                 int(counts[-1]) if counts else None, netlists[1] if netlists else None, failure)
 
