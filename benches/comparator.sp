@@ -29,15 +29,30 @@ set num_threads=1
 * At 1e-4 it stays within one 0.1 mV step of a run at 1e-5 and 0.2 ns.
 option reltol=1e-4
 save v(vdd) v(q) v(srcp) v(srcn)
-tran 1n 20.1u 0 1n
+
+* The run stops at the read after Q first rises, since the rest of the ramp decides nothing.
+* 0.8 V is under half of the lowest supply.
+stop when v(q) > 0.8 when time > 100n
+tran 1n 20.1u 0 10n
+let stopped = time[length(time) - 1]
+if stopped < 20u
+  let read_at = 100n * floor((stopped - 50n) / 100n) + 100n
+  delete all
+  stop when time > $&read_at
+  resume
+end
 
 * Q is read 45 ns after each rising edge, where the controller reads it
 linearize v(vdd) v(q) v(srcp) v(srcn)
 let vhalf = 0.5 * mean(v(vdd))
 let vdiff = v(srcp) - v(srcn)
+let cycles = floor((length(v(q)) - 96) / 100) + 1
+if cycles > 200
+  let cycles = 200
+end
 let cycle = 0
 let first = -1
-while cycle < 200
+while cycle < cycles
   let index = 95 + 100 * cycle
   if v(q)[index] > vhalf
     let first = cycle
@@ -51,7 +66,7 @@ if first = 0
   echo no offset figure: Q was high from the first decision
 end
 if first < 0
-  echo no offset figure: Q never rose on the ramp
+  echo no offset figure: Q was low at every read
 end
 if first > 0
   let offset_mv = 0.01 * floor(1e5 * vdiff[50 + 100 * first] + 0.5)

@@ -6,7 +6,8 @@ Schimix compression: one amplitude of the input 1 dB compression search
 * CASCODE_SAVES, CASCODE_P and CASCODE_N are filled in by measure.compression with the cascode
 * fingers that it finds in the netlist by their nets
 .save v(ifp) v(ifn) v(rfp) v(rfn) CASCODE_SAVES
-.tran 5p 120n 0 5p
+* 10 ps largest step, as conv and system
+.tran 5p 120n 0 10p
 
 .control
 set num_threads=1

@@ -66,7 +66,8 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
 alter vhalf dc = $v_full
-tran 10p 15.7n
+* a 20 ps step reads the offset within 3 uV of a 10 ps step (three samples at ss_cold)
+tran 20p 15.7n
 let ifd = v(ifp) - v(ifn)
 set wr_singlescale
 set wr_vecnames

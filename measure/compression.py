@@ -56,9 +56,9 @@ def find_p1db(gain_of, small=5e-3, start=30e-3, factor=1.4, tolerance=0.5e-3, bu
             raise MeasureError(f"the gain fell by at most {fallen:.3g} dB up to {max(runs) * 1e3:.4g} mV "
                                f"in {count} runs, so no {drop:g} dB point was bracketed")
         run(amplitude)
-        amplitude *= factor
+        amplitude = _step_up(runs, g0_db, drop, amplitude, factor)
 
-    # Refine on the drop against log amplitude, keeping the bracket.
+    # refine inside the bracket
     (low, _), (high, _) = found
     estimate = _next(runs, g0_db, drop, low, high)
     while high - low > tolerance and count < budget:
@@ -72,10 +72,38 @@ def find_p1db(gain_of, small=5e-3, start=30e-3, factor=1.4, tolerance=0.5e-3, bu
     return Search(estimate, g0_db, runs, count)
 
 
+def _power_law(first, second, drop):
+    """Where a drop that grows as a power of the amplitude through two (amplitude, drop) runs reaches drop."""
+    (a1, d1), (a2, d2) = first, second
+    if not (d1 > 0 and d2 > 0 and a1 != a2 and d1 != d2):
+        return None
+    power = math.log(d2 / d1) / math.log(a2 / a1)
+    if not power > 0:
+        return None
+    return a1 * (drop / d1) ** (1 / power)
+
+
+def _step_up(runs, g0_db, drop, last, factor):
+    """The next amplitude of the step-up: a factor up, or further where the last two runs predict the crossing.
+
+    Below the 1 dB point the drop steepens with amplitude, so the power law through two lower runs
+    tends to overshoot the crossing, and the next run then brackets it. The jump is held to factor squared.
+    """
+    upper = sorted((amplitude, g0_db - gain) for amplitude, gain in runs.items())[-2:]
+    crossing = _power_law(*upper, drop) if len(upper) == 2 else None
+    if crossing is None:
+        return last * factor
+    return min(max(1.05 * crossing, last * factor), last * factor**2)
+
+
 def _next(runs, g0_db, drop, low, high):
-    """Secant through the two runs nearest the crossing, or regula falsi on the bracket where that leaves it."""
+    """Power law through the bracket's ends, else the secant through the two runs nearest the crossing,
+    else regula falsi on the bracket."""
     excess = {amplitude: g0_db - gain - drop for amplitude, gain in runs.items() if amplitude <= high}
     nearest = sorted(excess, key=lambda amplitude: abs(excess[amplitude]))[:2]
+    estimate = _power_law((low, excess[low] + drop), (high, excess[high] + drop), drop)
+    if estimate is not None and low < estimate < high:
+        return estimate
     for first, second in (nearest, (low, high)):
         if excess[first] != excess[second]:
             share = excess[first] / (excess[first] - excess[second])

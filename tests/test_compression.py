@@ -65,6 +65,24 @@ def test_expansion_before_compression():
     assert search.p1db == pytest.approx(crossing, abs=0.5e-3)
 
 
+def test_power_law_drop_is_found_in_few_runs():
+    # A drop of (A / 100 mV)^3 dB, measured from its value at 5 mV, is two compressed runs' power law.
+    search = find_p1db(lambda amplitude: 10.0 - (amplitude / 0.1) ** 3, start=50e-3, factor=1.5)
+    assert search.p1db == pytest.approx(0.1 * (1 + 0.05**3) ** (1 / 3), abs=1e-7)
+    assert search.count <= 6
+
+
+def test_step_up_jump_is_held_to_the_factor_squared():
+    # The two runs at 50 and 75 mV predict a crossing near 1 V; the next run goes no further than 168.75 mV.
+    calls = []
+
+    def gentle(amplitude):
+        calls.append(amplitude)
+        return 10.0 - 0.001 * (amplitude / 0.05) ** 2 - (20.0 if amplitude > 0.15 else 0.0)
+    find_p1db(gentle, start=50e-3, factor=1.5)
+    assert calls[:4] == pytest.approx([5e-3, 50e-3, 75e-3, 75e-3 * 1.5**2])
+
+
 # worst-of picks
 
 POINTS = [(5e-3, 10.0), (30e-3, 9.7), (42e-3, 8.8), (58.8e-3, 9.2), (82.3e-3, 7.5)]
