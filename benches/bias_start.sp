@@ -23,6 +23,7 @@ XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
 XCRF rfp rfn gp gn vrf 0 coupling
 XCLO lop lon lp ln vlo 0 coupling
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas mixer_core
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop
 XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
 VT0 t0 0 0
 VT1 t1 0 0

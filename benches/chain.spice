@@ -30,3 +30,6 @@ VT3 t3 0 0
 VT4 t4 0 0
 VT5 t5 0 {vdd}
 VHALF half 0 {vdd}
+
+* common-mode loop on the IF, driving the PMOS sources' gate against the bias's sink
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop

@@ -26,6 +26,7 @@ ELON lns vlo lps vlo -1
 RLP lps lp 50 noisy=0
 RLN lns ln 50 noisy=0
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas mixer_core
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop
 XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
 CLP ifp 0 0.5p
 CLN ifn 0 0.5p
@@ -49,6 +50,7 @@ RLOP2 los_p lop 50 noisy=0
 RLON2 los_n lon 50 noisy=0
 XCLO lop lon lp2 ln2 vlo2 0 coupling
 XCOPY vdd 0 gp2 gn2 lp2 ln2 ifp2 ifn2 nbias2 ncas2 pbias2 pcas2 mixer_core
+XLOOP2 vdd 0 ifp2 ifn2 pbias2 pcas2 cm_loop
 XDAC2 vdd 0 ifp2 ifn2 t0 t1 t2 t3 t4 t5 half ndac2 trim_dac
 CLP2 ifp2 0 0.5p
 CLN2 ifn2 0 0.5p

@@ -7,8 +7,12 @@ XMN1 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.
 XMN2 PB1 NBG RS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * sets I_REF to about 24 uA at tt
 XRS RS VSS VSS sky130_fd_pr__res_high_po W=0.69 L=6.2
-XMP1 PB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMP2 NB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* PMOS pair on 9.5 kohm each, about 0.2 V at tt. Undegenerated, their 2 mV V_T sigma moved
+* I_REF by 7 % and the gain at ss_cold by 0.2 dB; the mirrors at L = 0.5 hang on PB1 in the block
+XMP1 PB1 PB1 SP1 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMP2 NB1 PB1 SP2 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XRP1 VDD SP1 VSS sky130_fd_pr__res_high_po W=1.41 L=40
+XRP2 VDD SP2 VSS sky130_fd_pr__res_high_po W=1.41 L=40
 
 * start-up: SENSE stays low until the mirror conducts, and XMS1 feeds NB1 until then
 XMS3 SENSE PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -19,17 +23,26 @@ XMS1 NB1 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 .ends bias_core
 
 .subckt bias VDD VSS NBIAS NCAS PBIAS PCAS VLO VRF NDAC
-XCORE VDD VSS PB1 NB1 NB1 bias_core
+XCORE VDD VSS PBB NB1 NB1 bias_core
+
+* PB1 for the mirrors, I_REF from NB1 into an undegenerated diode
+XMN3 PB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMP3 PB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * PMOS mirrors on PB1 are at L = 0.5, so the VLO and VRF sources keep V_dsat near 0.15 V at tt
 
-* tail reference, 8 I_REF (about 195 uA) at the tail's 5 uA/um; the tail is 15 of these
-XMPN NBIAS PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+* tail reference, 8 I_REF (about 195 uA) at the tail's 5 uA/um; the tail is 15 of these.
+* It shares the core pair's degenerated gate, with an eighth of their resistor, so it follows I_REF
+* within the resistors' matching and not the weak-inversion V_T of a small diode
+XMPN NBIAS PBB SPN VDD sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+XRPN VDD SPN VSS sky130_fd_pr__res_high_po W=11.28 L=40
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* PMOS source reference, taken from NBIAS so the source and tail track; the sources are 9.4 of these
-XMPS PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=4 ad=8.99 as=13.485 pd=63.16 ps=94.74
+* common-mode loop reference: sinks I_L / 2 (200 uA at tt) from the PMOS sources' gate, which
+* the loop pulls up with a quarter of the load current from each side. Tail density and a cascode
+* on NCAS, so its V_DS is the tail's and I_L stays a fixed fraction of I_RF at every corner
+XMPS PSC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=46 L=0.5 nf=4 ad=6.67 as=10.005 pd=47.16 ps=70.74
+XMPK PBIAS NCAS PSC VSS sky130_fd_pr__nfet_01v8 W=46 L=0.5 nf=4 ad=6.67 as=10.005 pd=47.16 ps=70.74
 
 * tail cascode gate: a tail-density diode on 0.19 V of res_high_po, the bottom device's V_DS at tt.
 * That is 1.6 times the tail's V_dsat, enough for 50 mV of margin at ss_cold

@@ -158,10 +158,11 @@ class Bench:
     def blocks(self, deck_ac, deck_fold, deck_dc, deck_load):
         folder, text = self.run("blocks_ac", deck_ac, {}, "model blocks, operating point and AC")
         log = folder / "run.log"
-        names = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo",
+        # op_pbias is the common-mode loop's output, which the decks that force the IF nodes hold
+        names = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo", "op_pbias",
                  "rf_gain", "rf_g", "rf_c", "lo_gain", "lo_g", "lo_c"]
         found = printed_values(text, log, names)
-        self.op = {name: found[name] for name in names[:6]}
+        self.op = {name: found[name] for name in names[:7]}
         for name in ("rf_g", "rf_c", "lo_g", "lo_c"):
             if not found[name] >= 0:
                 raise MeasureError(f"{log}: {name} is {found[name]:.4g}, a negative pin admittance")

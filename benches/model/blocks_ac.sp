@@ -18,6 +18,7 @@ XCLO lop lon lp ln vlo 0 coupling
 
 * core, DAC at code 32 with the half-LSB cell on, IF load
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas fp fn mixer_core_probe
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop
 XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
 VT0 t0 0 0
 VT1 t1 0 0
@@ -40,7 +41,8 @@ let op_fp = v(fp)
 let op_fn = v(fn)
 let op_vrf = v(vrf)
 let op_vlo = v(vlo)
-print op_ifp op_ifn op_fp op_fn op_vrf op_vlo
+let op_pbias = v(pbias)
+print op_ifp op_ifn op_fp op_fn op_vrf op_vlo op_pbias
 
 * RF pins to gates at 1.8 GHz
 alter @vrfp[acmag] = 0.5

@@ -28,6 +28,11 @@ VT4 t4 0 0
 VT5 t5 0 {vdd}
 VHALF half 0 {vdd}
 
+* common-mode loop held at the chain's operating point: the IF nodes are forced here, and at the
+* IF rate the loop sees no common-mode change from a differential signal
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop
+VPBIAS pbias 0 {op_pbias}
+
 .control
 set num_threads=1
 set wr_singlescale

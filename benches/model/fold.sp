@@ -14,6 +14,7 @@ VLN ln 0 {op_vlo - 0.3}
 
 * core, DAC at code 32 with the half-LSB cell on, IF load
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas fp fn mixer_core_probe
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop
 XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
 VT0 t0 0 0
 VT1 t1 0 0

@@ -30,6 +30,11 @@ VT4 t4 0 0
 VT5 t5 0 {vdd}
 VHALF half 0 {vdd}
 
+* common-mode loop held at the chain's operating point: the IF nodes are forced here, and at the
+* IF rate the loop sees no common-mode change from a differential signal
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop
+VPBIAS pbias 0 {op_pbias}
+
 .options method=gear maxord=2
 .save v(gp) v(gn) v(lop) v(lon) v(ifp) v(ifn) i(vifp) i(vifn)
 .tran 5p 110n 0 5p
