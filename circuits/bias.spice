@@ -7,12 +7,13 @@ XMN1 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.
 XMN2 PB1 NBG RS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * sets I_REF to about 24 uA at tt
 XRS RS VSS VSS sky130_fd_pr__res_high_po W=0.69 L=6.2
-* PMOS pair on 9.5 kohm each, about 0.2 V at tt. Undegenerated, their 2 mV V_T sigma moved
-* I_REF by 7 % and the gain at ss_cold by 0.2 dB; the mirrors at L = 0.5 hang on PB1 in the block
+* PMOS pair on 11.8 kohm each, 0.28 V at tt. Undegenerated at 16/0.5, their 2 mV V_T sigma moved
+* I_REF by 7 % and the gain at ss_cold by 0.2 dB. The mirrors at L = 0.5 hang on PB1 in the block,
+* and XMN2 keeps 0.11 V above V_dsat at ss_cold
 XMP1 PB1 PB1 SP1 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMP2 NB1 PB1 SP2 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XRP1 VDD SP1 VSS sky130_fd_pr__res_high_po W=1.41 L=40
-XRP2 VDD SP2 VSS sky130_fd_pr__res_high_po W=1.41 L=40
+XRP1 VDD SP1 VSS sky130_fd_pr__res_high_po W=1.41 L=50
+XRP2 VDD SP2 VSS sky130_fd_pr__res_high_po W=1.41 L=50
 
 * start-up: SENSE stays low until the mirror conducts, and XMS1 feeds NB1 until then
 XMS3 SENSE PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -25,8 +26,9 @@ XMS1 NB1 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 .subckt bias VDD VSS NBIAS NCAS PBIAS PCAS VLO VRF NDAC
 XCORE VDD VSS PBB NB1 NB1 bias_core
 
-* PB1 for the mirrors, I_REF from NB1 into an undegenerated diode
-XMN3 PB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* PB1 for the mirrors, I_REF from NB1 into an undegenerated diode. 4 % wider than XMN1, since it
+* sits at PB1, 0.2 V below NB1, and would leave NCAS, VRF and VLO that much short
+XMN3 PB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=10.4 L=2 nf=2 ad=1.508 as=3.016 pd=10.98 ps=21.96
 XMP3 PB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * PMOS mirrors on PB1 are at L = 0.5, so the VLO and VRF sources keep V_dsat near 0.15 V at tt
@@ -35,7 +37,7 @@ XMP3 PB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=
 * It shares the core pair's degenerated gate, with an eighth of their resistor, so it follows I_REF
 * within the resistors' matching and not the weak-inversion V_T of a small diode
 XMPN NBIAS PBB SPN VDD sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
-XRPN VDD SPN VSS sky130_fd_pr__res_high_po W=11.28 L=40
+XRPN VDD SPN VSS sky130_fd_pr__res_high_po W=11.28 L=50
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * common-mode loop reference: sinks I_L / 2 (200 uA at tt) from the PMOS sources' gate, which

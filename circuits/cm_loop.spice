@@ -9,15 +9,15 @@ XMSN SNS IFN VSS VSS sky130_fd_pr__nfet_01v8 W=5.5 L=1 nf=1 ad=1.595 as=1.595 pd
 * sense current back onto PBIAS against the reference sink, so PBIAS rises when I_L is high.
 * 0.1 V on 500 ohm halves the pair's mismatch; more would take the sense out of saturation at
 * ss_cold, where SNS sits at 0.34 V
-XMPD SNS SNS SPD VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XMPO PBIAS SNS SPO VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XRPD VDD SPD VSS sky130_fd_pr__res_high_po W=5.73 L=7.5
-XRPO VDD SPO VSS sky130_fd_pr__res_high_po W=5.73 L=7.5
+XMPD SNS SNS SPD VDD sky130_fd_pr__pfet_01v8 W=240 L=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+XMPO PBIAS SNS SPO VDD sky130_fd_pr__pfet_01v8 W=240 L=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+XRPD VDD SPD VSS sky130_fd_pr__res_high_po W=5.73 L=3
+XRPO VDD SPO VSS sky130_fd_pr__res_high_po W=5.73 L=3
 
 * dominant pole, about 10 pF with the sources' gates, for 55 to 85 MHz of unity gain. It goes to
 * VSS so that PBIAS starts low at power-up: the sources then start on and the sense pulls PBIAS up
 * at once, where a cap to VDD would leave the reference sink alone to slew it down by 1.2 V
-XCPB PBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+XCPB PBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=85 L=85
 
 * PCAS is a 10 kohm node, so the cascodes' gates follow a common-mode step above 20 MHz and the
 * core's PBIAS-to-IF transfer peaks near 100 MHz; 1.8 pF holds them
