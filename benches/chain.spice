@@ -31,5 +31,7 @@ VT4 t4 0 0
 VT5 t5 0 {vdd}
 VHALF half 0 {vdd}
 
-* common-mode loop on the IF, driving the PMOS sources' gate against the bias's sink
+* common-mode loop on the IF, driving the PMOS sources' gate against the bias's sink. The decks
+* include the other blocks; a configuration that lists cm_loop drops this copy.
+.include ../circuits/cm_loop.spice
 XLOOP vdd 0 ifp ifn pbias pcas cm_loop
