@@ -26,8 +26,8 @@ XMS1 NB1 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 .subckt bias VDD VSS NBIAS NCAS PBIAS PCAS VLO VRF NDAC
 XCORE VDD VSS PBB NB1 NB1 bias_core
 
-* PB1 for the mirrors, I_REF from NB1 into an undegenerated diode. 4 % wider than XMN1, since it
-* sits at PB1, 0.2 V below NB1, and would leave NCAS, VRF and VLO that much short
+* PB1 for the mirrors, I_REF from NB1 into an undegenerated diode. 4 % wider than XMN1, since its
+* drain sits at PB1, below NB1, and at equal size it left NCAS, VRF and VLO 3.5 % short
 XMN3 PB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=10.4 L=2 nf=2 ad=1.508 as=3.016 pd=10.98 ps=21.96
 XMP3 PB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
