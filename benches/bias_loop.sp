@@ -12,12 +12,13 @@ LBRK nb1 nbg 1e6
 CINJ inj nbg 1
 VINJ inj 0 dc 0 ac 1
 
-* copies of the mirrors that the block bias hangs on PB1 and NB1, for their gate load. Their
-* drains go to low-impedance diodes in the block, so rails stand in for those here.
-XMPN 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
-XMPC 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMPR 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
-XMPL 0 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=384 L=0.5 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42
+* copies of the devices that the block bias hangs on the core's PB1 and NB1, for their gate load:
+* the degenerated tail reference on PB1, the mirror diode's NMOS and the DAC reference on NB1. Their
+* drains go to low-impedance diodes in the block, so rails stand in for those here. The other PMOS
+* mirrors hang on the block's own PB1 diode, outside this loop.
+XMPN 0 pb1 spn vdd sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+XRPN vdd spn 0 sky130_fd_pr__res_high_po W=11.28 L=50
+XMN3 vdd nb1 0 0 sky130_fd_pr__nfet_01v8 W=10.4 L=2 nf=2 ad=1.508 as=3.016 pd=10.98 ps=21.96
 XMND vdd nb1 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * the broken loop takes the K = 4 gate off NB1, so a copy of that device and its resistor

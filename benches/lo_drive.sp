@@ -5,10 +5,12 @@ Schimix lo_drive: conversion gain at 350, 400 and 450 mV of LO
 .include ../circuits/trim_dac.spice
 .include chain.spice
 .param amp=10m alo=0.4
+* conv's largest time step (doc/data/convergence.csv)
+.param max_step=10p
 
 .options method=gear maxord=2
 .save v(ifp) v(ifn) v(rfp) v(rfn)
-.tran 5p 120n 0 5p
+.tran 5p 120n 0 {max_step}
 
 .control
 set num_threads=1
