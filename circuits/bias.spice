@@ -70,9 +70,11 @@ XRLO VLR VSS VSS sky130_fd_pr__res_high_po W=5.52 L=34
 * PMOS cascode gate: a divider from VDD to a load replica puts PMID about halfway between VDD and
 * the IF level, and a cascode-density diode hangs PCAS below it, so the fold node sits at PMID.
 * The room left by the loads' V_GS is then split between the PMOS source and cascode at every
-* corner and supply. 39 uA in the divider at tt, 8 uA in the diode
-XRPT VDD PMID VSS sky130_fd_pr__res_high_po W=0.69 L=20
-XRPB PMID PLD VSS sky130_fd_pr__res_high_po W=0.69 L=20
+* corner and supply. 39 uA in the divider at tt, 8 uA in the diode. The tap sits 2 % below the
+* middle: at the middle, slow silicon with low resistors at 105 C and 1.65 V left the sources
+* 47 mV of margin against the cascodes' 72 once the common-mode loop set their current
+XRPT VDD PMID VSS sky130_fd_pr__res_high_po W=0.69 L=20.8
+XRPB PMID PLD VSS sky130_fd_pr__res_high_po W=0.69 L=19.2
 XMLR PLD PLD VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMCR PCAS PCAS PMID PMID sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCK PCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
