@@ -31,15 +31,27 @@ option reltol=1e-4
 save v(vdd) v(q) v(srcp) v(srcn)
 
 * The run stops at the read after Q first rises, since the rest of the ramp decides nothing.
-* 0.8 V is under half of the lowest supply.
+* 0.8 V is under half of the lowest supply. Near its offset the comparator can set Q and lose it
+* again before the read, so the ramp goes on until Q is still high at a read.
 stop when v(q) > 0.8 when time > 100n
 tran 1n 20.1u 0 10n
 let stopped = time[length(time) - 1]
-if stopped < 20u
+let rises = 0
+while stopped < 20u
   let read_at = 100n * floor((stopped - 50n) / 100n) + 100n
   delete all
   stop when time > $&read_at
   resume
+  let stopped = time[length(time) - 1]
+  let held = v(q)[length(time) - 1] gt 0.8
+  let rises = rises + 1
+  if held | (rises ge 200)
+    break
+  end
+  delete all
+  stop when v(q) > 0.8 when time > $&stopped
+  resume
+  let stopped = time[length(time) - 1]
 end
 
 * Q is read 45 ns after each rising edge, where the controller reads it

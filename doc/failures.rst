@@ -205,3 +205,124 @@ Controller synthesised for a 100 ps clock
 While flow/config.mk was written, the flow read the SDC's ``-period 100`` for ABC as 100 ps and
 synthesised the controller for speed. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS to 100000,
 so synthesis works to the 10 MHz clock that the SDC gives the timing.
+
+Gain over mismatch with the common-mode loop alone
+--------------------------------------------------
+
+Before the loop, the load current was the difference of the PMOS source current and the RF
+current, and conv's gain over 12 mismatch samples at ss_cold spread from 9.84 to 11.62 dB (sigma
+0.515 dB, ``signoff sim signoff/schimix.toml conv --corner ss_cold --samples 12`` on the extracted
+core at commit a400ec2). The loop alone brought the sigma to 0.262 dB (scratch runs of the same
+samples). Per-device sensitivities on the schematic showed the rest coming from the bias itself:
+the beta multiplier's PMOS pair (16/0.5, about 2 mV of V_T sigma) moved I_REF by 7 to 9 %, and the
+gain follows the absolute current by about 0.019 dB per % at ss_cold. Four attempts followed, each
+over the same 12 samples at ss_cold:
+
+1. the loop only: 0.262 dB
+2. the pair degenerated on 9.5 kohm, with an 80/0.5 loop mirror: 0.126 dB
+3. the PB1 diode's NMOS widened, then a 240/0.5 loop mirror and a larger PBIAS capacitor: 0.123 dB
+4. the pair on 11.8 kohm, with the tail reference on the same degenerated gate: 0.120 dB
+
+The fourth is kept. The largest contributions left are the beta multiplier's NMOS pair and the
+loop's reference sink (0.02 to 0.05 dB each).
+
+Common-mode loop sense in triode
+--------------------------------
+
+With a 40/1 PMOS mirror in the loop, the sense node sat at 0.41 V at tt, which left the sense
+devices in triode, so they no longer copied the loads. At ff, 105 C and 1.65 V the same effect
+raised I_L against I_RF by 15 % and took the gain to 9.20 dB. The mirror is now 240/0.5 on 240 ohm,
+so the sense node stays at 0.45 V or more, and the gain there is back to 9.7 dB.
+
+Common-mode loop unstable
+-------------------------
+
+The first closed loop reached 135 MHz of unity gain with -25 degrees of phase margin (cm_loop
+bench, tt). PCAS is a 10 kohm node, so the cascodes' gates followed a common-mode step above
+20 MHz, and the core's PBIAS-to-IF transfer peaked near 100 MHz. A 1.8 pF capacitor holds PCAS,
+and the PBIAS capacitor sets the dominant pole, for 43 to 66 MHz of unity gain and 59 to 63
+degrees of margin.
+
+Common-mode loop start-up
+-------------------------
+
+With the PBIAS capacitor to VDD, the loop took 0.33 us to settle at ss_cold, because the reference
+sink alone slewed PBIAS down by 1.2 V. The capacitor now goes to VSS, so PBIAS starts low, the
+sources start on and the sense pulls PBIAS up at once. It settles in 0.21 us at ss_cold.
+
+Bias levels short after the PB1 diode was regenerated
+-----------------------------------------------------
+
+Once the beta multiplier's PMOS pair was degenerated, the PMOS mirrors took their gate from a new
+PB1 diode fed from NB1. At the same size as XMN1, its drain sat lower than NB1's, so NCAS, VRF and
+VLO came out 3.5 % short and the least saturation margin fell to 48.4 mV at ss_cold (headroom
+bench). XMN3 is 4 % wider than XMN1, and the margin is 56 mV.
+
+Core configuration lost the loop
+--------------------------------
+
+signoff/mixer_core.toml lists only mixer_core, so its conv run stopped with "unknown subckt
+cm_loop" once the chain instantiated the loop. benches/chain.spice now includes the loop's
+netlist, which a configuration that lists cm_loop replaces with its own.
+
+Gain against LO drive at ff_hot
+-------------------------------
+
+At ff_hot the constant-g_m bias raises the quad's current about 1.7 times, and conv's gain moved
+from 9.71 to 10.40 and 10.88 dB at 350, 400 and 450 mV of LO (lo_drive bench on the extracted
+core, quad 4 x 120/0.15). The project's row holds the largest change from the 400 mV gain to
+0.5 dB. Three attempts at ff_hot:
+
+1. quad 4 x 240/0.15 on the extracted core: 0.578 dB (kept), and 0.612 dB once VLO was raised for
+   the crossing below
+2. 4 x 480/0.15 on the schematic core: 0.573 dB at 1.8 GHz, 0.486 dB with the RF at 200 MHz, and
+   the gain at 400 mV 0.46 dB lower than at 240
+3. 4 x 960/0.15 on the schematic core: 0.717 dB, with the gain down to 8.80 dB
+
+A DC sweep of the LO difference on the 240 um quad shows the small-signal conversion at only 35 %
+of its full value at +-0.1 V, 73 % at +-0.2 V and 95 % at +-0.3 V. The quad stays in moderate
+inversion at ff_hot (g_m/I_D of 11.9, 13.7, 15.4 and 17.0 /V at 120, 240, 480 and 960 um, against
+about 23 /V in weak inversion at 105 C), and past 480 um its gate load lowers the LO at its gates
+while its common-source capacitance costs more at 1.8 GHz than the sharper steering gains. The LO
+reaches the gates at 0.855 of its EMF. The quasi-static curve puts the figure near 0.4 dB at about
+0.96 of it, so the levers left lie outside the quad, in the LO coupling or the quad's current at
+ff_hot. The row stays open in signoff/pending with its figure.
+
+RF pair in triode at slow silicon with low resistors, 105 C and 1.65 V
+----------------------------------------------------------------------
+
+The quad at 4 x 240/0.15 lowered its V_GS and gave the RF pair 36 mV back there (-23.1 to
+12.6 mV). VLO was still capped by its PMOS source, at 1.533 V with 0.116 V of V_SD against a
+V_dsat of 0.204 V. The VLO replica's resistor went from 20.7 to 34 um, so the replica asks for more
+current than the PMOS gives. The PMOS runs just out of saturation at every corner, VLO sits 0.07
+to 0.11 V below VDD, and the RF drains take the quad's surplus. The RF pair then had 54.2 mV
+there. With the LO's 0.19 V peak at the gates, the quad's gates rise about 0.09 V above VDD at
+ff_hot, so the device_voltage bench holds every core device's terminal voltages.
+
+PMOS sources short at the same crossing with the loop in place
+--------------------------------------------------------------
+
+Once the common-mode loop set the PMOS sources' current, the same crossing left the sources
+46.7 mV of margin against the cascodes' 71.5 mV (``make crossings``). The PCAS divider's tap moved
+2 % below the middle (20.8 and 19.2 um), which splits the room at 58.9 and 59.4 mV there (headroom
+bench in a scratch copy). A tap at 21 and 19 um, run the same way, left the least margins at tt,
+ss_cold and ff_hot unchanged, since the tail sets them there.
+
+Whole-circuit run stopped at a 20 ps step
+-----------------------------------------
+
+In the convergence run, every system run at a 20 ps largest step stopped with "time reversal in
+Icarus Shim VPI" at 0.6005, 0.7005, 0.8005 or 0.9005 us, just after a controller output edge. The
+analog solver stepped back behind the time that the co-simulation had reached. At 10 ps no run
+stopped, and the figures are within 0.005 dB and 1.3 uV of the 5 ps run, so both conv and system
+run at 10 ps.
+
+Comparator bench lost a decision near the offset
+------------------------------------------------
+
+Once the comparator bench stopped its ramp at the read after Q first rose, the crossing
+ss_cold_rc_low printed no offset (``make crossings``): close to the offset the comparator set Q
+and lost it again within the same clock phase, so Q was low at the read where the run stopped.
+The bench now goes on until Q is still high at a read. In ngspice's control language ``>``
+redirects output, so the test is written with ``gt``. The 30 samples at tt give the same sigma,
+1.13 mV.

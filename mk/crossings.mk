@@ -3,7 +3,7 @@
 
 CROSSINGS_CONFIG := crossings/schimix_crossings.toml
 CROSSINGS_CORNERS := ff_hot_low ss_cold_rc_low ff_hot_rc_high
-CROSSINGS_BENCHES := conv headroom bias_loop bias_start comparator trim_range
+CROSSINGS_BENCHES := conv headroom bias_loop bias_start cm_loop comparator trim_range
 CROSSINGS_DIR := build/crossings
 
 .PHONY: crossings
