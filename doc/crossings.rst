@@ -34,9 +34,10 @@ The rows of the main configuration that carry ``at = {temp = 105, vdd = 1.65}`` 
 and 1.65 V to every corner that a bench visits, so each crossing also ran hot at the low supply.
 Those runs are the last three columns of the table.
 
-Every figure below comes from run X1, ``make crossings`` at commit cb33771, on the extracted core
-with the bias, couplings, trim DAC and comparator as schematic. Each bench ran once, without
-mismatch. The logs are build/crossings/BENCH.CROSSING.log.
+Every figure below comes from run X2, ``make crossings`` at commit 56dd186, on the extracted core
+with the bias, common-mode loop, couplings, trim DAC and comparator as schematic. Each bench ran
+once, without mismatch. The logs are build/crossings/BENCH.CROSSING.log. The first run, X1 at
+commit cb33771, predates the wider quad, the common-mode loop and the present VLO level.
 
 .. list-table::
    :header-rows: 1
@@ -48,39 +49,51 @@ mismatch. The logs are build/crossings/BENCH.CROSSING.log.
      - ss_cold_rc_low at 105 C, 1.65 V
      - ff_hot_rc_high at 105 C, 1.65 V
    * - conv gain, dB (at least 8)
-     - 10.05
-     - 11.92
-     - 10.30
-     - 10.52
-     - 10.11
+     - 9.76
+     - 10.77
+     - 9.71
+     - 10.58
+     - 9.55
    * - headroom, least margin, mV (at least 50)
-     - 65.4
-     - 61.2
-     - 81.3
-     - -23.1 (RF pair)
-     - 66.7
+     - 66.2
+     - 59.0
+     - 90.8
+     - 58.9 (PMOS source)
+     - 71.3
    * - bias_loop loop gain (at most 0.8)
-     - 0.627
-     - 0.609
-     - 0.579
+     - 0.517
+     - 0.549
+     - 0.580
      -
      -
    * - bias_start settling, us (at most 0.4)
-     - 0.203
-     - 0.233
-     - 0.178
+     - 0.125
+     - 0.163
+     - 0.117
      -
      -
    * - bias_start coupling gates, us (at most 0.4)
-     - 0.215
-     - 0.243
-     - 0.238
+     - 0.186
+     - 0.218
+     - 0.232
+     -
+     -
+   * - cm_loop phase margin, degrees (at least 45)
+     - 63.3
+     - 61.8
+     - 60.5
+     -
+     -
+   * - cm_loop start-up, us (at most 0.4)
+     - 0.142
+     - 0.177
+     - 0.132
      -
      -
    * - comparator IF level, V
-     - 1.036
-     - 0.932
-     - 1.018
+     - 1.063
+     - 0.975
+     - 0.954
      -
      -
    * - comparator offset, nominal sample, mV
@@ -90,36 +103,50 @@ mismatch. The logs are build/crossings/BENCH.CROSSING.log.
      -
      -
    * - trim_range reach in the weaker direction, mV
-     - 57.5
-     - 38.2
-     - 44.0
+     - 51.0
+     - 33.7
+     - 42.9
      -
      -
    * - trim_range LSB, mV
-     - 1.85
-     - 1.23
-     - 1.42
+     - 1.64
+     - 1.09
+     - 1.38
      -
      -
 
-Every block works at every crossing. One case misses a project row: slow silicon with low
-resistors at 105 C and 1.65 V leaves the RF pair 23 mV below saturation. Low resistors raise every
-bias current by the square of their ratio, the slow NMOS needs 0.84 V of V_GS in the quad, and
-VLO can't rise above 1.54 V there, because its PMOS source is then out of saturation. The gain
-still holds at 10.5 dB. The case is listed in signoff/pending as headroom_ss_hot_low_rc_low.
+Every block works at every crossing, and every project row is met there. The crossing that stayed
+open after X1, slow silicon with low resistors at 105 C and 1.65 V, is now held by the crossings
+configuration's own row sat_least_ss_hot_low_rc_low (at least 50 mV), which X2 meets at 58.9 mV.
+Low resistors raise every bias current by the square of their ratio there, and the slow NMOS
+needs the largest V_GS in the quad. Two changes closed it. The quad went to 4 x 240/0.15, which
+lowered its V_GS and gave the RF pair 36 mV back (-23.1 to 12.6 mV, headroom bench). The VLO
+replica's resistor went from 20.7 to 34 um, so the replica asks for more current than its PMOS
+source gives. That PMOS runs just out of saturation at every corner, VLO sits 0.07 to 0.11 V below
+VDD, and the RF drains take the quad's surplus, which left the RF pair 54.2 mV there. With the
+common-mode loop in place the PMOS sources became the tightest device there (46.7 mV), and the
+PCAS divider's tap moved 2 % below the middle to share the room with the cascodes.
+
+VLO so close to VDD lets the LO lift the quad's gates above VDD. At ff_hot with 450 mV of LO the
+highest gate reaches 2.04 V against a VDD of 1.95 V (device_voltage bench). The gate-source,
+gate-drain and drain-source voltages of every core device stay within the 1.95 V that the
+SkyWater SKY130 PDK documentation gives for its 1.8 V devices (Device Details, "1.8V NMOS FET"
+and "1.8V PMOS FET"), and the project's row device_voltage holds them to it at ff_hot. That
+documentation gives no figure for the gate-to-body voltage, which reaches 2.04 V while the channel
+is on.
 
 The fast, hot, low-supply corner is held in CI by the rows gain_ff_hot_low and
 sat_least_ff_hot_low, and typical silicon there by gain_tt_hot_low, sat_least_tt_hot_low and
 compression_tt_hot_low.
 
-Attempts at the slow, hot, low-supply case
-------------------------------------------
+Earlier attempts at the slow, hot, low-supply case
+--------------------------------------------------
 
-The headroom bench gives every stacked device's margin in seconds, so three changes were tried on
-scratch copies of the circuit at commit 92e47a2 with ``signoff sim`` (the crossing with ``--corner
-ss_cold_rc_low --at temp=105 --at vdd=1.65``, and the three CI corners without mismatch). The least
-margin there starts at -23.1 mV in the RF pair, with 497 mV in the quad, 78 mV in the tail and
-58 mV in the tail cascode. At ss_cold the tail and tail cascode have only 55 and 57 mV.
+Before the quad was widened, three changes were tried on scratch copies of the circuit at commit
+92e47a2 with ``signoff sim`` (the crossing with ``--corner ss_cold_rc_low --at temp=105 --at
+vdd=1.65``, and the three CI corners without mismatch). The least margin there started at
+-23.1 mV in the RF pair, with 497 mV in the quad, 78 mV in the tail and 58 mV in the tail cascode.
+At ss_cold the tail and tail cascode had only 55 and 57 mV.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +173,5 @@ margin there starts at -23.1 mV in the RF pair, with 497 mV in the quad, 78 mV i
      - 93.6
 
 Moving the tail node down only trades the RF pair's margin against the tail's, which ss_cold
-can't spare. The room is above the RF pair, where the quad has half a volt, but VLO can't rise
-past its PMOS source's V_dsat below VDD. Attempt 3 gives the quad that room, and the VLO replica
-and its 24 I_REF would go. It has not been adopted. The LO would then peak 0.2 V above VDD at the
-quad's gates, which needs a look at the devices' gate voltage limits, and the gain, noise,
-compression, start-up and whole-circuit benches would all have to run again at every corner.
+can't spare. The room is above the RF pair, in the quad, which is where the present design takes
+it, with VLO just below VDD rather than at VDD, and the quad's V_GS lowered by its width.

@@ -3,7 +3,7 @@ Schimix datasheet
 
 Schimix converts a 1.8 GHz RF tone to a 10 MHz IF with a 1.79 GHz LO. An NMOS pair (320/0.5 each,
 about 1.3 mA at tt) on a cascoded tail (600/0.5 twice) converts the RF voltage to current, and an
-NMOS quad (120/0.15 each) commutates it. The quad's outputs are folded: PMOS sources (585/0.5)
+NMOS quad (240/0.15 each) commutates it. The quad's outputs are folded: PMOS sources (585/0.5)
 supply the RF current plus a cascode current I_C, and PMOS cascodes (192/0.15, each in its own
 n-well) pass I_C and the IF current into diode-connected NMOS loads (22/1). The gain is therefore
 
@@ -14,12 +14,22 @@ current comes from one beta-multiplier reference, so the gain moves under 1 dB o
 corners with no trim. This is the folded load of Colomines et al., "Design of High Performances
 Gilbert-Cell Mixers for GSM/DCS Front-Ends", section "Real BiCMOS Gilbert mixer".
 
+The load current I_L is set by a ratio, not left as the small difference of the PMOS source
+current and the RF current. A common-mode loop beside the core (circuits/cm_loop.spice) senses
+each IF node with one finger of the load (5.5/1), so the two sense devices carry a quarter of the
+load current between them, and mirrors their sum onto the PMOS sources' gate against a sink in the
+bias at the tail's density. The loop settles where the load current is twice that sink, so I_L
+follows I_RF through matched mirrors at every corner, and I_C = I_L - I_DAC/2 follows it. The
+sense gates load the IF with a few tens of fF and no resistance, and the DAC's injection is
+differential, so it passes the loop untouched. The beta multiplier's PMOS pair is degenerated
+(11.8 kohm each), since the absolute reference current also moves the gain.
+
 Two stacks meet at each fold node. The NMOS stack (tail, tail cascode, RF pair, quad) hangs from
-the LO's DC level VLO, which a quad-density replica puts 0.7 V above the RF drains at tt. The PMOS
-stack (source and cascode) shares the room between VDD and the loads' V_GS: PCAS comes from a
-divider between VDD and a load replica, so the fold node sits about halfway and each device keeps
-a margin at every corner and supply. The headroom bench prints the least V_DS - V_dsat of every
-stacked device.
+the LO's DC level VLO, which sits 0.07 to 0.11 V below VDD, so the RF drains take the quad's
+surplus. The PMOS stack (source and cascode) shares the room between VDD and the loads' V_GS:
+PCAS comes from a divider between VDD and a load replica, so the fold node sits about halfway and
+each device keeps a margin at every corner and supply. The headroom bench prints the least
+V_DS - V_dsat of every stacked device.
 
 At start-up the bias settles, the LO runs with the RF quiet, and a SAR controller clocked at
 10 MHz searches a 6-bit current DAC on the load nodes with a StrongARM comparator on the IF

@@ -25,7 +25,8 @@ def numbers(text):
 
 
 def command(signoff, corner, temperatures, supplies, cores):
-    return [signoff, "sim", CONFIG, BENCH, "--corner", corner,
+    # --samples 0, since conv's mismatch rows would otherwise add 12 samples at every point
+    return [signoff, "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0",
             f"--at=temp={','.join(temperatures)}", f"--at=vdd={','.join(supplies)}",
             "-j", str(cores), "--out", str(BUILD / corner)]
 
