@@ -58,8 +58,10 @@ set v_full = "$&vfull"
 set gp_op = "$&v(gp)"
 set lp_op = "$&v(lp)"
 
-* dead-bias guard
-dc ieq 1u 150u 0.25u
+* dead-bias guard. With the common-mode loop in the deck every point of this sweep starts gmin
+* stepping under signoff's ngspice settings, so 1 uA steps (150 points, 1.7 minutes at ss_cold,
+* where 0.25 uA took 6.6) find the crossing within 0.02 % of the finer sweep, against a 20 % band
+dc ieq 1u 150u 1u
 let gap = i(veq) - i(vfq)
 meas dc loop_a when gap=0 fall=last
 let i_loop_ua = loop_a * 1e6

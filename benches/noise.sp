@@ -87,14 +87,16 @@ noise v(ifp,ifn) VIN lin 1 10meg 10meg 1
 write noise_balanced.raw
 
 * 5 mV differential steps on the LO gates, for each device's transconductance, then the quad's
-* steering over the LO swing
+* steering over the LO swing. Each point of the sweep starts gmin stepping with the common-mode
+* loops in the deck, so it steps by 10 mV differential, which moved input_nv by 0.002 % against
+* 5 mV and the run at ss_cold from 6.4 to 3.5 minutes
 alter vlop dc = 2.5m
 op
 write op_plus.raw
 alter vlop dc = -2.5m
 op
 write op_minus.raw
-dc vlop -0.225 0.225 2.5m
+dc vlop -0.225 0.225 5m
 write quad_sweep.raw
 
 * 1 A out of DP and into DN at the LO frequency, for the common-source capacitance
