@@ -36,7 +36,7 @@ At start-up the bias settles, the LO runs with the RF quiet, and a SAR controlle
 outputs. A half-LSB cell is on during the search, so the residual lies within half an LSB of the
 comparator's own offset. The comparator's clock stops when the search ends.
 
-All figures below come from the CI run R7 named in the README, on the extracted core, unless a
+All figures below come from the CI run R12 named in the README, on the extracted core, unless a
 line says otherwise.
 
 Pins
@@ -100,8 +100,8 @@ and ff_hot (ff, 1.95 V, 105 C, resistors and capacitors low).
 Characteristics
 ---------------
 
-All figures are from the CI run R7 named in the README, with the core extracted from its layout and
-the blocks around it as schematic. The model rows compare the Verilog-A model with that circuit.
+All figures are from the CI run R12 named in the README, with the core extracted from its layout
+and the blocks around it as schematic. The model rows compare the Verilog-A model with that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -113,72 +113,103 @@ the blocks around it as schematic. The model rows compare the Verilog-A model wi
      - ff_hot
    * - Conversion gain, dB
      - at least 8
-     - 10.90
-     - 11.17
-     - 10.40
+     - 10.02
+     - 10.75
+     - 10.30
+   * - Gain over 12 mismatch samples, least, dB
+     - at least 8
+     - 9.71
+     - 10.57
+     - 10.24
+   * - Gain sigma over the same samples, dB
+     - at most 0.15
+     - 0.134
+     - 0.085
+     - 0.027
+   * - Gain change at 350 and 450 mV of LO from 400 mV, dB
+     - at most 0.5
+     - 0.17
+     - 0.25
+     - 0.60 (open)
    * - Gain after start-up and trim, whole circuit, dB
      - at least 8
-     - 10.81
-     - 11.11
-     - 10.36
+     - 9.94
+     - 10.69
+     - 10.26
    * - Input 1 dB compression at the pins, mV peak differential
      - at least 50
-     - 76.4
-     - 120.7
-     - 182.7
+     - 89.3
+     - 116.5
+     - 159.4
    * - Compression, worst of 6 mismatch samples, mV
      - at least 50
-     - 61.0
+     - 87.3
      -
      -
    * - Residual IF offset after trim, worst of 6 samples, mV
      - at most 10
-     - 1.78
+     - 2.62
      -
-     - 1.74
+     - 2.76
    * - IF offset before trim, largest of 6 samples, mV
      - printed
-     - 7.80
+     - 6.15
      -
-     - 9.03
+     - 7.11
    * - Input-referred noise at 10 MHz, nV/rtHz
      - at most 7
-     - 5.36
-     - 5.79
-     - 6.62
+     - 5.08
+     - 5.45
+     - 6.09
    * - Supply current while mixing, mA
      - at most 7 at tt
-     - 2.96
-     - 4.88
-     - 8.16
+     - 3.16
+     - 4.91
+     - 7.76
    * - Comparator offset sigma at the IF level, 30 samples, mV
      - at most 2.5
      -
-     - 1.14
+     - 1.13
      -
    * - Least saturation margin of the stacked devices, mV
      - at least 50
-     - 55.2
-     - 69.9
-     - 92.7
+     - 56.0
+     - 75.0
+     - 97.0
+   * - Largest terminal voltage of a core device, 450 mV of LO, V
+     - at most 1.95
+     -
+     -
+     - 1.107
    * - Bias start-up after the supply reaches 90 %, us
      - at most 0.4
-     - 0.27
-     - 0.20
      - 0.16
+     - 0.13
+     - 0.10
+   * - Common-mode loop phase margin, degrees
+     - at least 45
+     - 63.1
+     - 60.7
+     - 58.5
+   * - Common-mode loop start-up after the supply reaches 90 %, us
+     - at most 0.4
+     - 0.21
+     - 0.15
+     - 0.11
    * - Model gain against the transistors, magnitude, dB
      - at most 0.5
-     - 0.032
-     - 0.019
-     - 0.020
+     - 0.060
+     - 0.048
+     - 0.007
    * - IIP3 of the model at the pins, peak differential per tone, mV
      - at least 250 (stretch)
-     - 1104
-     - 755
-     - 888
+     - 421
+     - 603
+     - 808
 
 The supply current at ff_hot is above 7 mA, where the specification sets no limit. At 105 C and
-1.65 V the gain is 10.92 dB at tt and 10.05 dB at ff, with least margins of 70.4 and 65.4 mV.
+1.65 V the gain is 10.51 dB at tt and 9.76 dB at ff, with least margins of 72.5 and 66.2 mV. The
+gain's change with LO drive at ff_hot is open (see "Gain against LO drive" below).
 
 .. image:: img/gain_corners.png
 
@@ -187,21 +218,119 @@ Gain over temperature and supply
 
 ``make gain-temperature`` runs the conv bench at -40, -10, 27, 60 and 105 C and at 1.65 and
 1.95 V for each of the three process corners, each keeping its own resistor and capacitor corner,
-and records every run in doc/data/gain_temperature.csv, failures too (run S1, at commit d289eef,
-whose circuits are those of R7). All 30 runs gave a figure. The gain stays between 10.05 dB (ff,
-1.65 V, 105 C) and 11.49 dB (ss, 1.95 V, 105 C). Fast silicon loses the most gain at the hot end.
+and records every run in doc/data/gain_temperature.csv, failures too (run S2, on the tree
+committed as c973ab8, whose circuits are those of R12). All 30 runs gave a figure. The gain stays
+between 9.76 dB (ff, 1.65 V, 105 C) and 11.29 dB (ss, 1.95 V, 105 C). Fast silicon loses the most
+gain at the hot end.
 
 .. image:: img/gain_temperature.png
+
+Common-mode loop
+----------------
+
+The loop (circuits/cm_loop.spice) senses each IF node with a 5.5/1 NMOS, one finger of the 22/1
+load at the load's gate, so each sense device carries a quarter of its side's load current. A
+240/0.5 PMOS mirror, degenerated on 240 ohm, returns their sum to PBIAS, the PMOS sources' gate,
+against a sink in the bias (46/0.5, cascoded, on NBIAS). The loop settles where the load current
+is twice the sink, so I_L follows the tail current through NMOS mirrors at one density, and the
+cascode current I_C follows I_L. The sense gates load the IF with gate capacitance only. The DAC's
+current is differential and passes the loop. A 14.5 pF MIM capacitor on PBIAS sets the dominant
+pole, and 1.8 pF holds PCAS, whose divider is a 10 kohm node.
+
+The cm_loop bench breaks the loop at the sense gates (closed for DC through 1 MH, driven for AC
+through 1 F, with a copy of the two sense devices on the IF nodes) and ramps the supply from zero,
+fast and slow, for the start-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (cm_loop bench, R12)
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Unity-gain frequency, MHz
+     - 42.9
+     - 53.5
+     - 66.3
+   * - Phase margin, degrees (at least 45)
+     - 63.1
+     - 60.7
+     - 58.5
+   * - Start-up from the supply at 90 %, us (at most 0.4)
+     - 0.21
+     - 0.15
+     - 0.11
+   * - IF common mode, V
+     - 0.910
+     - 0.966
+     - 1.085
+   * - Replica level, V
+     - 0.906
+     - 0.964
+     - 1.084
+
+Before the loop the load current was the small difference of the PMOS source current and the RF
+current, and conv's gain over 12 mismatch samples at ss_cold spread from 9.84 to 11.62 dB (sigma
+0.515 dB, run M1, commit a400ec2). With the loop and the degenerated reference, the same 12 samples
+give 9.71 to 10.17 dB at ss_cold (sigma 0.134 dB), 10.57 to 10.87 dB at tt (0.085) and 10.24 to
+10.34 dB at ff_hot (0.027), all in R12. The largest contributions left, read from per-device
+sensitivities on the schematic before the quad was widened (doc/failures.rst), are the beta
+multiplier's NMOS pair and the loop's reference sink.
+
+Gain against LO drive
+---------------------
+
+The lo_drive bench runs conv's chain at 350, 400 and 450 mV of LO (peak differential EMF from
+50 ohm) and prints the largest change from the 400 mV gain. The quad is 4 x 240/0.15, twice the
+first cut's width. In R12:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain, dB
+     - ss_cold
+     - tt
+     - ff_hot
+   * - LO 350 mV
+     - 9.86
+     - 10.50
+     - 9.70
+   * - LO 400 mV
+     - 10.02
+     - 10.75
+     - 10.30
+   * - LO 450 mV
+     - 10.16
+     - 10.91
+     - 10.72
+   * - Largest change, dB (at most 0.5)
+     - 0.17
+     - 0.25
+     - 0.60 (open)
+
+At ff_hot the constant-g_m bias gives the quad its largest current, and the quad stays in moderate
+inversion, so 350 mV of LO no longer switches it fully. The LO reaches the gates at 0.85 to 0.89
+of its EMF (noise bench, lo_gate_mv), since each side's 50 ohm drives the gates of two 240 um
+devices. Wider quads were tried and did worse (doc/failures.rst, "Gain against LO drive at
+ff_hot"), so the row stays open in signoff/pending.
+
+VLO sits 0.07 to 0.11 V below VDD, so at ff_hot the LO lifts the quad's gates to 2.043 V, above
+the 1.95 V supply. The device_voltage bench runs the chain at 450 mV of LO at ff_hot and prints
+the largest gate-source, gate-drain and drain-source voltage of every core device over four LO
+periods. The largest is 1.107 V, at a load, against the 1.95 V operating maximum of the kit's
+1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, "1.8V NMOS FET" and "1.8V PMOS
+FET"). The quad's largest is 0.853 V.
 
 Compression
 -----------
 
-The compression bench steps the RF amplitude up by 1.4 times from 30 mV EMF until the gain falls
-1 dB below its value at 5 mV, then refines the crossing, in at most nine runs, and prints the
-least PMOS cascode current of the run nearest the answer. In R7 that current falls from 321 to
-3.4 uA at tt and from 156 to 0.6 uA at ss_cold, so there the gain drops where the cascode cuts off
-on the peaks of the IF current. At ff_hot 49 uA of 600 uA is left, so the fast corner compresses
-before cut-off.
+The compression bench measures the gain at 5 mV EMF, then steps up from 50 mV, each step going to
+where a power law through the two highest runs' gain drops puts the 1 dB crossing, but at least
+1.5 and at most 2.25 times up. It then refines the bracket, in at most nine runs, and prints the least PMOS
+cascode current of the run nearest the answer. In R12 it took six runs at tt and ss_cold and seven
+at ff_hot. The least cascode current falls from 274 to 4.9 uA at tt and from 169 to 0.7 uA at
+ss_cold, so there the gain drops where the cascode cuts off on the peaks of the IF current. At
+ff_hot 54 uA of 472 uA is left, so the fast corner compresses before cut-off.
 
 .. image:: img/compression.png
 
@@ -210,12 +339,13 @@ Offset trim
 
 The trim DAC steers binary-weighted PMOS currents between the two loads, so its step at the IF is
 a current over the load's g_m and scales with the load overdrive. Its range at ss_cold is therefore
-a little over half that at ff_hot, while the untrimmed offset does not scale with it. The trim_range
+about half that at ff_hot, while the untrimmed offset does not scale with it. The trim_range
 bench takes the range and step from operating points at codes 0, 32 and 63 with the LO quiet, and
 the untrimmed offset at code 32 with the half-LSB cell on from a short transient with the LO
 running and the RF quiet, averaged over ten LO periods. The first four rows are single runs without
-mismatch (run T1, ``signoff sim signoff/schimix.toml trim_range --corner C --samples 0`` at commit
-0af4e2f), and the last two are from the 30 samples of run R7. All are on the extracted core.
+mismatch (run T2, ``signoff sim signoff/schimix.toml trim_range --corner C --samples 0`` on the
+tree committed as c973ab8, whose circuits are those of R12), and the last two are from the 30
+samples of run R12. All are on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -225,32 +355,32 @@ mismatch (run T1, ``signoff sim signoff/schimix.toml trim_range --corner C --sam
      - tt
      - ff_hot
    * - Range, code 0 to code 63
-     - 59.5
-     - 83.2
-     - 117.7
+     - 54.9
+     - 80.1
+     - 111.7
    * - Step (LSB)
-     - 0.94
-     - 1.32
-     - 1.87
+     - 0.87
+     - 1.27
+     - 1.77
    * - Half-LSB cell
-     - 0.47
-     - 0.66
-     - 0.93
+     - 0.44
+     - 0.64
+     - 0.89
    * - Reach from code 32, positive and negative offsets
-     - 29.3 and 30.2
-     - 40.9 and 42.2
-     - 57.9 and 59.8
+     - 27.0 and 27.9
+     - 39.4 and 40.7
+     - 55.0 and 56.7
    * - Reach in the weaker direction, least of 30 samples
-     - 24.3
+     - 24.9
      -
-     - 52.4
+     - 52.3
    * - Untrimmed offset sigma, 30 samples
-     - 3.42
+     - 2.98
      -
-     - 4.48
+     - 3.77
 
-The reach must be at least four times the untrimmed sigma at both corners. It is 7.1 times at
-ss_cold and 11.7 times at ff_hot.
+The reach must be at least four times the untrimmed sigma at both corners. It is 8.3 times at
+ss_cold and 13.9 times at ff_hot.
 
 Noise estimate
 --------------
@@ -280,7 +410,7 @@ The held quad's own noise is left out of the bracket. It is replaced by the swit
 follow the physical picture of Darabi and Abidi ("Noise in RF-CMOS Mixers: A Simple Physical
 Model"). A pair steers its current only while both devices conduct, so what matters is the pair's
 differential transconductance G(v) averaged over the LO waveform that reaches the gates through the
-LO coupling. The bench takes G(v) from a DC sweep of the balanced quad over +-450 mV, averages it
+LO coupling. The bench takes G(v) from a DC sweep of the balanced quad over +-450 mV in 10 mV steps, averages it
 over whole LO periods to give <G>, and takes each device's g_m, thermal and flicker density with
 the quad balanced (each device at I_RF/2 with equal gates). For a short crossing <G> reduces to
 4 I_pair f_LO / S, the pair current over the LO slope S. With K = (pi/2)^2 r / (|H|^2 |G_c|^2),
@@ -296,7 +426,7 @@ balanced,
   by the gate noise, and the bench takes the whole charge through the device turning on, so this
   term is an upper bound.
 
-In R7 the parts were, in nV/rtHz at the pins:
+In R12 the parts were, in nV/rtHz at the pins:
 
 .. list-table::
    :header-rows: 1
@@ -306,29 +436,29 @@ In R7 the parts were, in nV/rtHz at the pins:
      - tt
      - ff_hot
    * - Static bracket, before (pi/2)^2
-     - 2.64
+     - 2.65
      - 2.83
      - 3.04
    * - Switching, white
      - 1.09
-     - 1.36
-     - 1.82
+     - 1.38
+     - 1.84
    * - Switching, flicker
-     - 1.31
-     - 1.91
-     - 2.94
+     - 0.94
+     - 1.35
+     - 2.02
    * - Switching, common-source capacitance (upper bound)
-     - 2.93
-     - 2.87
-     - 3.03
+     - 2.52
+     - 2.48
+     - 2.59
    * - input_nv
-     - 5.36
-     - 5.79
-     - 6.62
+     - 5.08
+     - 5.45
+     - 6.09
    * - First cut's estimate, input_old_nv
-     - 7.49
-     - 8.00
-     - 8.58
+     - 7.56
+     - 8.04
+     - 8.61
 
 .. image:: img/noise_parts.png
 
@@ -357,20 +487,29 @@ Start-up and trim
      - six decisions, one per rising clock edge, the code moving on each falling edge
    * - 1.2
      - DONE rises, CMP_EN falls, the clock gate closes
-   * - 1.25 to 1.35
-     - the residual offset is read
-   * - 1.35
+   * - 1.22 to 1.24
+     - the residual offset is read over 36 LO periods, and the code at 1.23
+   * - 1.245
      - the RF tone starts
-   * - 1.45 to 1.55
+   * - 1.265 to 1.365
      - gain window, supply current averaged
 
-The bias settles in 0.16 to 0.27 us after the supply reaches 90 %, and the coupling gates in
-0.18 to 0.31 us (bias_start bench, R7).
+The bias settles in 0.10 to 0.16 us after the supply reaches 90 %, the coupling gates in 0.17 to
+0.30 us (bias_start bench) and the common-mode loop in 0.11 to 0.21 us (cm_loop bench, both R12).
+The latest, the coupling gates at ss_cold, falls about 0.39 us after the supply starts in the
+system run, whose supply reaches 90 % at 0.09 us, so the first decision at 0.65 us comes 0.26 us
+after it, and the untrimmed read at 0.5 us 0.11 us after it.
+The run ends at 1.365 us, 0.185 us shorter than the first cut's, with the gaps before the residual
+read and the gain window cut. The largest time step is 10 ps, from the convergence run C1
+(``make convergence``, doc/data/convergence.csv): at every corner the gain at 10 ps is within
+0.006 dB of the 5 ps figure and both offsets within 3 uV. At 20 ps every run stopped with a time
+reversal in the co-simulation (doc/failures.rst).
 
 .. image:: img/system_tt.png
 
 The gain, compression, noise, two-tone and whole-circuit plots are drawn by doc/plots.py from
-R7's own files (``make plots RUN=R7`` on that run's folder), and the temperature plot from S1's CSV.
+R12's own files (``make plots RUN=R12`` on that run's folder), and the temperature plot from S2's
+CSV.
 
 Behaviour model
 ---------------
@@ -436,7 +575,7 @@ nothing else. It then runs:
 
 The quad run lets the fold nodes move, so the current that the quad passes between them at its
 crossings counts in a1, together with the loss in its common-source capacitance at 1.8 GHz. The
-parameters at each corner, from R7 (each run folder keeps them in model_parameters.txt):
+parameters at each corner, from R12 (each run folder keeps them in model_parameters.txt):
 
 .. list-table::
    :header-rows: 1
@@ -450,128 +589,131 @@ parameters at each corner, from R7 (each run folder keeps them in model_paramete
    * - a_rf
      - RF coupling, pins to gates at 1.8 GHz
      - ratio
-     - 0.8902
-     - 0.8803
-     - 0.8672
+     - 0.8933
+     - 0.8828
+     - 0.8695
    * - g_rf
      - RF pin conductance
      - uS
-     - 1346
-     - 1287
-     - 1285
+     - 1279
+     - 1271
+     - 1282
    * - c_rf
      - RF pin capacitance
      - fF
-     - 980.6
-     - 955.8
-     - 941.3
+     - 952.4
+     - 936.2
+     - 924.6
    * - a_lo
      - LO coupling, pins to gates at 1.79 GHz
      - ratio
-     - 0.9656
-     - 0.9618
-     - 0.9564
+     - 0.9373
+     - 0.9307
+     - 0.9214
    * - g_lo
      - LO pin conductance
      - uS
-     - 1079
-     - 1180
-     - 1305
+     - 1017
+     - 1106
+     - 1212
    * - c_lo
      - LO pin capacitance
      - fF
-     - 307.7
-     - 306
-     - 310.1
+     - 559.5
+     - 553.5
+     - 557.2
    * - gm
      - RF pair, differential transconductance
      - mS
-     - 15.14
-     - 18.3
-     - 21.71
+     - 15.28
+     - 18.13
+     - 21.13
    * - i_sat
      - RF pair, tanh limit
      - mA
-     - 1.682
-     - 2.892
-     - 5.347
+     - 1.684
+     - 2.782
+     - 4.879
    * - v_sw
      - quad, switching width
      - mV
-     - 216.2
-     - 219.4
-     - 273.9
+     - 223.9
+     - 233.9
+     - 273.5
    * - k_fold
      - fold split at low frequency
      - ratio
-     - 0.9481
-     - 0.9471
-     - 0.9338
+     - 0.9545
+     - 0.9497
+     - 0.9372
    * - f_fold
      - fold split pole
      - MHz
-     - 295.6
-     - 465.8
-     - 667.6
+     - 320.2
+     - 410.7
+     - 528.5
    * - i_branch
      - branch current into each load
      - uA
-     - 186.8
-     - 369.5
-     - 667.6
+     - 231.6
+     - 362
+     - 586
    * - i_os
      - offset current, IFP less IFN
      - nA
-     - -262.7
-     - -199
-     - -154.2
+     - -223.6
+     - -159.3
+     - -106
    * - beta
      - load, square-law beta
      - mA/V^2
-     - 6.792
-     - 4.631
-     - 3.084
+     - 6.777
+     - 4.642
+     - 3.129
    * - v_t
      - load, threshold
      - mV
-     - 632
-     - 545.9
-     - 431.9
+     - 631.7
+     - 546.8
+     - 435.9
    * - c_out
      - IF node capacitance of core and DAC
      - fF
-     - 314.8
-     - 378.5
-     - 450.5
+     - 369.7
+     - 434.9
+     - 515.2
    * - g_cross
      - conductance across IFP and IFN
      - uS
-     - 6.952
-     - 20.24
-     - 72.34
+     - 10.38
+     - 26.51
+     - 82.59
    * - i_lsb
      - DAC unit current
      - uA
-     - 0.9249
-     - 1.51
-     - 2.501
+     - 0.9345
+     - 1.46
+     - 2.312
    * - i_half
      - half-LSB cell current
      - uA
-     - 0.9352
-     - 1.516
-     - 2.502
+     - 0.9451
+     - 1.467
+     - 2.314
 
 The runs are without mismatch, so i_os is only the residual of the load law fitted on IFP and used
 on IFN, about 0.1 mV at the IF. With mismatch the same readout gives the sample's offset.
 
-The gain error is 0.032, 0.019 and 0.020 dB at ss_cold, tt and ff_hot (R7, model against the
-extracted core), against 0.5. The IIP3 from the two-tone run is 1104, 755 and 888 mV at the pins,
-peak differential per tone (stretch limit 250). It is the intercept of the weak nonlinearity (the
-pair's tanh and the loads' square law). The cascode cut-off is a hard limit that sets in where the
-quad's current into one fold node peaks at about i_branch / k_fold, well below any IIP3 figure, so
-two tones whose summed peak nears the single-tone 1 dB point (76 mV at ss_cold) are clipped there. The model leaves out the fold
-split's dependence on the cascode current and the quad's own nonlinearity beyond s.
+The gain error is 0.060, 0.048 and 0.007 dB at ss_cold, tt and ff_hot (R12, model against the
+extracted core), against 0.5. The IIP3 from the two-tone run is 421, 603 and 808 mV at the pins,
+peak differential per tone (stretch limit 250), with third-order slopes of 2.98, 2.99 and 3.00.
+It is the intercept of the weak nonlinearity (the pair's tanh and the loads' square law). In R7,
+before the common-mode loop and the wider quad, it was 1104, 755 and 888 mV; why it fell most at
+ss_cold has not been analysed. The cascode cut-off is a hard limit that sets in where the quad's
+current into one fold node peaks at about i_branch / k_fold, well below any IIP3 figure, so two
+tones whose summed peak nears the single-tone 1 dB point (89 mV at ss_cold in R12) are clipped
+there. The model leaves out the fold split's dependence on the cascode current and the quad's own
+nonlinearity beyond s.
 
 .. image:: img/model_two_tone.png
 
@@ -581,27 +723,28 @@ Calibration controller
 rtl/sar_ctrl.sv holds code 32 for four clocks after reset, then decides one bit per rising clock
 edge from the MSB down and moves the code on the falling edge, so the DAC has half a period to
 settle. Its testbench (tb/sar_ctrl_tb.sv, ``make logic``) runs it in Icarus against a behavioural
-trim loop (tb/analog_loop.sv) with the DAC step and half-LSB cell at their tt values (1.32 and
-0.66 mV), a comparator offset of +-1.14 mV and seeded noise of 0.1 mV sigma clipped at 4 sigma.
+trim loop (tb/analog_loop.sv) with a DAC step and half-LSB cell of 1.32 and 0.66 mV (their tt
+values before the common-mode loop; 1.27 and 0.64 mV now), a comparator offset of +-1.14 mV and
+seeded noise of 0.1 mV sigma clipped at 4 sigma.
 It sweeps the IF offset from -48 to +48 mV in 0.25 mV steps for both comparator offsets, and adds
 22 searches interrupted by a reset at each falling edge on either clock phase, 792 cases in all.
 Each case's wait, trial bits, done and CMP_EN are checked edge by edge, and the final code must lie
 between the ideal codes for the comparator's offset +-0.4 mV, or at code 0 or 63 on the right side
 past the range. A reset test starts from unknown inputs and clock and counts unknown or floating
-output bits over twelve clocks after release and at the end of the search. In R7 the testbench
+output bits over twelve clocks after release and at the end of the search. In R12 the testbench
 reported 0 failures of 792 cases and the reset test 0 unknown bits.
 
 The controller goes through the kit's stock OpenROAD flow (flow/, platform sky130hd) in a
-60 x 60 um die. In R7 it placed 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the
+60 x 60 um die. In R12 it placed 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the
 core. The flow repairs at the slow and fast corners and the script times the routed design at each with its
-extracted parasitics and a 5 % derate at 10 MHz. In R7 the worst setup slack was 28.45 ns (slow
+extracted parasitics and a 5 % derate at 10 MHz. In R12 the worst setup slack was 28.45 ns (slow
 corner), the worst hold slack 0.206 ns (fast corner), with no routing DRC or antenna violations.
 
 Layout
 ------
 
 The core is drawn by layout/mixer_core.py (``make layout``) and passes Magic's and KLayout's DRC and
-netgen's LVS in R7. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
+netgen's LVS in R12. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
 cascodes, the RF pair beside the quad, the tail pair, and the loads at the bottom.
 
 .. image:: img/mixer_core_layout.png

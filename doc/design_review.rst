@@ -7,7 +7,9 @@ the plan added S1 and S2, and the review of the first-cut circuit added the V ro
 keeps each case, what was changed, the run that covers it now and what that run gives. The R and
 S rows give the figures of the first cut's schematic, in sign-off run R1 at commit 2e421d9. The V
 rows give figures of the extracted core in run R5, the CI run named in the README, unless a row
-names another run. Every row may name another run, as R8 does.
+names another run. Every row may name another run, as R8 does. The W rows come from the review of
+the signed-off circuit (run R10, commit a400ec2), and give figures of the extracted core in run
+R12, the CI run named in the README, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +211,69 @@ names another run. Every row may name another run, as R8 does.
        model's block runs don't use.
      - fault rf_coupling_on_lo_bias
      - caught in R7, gain error 1.64 to 3.00 dB over the three corners
+   * - W7
+     - The gain moves with mismatch. I_L was the small difference of the PMOS source current and
+       the RF current (about 0.2 of 1.0 mA at ss_cold), each mirrored from small reference devices
+       in the bias, so a 1 % mirror error moved I_L about 5 %. conv over 12 mismatch samples at
+       ss_cold gave 9.84 to 11.62 dB, sigma 0.515 dB (run M1, commit a400ec2).
+     - serious
+     - A common-mode loop (circuits/cm_loop.spice) senses each IF node with one finger of the load
+       and steers the PMOS sources' gate until the load current is twice a sink in the bias at the
+       tail's density, so I_L follows I_RF by a ratio and I_C follows I_L. The beta multiplier's
+       PMOS pair is degenerated on 11.8 kohm, since the absolute current also moves the gain. Five
+       attempts are in doc/failures.rst. The cm_loop bench shows the loop's phase margin and
+       start-up from zero at every corner.
+     - project rows gain_mismatch and gain_mismatch_sigma (conv, 12 samples, every corner),
+       cm_loop_phase_margin and cm_loop_start
+     - in R12 the least sample gives 9.71, 10.57 and 10.24 dB at ss_cold, tt and ff_hot, with a
+       sigma of 0.134, 0.085 and 0.027 dB; phase margin 63.1, 60.7 and 58.5 degrees; start-up
+       0.21, 0.15 and 0.11 us: all met
+   * - W1
+     - The gain depends on the LO amplitude where the quad carries most current. At ff_hot conv gave
+       9.71, 10.40 and 10.88 dB at 350, 400 and 450 mV of LO with the quad at 4 x 120/0.15.
+     - serious
+     - The quad is 4 x 240/0.15 (lo_quad.spice and layout/mixer_core.py's table), and the lo_drive
+       bench runs conv's chain at 350, 400 and 450 mV and prints the largest change from the 400 mV
+       gain. 480 and 960 um were tried on the schematic core and did worse (doc/failures.rst, "Gain
+       against LO drive at ff_hot"): the quad stays in moderate inversion at ff_hot, and past
+       480 um its gate load and common-source capacitance cost more than the sharper steering
+       gains.
+     - project row lo_drive, every corner
+     - in R12 0.17, 0.25 and 0.60 dB at ss_cold, tt and ff_hot: open at ff_hot, and listed in
+       signoff/pending with its figure and three attempts
+   * - W2
+     - The crossing of slow silicon with low resistors at 105 C and 1.65 V left the RF pair 23.1 mV
+       into triode, and the attempt that cleared it lifted the quad's gates above VDD with nothing
+       checking device voltages.
+     - serious
+     - The wider quad of W1 gave the RF pair 36 mV back. The VLO replica's resistor went from 20.7
+       to 34 um, so VLO sits 0.07 to 0.11 V below VDD and the RF drains take the quad's surplus.
+       With the loop in place the PCAS divider's tap moved 2 % below the middle, so the PMOS
+       sources and cascodes share the room there. The device_voltage bench prints the largest
+       gate-source, gate-drain and drain-source voltage of every core device over LO cycles at
+       ff_hot, held to 1.95 V, the operating maximum of the kit's 1.8 V devices (SkyWater SKY130
+       PDK documentation, Device Details, "1.8V NMOS FET" and "1.8V PMOS FET").
+     - crossings row sat_least_ss_hot_low_rc_low (crossings/schimix_crossings.toml) and project
+       row device_voltage
+     - 58.9 mV at that crossing in run X2 (``make crossings`` at commit 56dd186), met; the largest
+       device voltage 1.107 V at ff_hot in R12 (highest gate 2.043 V), met
+   * - W4
+     - CI took 52 minutes against its 30-minute aim, and about 400 CPU minutes, 225 to 250 of them
+       in the 15 whole-circuit runs at a 5 ps step over 1.55 us.
+     - moderate
+     - The convergence run C1 (doc/convergence.py, ``make convergence``, at commit 56dd186) put
+       conv and system within 0.0064 dB and 3 uV of the 5 ps figures at a 10 ps step at every
+       corner, so both run at 10 ps. At 20 ps conv moved 0.028 dB at ss_cold and every system run
+       stopped with a time reversal in the co-simulation. The system run ends at 1.365 us, with
+       the residual read at 1.22 to 1.24 us and the gain window at 1.265 to 1.365 us. The first
+       decision stays at 0.65 us, 0.25 us after the latest measured settling (coupling gates at
+       0.40 us after the supply starts, ss_cold). The compression search starts from a power-law
+       prediction at 10 ps, trim_range's transient runs at 20 ps, the comparator's ramp stops
+       at the read after Q holds, the bias start-up guard sweeps in 1 uA steps and the noise
+       bench's quad sweep in 10 mV steps.
+     - CI wall time and CPU minutes by bench in the README (doc/run_times.py)
+     - in R12 (clean clone of b3319bb) 32 min 29 s of wall time and 231 CPU minutes, against R10's
+       52 minutes and about 400; the 15 whole-circuit runs took 131 CPU minutes, 7.6 to 9.9
+       minutes each with 8 cores busy and 7 min 37 s alone at tt against the aim of 6. The
+       30-minute aim is missed by 2.5 minutes, and the README's "CI time" says where the time
+       goes

@@ -326,3 +326,21 @@ and lost it again within the same clock phase, so Q was low at the read where th
 The bench now goes on until Q is still high at a read. In ngspice's control language ``>``
 redirects output, so the test is written with ``gt``. The 30 samples at tt give the same sigma,
 1.13 mV.
+
+Benches slowed by gmin stepping with the loop in the deck
+---------------------------------------------------------
+
+In the CI run R11 (commit c973ab8) the bias_start bench took 6.5 to 7.1 minutes at tt and ss_cold
+and the noise bench 5.7 to 7.0. In the compatibility mode that signoff's runs use (their logs say "Compatibility modes selected:
+hs a", and a copy run with ``set ngbehavior=hsa`` does the same), every point of a DC sweep of a
+deck that holds the loop started gmin stepping: 1388 notes in bias_start's run at ss_cold, against
+6 in the same deck without that mode, and none in a short sweep of a copy with the loop taken out
+(with only its capacitors or its resistors taken out, it still did). The cause within the loop was
+not found; its PBIAS node, between two high-impedance current sources, is the likely one. The
+guard's sweep now steps 1 uA instead of 0.25 uA (6.6 to 1.7 minutes alone at ss_cold, the crossing
+within 0.02 %), and the noise bench's quad sweep 10 mV instead of 5 mV (6.4 to 3.5 minutes,
+input_nv within 0.002 %), each compared in a copy of R11's run folder at ss_cold. Raising itl2 to
+200 made both slower: the noise run took 7.9 minutes, and the bias_start run was stopped at 15.
+In the CI run R12 (commit b3319bb) the three bias_start runs took 3.9 minutes together and the
+three noise runs 10.3, against 15.4 and 14.9 in R11, with the same figures to the printed digits
+at tt (bias start 0.134 us, noise 5.45 nV/rtHz).
