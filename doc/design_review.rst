@@ -272,8 +272,9 @@ R12, the CI run named in the README, unless a row names another run.
        at the read after Q holds, the bias start-up guard sweeps in 1 uA steps and the noise
        bench's quad sweep in 10 mV steps.
      - CI wall time and CPU minutes by bench in the README (doc/run_times.py)
-     - in R12 (clean clone of b3319bb) 32 min 29 s of wall time and 231 CPU minutes, against R10's
-       52 minutes and about 400; the 15 whole-circuit runs took 131 CPU minutes, 7.6 to 9.9
-       minutes each with 8 cores busy and 7 min 37 s alone at tt against the aim of 6. The
-       30-minute aim is missed by 2.5 minutes, and the README's "CI time" says where the time
-       goes
+     - in R13 (clean clone of c2c6c25, the same circuits and benches as R12) 28 min 14 s of wall
+       time and 199.5 CPU minutes, against R10's 52 minutes and about 400; the 15 whole-circuit
+       runs took 106 CPU minutes, 6.7 to 7.4 minutes each with 8 cores busy. R12 took 32 min
+       29 s and 231 CPU minutes, and one whole-circuit run alone at tt between them 7 min 37 s,
+       against the aim of 6, so the 30-minute aim is met in R13 within the machine's own
+       variation; the README's "CI time" says where the time goes

@@ -35,7 +35,8 @@ of 30, goals 3 of 3, planted faults 3 of 3 caught; the one open row is listed in
 and `signoff run signoff/mixer_core.toml` (SIGNOFF PASS). The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 105 C, low). The lock
 was not compared there, since a clean clone has no lock beside it. `signoff lock` in the working
-checkout reports LOCK PASS.
+checkout reports LOCK PASS. The final run R13 (clean clone of c2c6c25) gave the same spec/values.csv
+to the last digit.
 
 The mixer core is simulated from its extracted layout in every bench. The bias, common-mode loop,
 couplings, trim DAC, comparator and the kit's standard cells around it are schematic, so signoff's
@@ -108,60 +109,63 @@ EMF reaches the gates (0.855 now) or the quad's current at ff_hot.
 CI time
 -------
 
-R12 took 32 min 29 s of wall time on 8 cores, with the package installs, and 231 CPU minutes
-(from bash's `time` around `.ci/run`, which counts every child process). The table gives the
-minutes of each bench's runs in R12, from the birth and last write of each run's log
-(doc/run_times.py, which `make run-times` runs, on R12's two folders). Each run is one ngspice thread, so the
-minutes are close to its CPU time on a loaded machine.
+The last clean run, R13 (`.ci/run` on a clean clone of commit c2c6c25 with an empty HOME, green,
+with the same spec/values.csv as R12 to the last digit), took 28 min 14 s of wall time on 8
+cores, with the package installs, and 199.5 CPU minutes (from bash's `time` around `.ci/run`,
+which counts every child process). R12, on the same circuits and benches an hour earlier, took
+32 min 29 s and 231 CPU minutes. The table gives the minutes of each bench's runs in R13, from
+the birth and last write of each run's log (doc/run_times.py, which `make run-times` runs, on
+R13's two folders). Each run is one ngspice thread, so the minutes are close to its CPU time on
+a loaded machine.
 
 | Folder | Bench or check | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|---|
-| schimix | system | 15 | 130.8 | 10.0 |
-| schimix | compression | 10 | 30.6 | 3.7 |
-| schimix | conv | 41 | 21.0 | 0.6 |
-| schimix | noise | 3 | 10.3 | 4.1 |
-| schimix | model | 3 | 5.9 | 2.1 |
-| schimix | trim_range | 60 | 5.6 | 0.2 |
-| schimix | fault rf_coupling_on_lo_bias model | 3 | 5.2 | 1.9 |
-| schimix | bias_start | 3 | 3.9 | 1.8 |
-| schimix | comparator | 30 | 3.9 | 0.2 |
-| schimix | lo_drive | 3 | 3.7 | 1.3 |
-| schimix | fault startup_never_fires bias_start | 3 | 3.5 | 1.9 |
-| schimix | cm_loop | 3 | 2.8 | 1.5 |
+| schimix | system | 15 | 105.7 | 7.4 |
+| schimix | compression | 10 | 29.7 | 3.1 |
+| schimix | conv | 41 | 18.4 | 0.5 |
+| schimix | noise | 3 | 8.4 | 4.0 |
+| schimix | trim_range | 60 | 5.9 | 0.2 |
+| schimix | model | 3 | 5.3 | 2.0 |
+| schimix | fault rf_coupling_on_lo_bias model | 3 | 4.7 | 1.7 |
+| schimix | lo_drive | 3 | 3.8 | 1.4 |
+| schimix | bias_start | 3 | 3.6 | 1.7 |
+| schimix | comparator | 30 | 3.3 | 0.1 |
+| schimix | fault startup_never_fires bias_start | 3 | 3.2 | 1.7 |
+| schimix | cm_loop | 3 | 3.0 | 1.5 |
 | schimix | flow | 1 | 1.2 | 1.2 |
 | schimix | device_voltage | 1 | 0.2 | 0.2 |
 | schimix | headroom | 5 | 0.1 | 0.0 |
-| schimix | fault startup_never_fires cells/mixer_core | 2 | 0.1 | 0.1 |
-| schimix | cells/mixer_core | 2 | 0.1 | 0.1 |
+| schimix | fault startup_never_fires cells/mixer_core | 2 | 0.0 | 0.0 |
+| schimix | cells/mixer_core | 2 | 0.0 | 0.0 |
 | schimix | fault rf_coupling_on_lo_bias cells/mixer_core | 2 | 0.0 | 0.0 |
 | schimix | bias_loop | 3 | 0.0 | 0.0 |
-| schimix | logic | 1 | 0.0 | 0.0 |
 | schimix | fault logic_wrong_sense logic | 1 | 0.0 | 0.0 |
-| schimix | fault startup_never_fires patch | 1 | 0.0 | 0.0 |
+| schimix | logic | 1 | 0.0 | 0.0 |
 | schimix | fault rf_coupling_on_lo_bias patch | 1 | 0.0 | 0.0 |
 | schimix | fault logic_wrong_sense patch | 1 | 0.0 | 0.0 |
-| mixer_core | conv | 3 | 1.4 | 0.5 |
-| mixer_core | drc | 2 | 0.2 | 0.1 |
-| mixer_core | cells/mixer_core | 2 | 0.0 | 0.0 |
-| mixer_core | fault cascode_well_on_vdd cells/mixer_core | 1 | 0.0 | 0.0 |
+| schimix | fault startup_never_fires patch | 1 | 0.0 | 0.0 |
+| mixer_core | conv | 3 | 1.8 | 0.6 |
+| mixer_core | drc | 2 | 0.3 | 0.2 |
+| mixer_core | fault cascode_well_on_vdd cells/mixer_core | 1 | 0.1 | 0.1 |
+| mixer_core | cells/mixer_core | 2 | 0.1 | 0.1 |
 | mixer_core | fault cascode_well_on_vdd build | 1 | 0.0 | 0.0 |
 | mixer_core | fault cascode_well_on_vdd patch | 1 | 0.0 | 0.0 |
-| schimix | total | | 228.9 | |
-| mixer_core | total | | 1.7 | |
-| all | total | | 230.6 | |
+| schimix | total | | 196.9 | |
+| mixer_core | total | | 2.2 | |
+| all | total | | 199.0 | |
 
-R12 went 2.5 minutes past the 30-minute aim. The installs, pytest and the model and layout
-builds took 41 s, signoff's spec stage of schimix 27.8 minutes, its planted faults 3.4 minutes
-after it, and mixer_core's sign-off 38 s. The spec stage is bound by CPU, not by its order: its
-runs took 220 of the stage's 222 core-minutes (8 cores for 27.8 minutes). The 15 whole-circuit
-runs alone are 131 of the 231 CPU minutes. They start with the stage, in two waves of 8 and 7,
-and take 7.6 to 9.9 minutes each with all 8 cores busy; one run alone on the idle machine after
-R12 (`signoff sim signoff/schimix.toml system --corner tt --samples 0` at commit b3319bb) took
-7 min 37 s, against the aim of 6 (the convergence run C1 had measured 5.9 to 6.1 CPU minutes
-a run on the same circuits, three at a time). Under 30 minutes therefore needs about 20 fewer CPU minutes,
-and the whole-circuit run, 1.365 us at a 10 ps largest step with the controller co-simulated, is
-where they lie. The fault stage starts when the spec stage ends, and its 9 runs leave most
-cores idle for its 3.4 minutes.
+R13 is within the 30-minute aim and R12 went 2.5 minutes past it, so the margin is the machine's
+own variation. In R13 the installs, pytest and the model and layout builds took 27 s, signoff's
+spec stage of schimix 23.9 minutes, its planted faults 3.1 minutes after it, and mixer_core's
+sign-off 46 s. The spec stage is bound by CPU, not by its order: its runs took 189 of the stage's
+191 core-minutes (8 cores for 23.9 minutes). The 15 whole-circuit runs are 106 of the 199.5 CPU
+minutes. They start with the stage, in two waves of 8 and 7, and took 6.7 to 7.4 minutes each
+with all 8 cores busy (7.6 to 9.9 in R12). One run alone at tt between R12 and R13 (`signoff sim
+signoff/schimix.toml system --corner tt --samples 0` at commit b3319bb) took 7 min 37 s, and the
+convergence run C1 had measured 5.9 to 6.1 CPU minutes a run, three at a time, on the same
+circuits, against the aim of 6. The whole-circuit run, 1.365 us at a 10 ps largest step with the
+controller co-simulated, is where further time lies. The fault stage starts when the spec stage
+ends, and its 9 runs leave most cores idle for its 3.1 minutes.
 
 Drawn core
 ----------
