@@ -5,8 +5,8 @@ Schimix conv: 1.8 GHz to 10 MHz conversion gain
 .include ../circuits/trim_dac.spice
 .include chain.spice
 .param amp=10m alo=0.4
-* largest time step, from make convergence: 10 ps moves the gain by at most 0.005 dB against 5 ps
-* at the three corners
+* largest time step, from make convergence (run C1, doc/data/convergence.csv): 10 ps moves the
+* gain by at most 0.0064 dB against 5 ps at the three corners
 .param max_step=10p
 
 .options method=gear maxord=2

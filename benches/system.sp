@@ -3,8 +3,8 @@ Schimix system: power-up, bias start-up, SAR trim with the LO running, then mixi
 .include ../circuits/schimix.spice
 .include sar_logic.spice
 .param amp=10m alo=0.4
-* Largest time step, from make convergence: 10 ps moves the gain by at most 0.005 dB and the offsets
-* by 1.3 uV against 5 ps at the three corners. At 20 ps ngspice steps back behind the controller's
+* Largest time step, from make convergence (run C1, doc/data/convergence.csv): 10 ps moves the gain
+* by at most 0.0057 dB and the offsets by 3 uV against 5 ps at the three corners. At 20 ps ngspice steps back behind the controller's
 * co-simulation time after the controller's output edges, which is an error.
 .param max_step=10p
 

@@ -120,11 +120,12 @@ open after X1, slow silicon with low resistors at 105 C and 1.65 V, is now held 
 configuration's own row sat_least_ss_hot_low_rc_low (at least 50 mV), which X2 meets at 58.9 mV.
 Low resistors raise every bias current by the square of their ratio there, and the slow NMOS
 needs the largest V_GS in the quad. Two changes closed it. The quad went to 4 x 240/0.15, which
-lowered its V_GS and gave the RF pair 36 mV back (-23.1 to 12.6 mV, headroom bench). The VLO
+lowered its V_GS and gave the RF pair 36 mV back (-23.1 to 12.6 mV, run H1 of doc/failures.rst,
+commit 8a1890f, the headroom bench alone at this crossing on the extracted core). The VLO
 replica's resistor went from 20.7 to 34 um, so the replica asks for more current than its PMOS
 source gives. That PMOS runs just out of saturation at every corner, VLO sits 0.07 to 0.11 V below
-VDD, and the RF drains take the quad's surplus, which left the RF pair 54.2 mV there. With the
-common-mode loop in place the PMOS sources became the tightest device there (46.7 mV), and the
+VDD, and the RF drains take the quad's surplus, which left the RF pair 54.2 mV there (H1, commit 7b6c0e6). With the
+common-mode loop in place the PMOS sources became the tightest device there (46.7 mV, H1, commit d917846), and the
 PCAS divider's tap moved 2 % below the middle to share the room with the cascodes.
 
 VLO so close to VDD lets the LO lift the quad's gates above VDD. At ff_hot with 450 mV of LO the

@@ -266,8 +266,8 @@ R12, the CI run named in the README, unless a row names another run.
        corner, so both run at 10 ps. At 20 ps conv moved 0.028 dB at ss_cold and every system run
        stopped with a time reversal in the co-simulation. The system run ends at 1.365 us, with
        the residual read at 1.22 to 1.24 us and the gain window at 1.265 to 1.365 us. The first
-       decision stays at 0.65 us, 0.25 us after the latest measured settling (coupling gates at
-       0.40 us after the supply starts, ss_cold). The compression search starts from a power-law
+       decision stays at 0.65 us, 0.26 us after the latest measured settling (coupling gates at
+       0.39 us after the supply starts, ss_cold, in R12). The compression search starts from a power-law
        prediction at 10 ps, trim_range's transient runs at 20 ps, the comparator's ramp stops
        at the read after Q holds, the bias start-up guard sweeps in 1 uA steps and the noise
        bench's quad sweep in 10 mV steps.

@@ -292,20 +292,22 @@ RF pair in triode at slow silicon with low resistors, 105 C and 1.65 V
 ----------------------------------------------------------------------
 
 The quad at 4 x 240/0.15 lowered its V_GS and gave the RF pair 36 mV back there (-23.1 to
-12.6 mV). VLO was still capped by its PMOS source, at 1.533 V with 0.116 V of V_SD against a
+12.6 mV, commit 8a1890f in run H1; H1 is the headroom bench alone at that crossing,
+``signoff sim crossings/schimix_crossings.toml headroom --corner ss_cold_rc_low --samples 0
+--at=temp=105 --at=vdd=1.65``, on the extracted core of each commit's tree). VLO was still capped by its PMOS source, at 1.533 V with 0.116 V of V_SD against a
 V_dsat of 0.204 V. The VLO replica's resistor went from 20.7 to 34 um, so the replica asks for more
 current than the PMOS gives. The PMOS runs just out of saturation at every corner, VLO sits 0.07
 to 0.11 V below VDD, and the RF drains take the quad's surplus. The RF pair then had 54.2 mV
-there. With the LO's 0.19 V peak at the gates, the quad's gates rise about 0.09 V above VDD at
+there (commit 7b6c0e6 in H1). With the LO's 0.19 V peak at the gates, the quad's gates rise about 0.09 V above VDD at
 ff_hot, so the device_voltage bench holds every core device's terminal voltages.
 
 PMOS sources short at the same crossing with the loop in place
 --------------------------------------------------------------
 
 Once the common-mode loop set the PMOS sources' current, the same crossing left the sources
-46.7 mV of margin against the cascodes' 71.5 mV (``make crossings``). The PCAS divider's tap moved
-2 % below the middle (20.8 and 19.2 um), which splits the room at 58.9 and 59.4 mV there (headroom
-bench in a scratch copy). A tap at 21 and 19 um, run the same way, left the least margins at tt,
+46.7 mV of margin against the cascodes' 71.5 mV (commit d917846 in H1). The PCAS divider's tap moved
+2 % below the middle (20.8 and 19.2 um), which splits the room at 58.9 and 59.4 mV there (commit
+4eafcf4 in H1, whose circuits are those of 2977ed5; X2 gives the same 58.9). A tap at 21 and 19 um, run the same way, left the least margins at tt,
 ss_cold and ff_hot unchanged, since the tail sets them there.
 
 Whole-circuit run stopped at a 20 ps step
