@@ -7,10 +7,10 @@ XMP DP GP TAIL VSS sky130_fd_pr__nfet_01v8 W=320 L=0.5 nf=12 ad=46.4 as=54.1333 
 XMN DN GN TAIL VSS sky130_fd_pr__nfet_01v8 W=320 L=0.5 nf=12 ad=46.4 as=54.1333 pd=323.48 ps=377.393
 
 * tail cascode, same density as the tail so one bias replica sets both; 600 um holds V_dsat to
-* 0.13 V at tt, so the tail pair fits under the RF pair at the hot low-supply end
+* 0.12 V at tt, so the tail pair fits under the RF pair at the hot low-supply end
 XMC TAIL NCAS MID VSS sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=20 ad=87.0 as=95.7 pd=605.8 ps=666.38
 
 * tail, 15 times the bias's 40/0.5 reference; at 0.19 V of V_DS against the reference's 0.8 V
-* it carries about 2.6 mA at tt
+* it carries about 2.5 mA at tt
 XMT MID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=20 ad=87.0 as=95.7 pd=605.8 ps=666.38
 .ends rf_transconductor

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from measure.core import cascode_current, roles
-from measure.headroom import margins
+from measure.headroom import loads, margins, operating_points
 from measure.netlist import Device
 from measure.waveform import MeasureError
 
@@ -99,3 +99,50 @@ def test_cascode_current_takes_every_finger_of_its_side():
 def test_a_side_without_a_cascode_fails():
     with pytest.raises(MeasureError, match="ifn"):
         cascode_current(CORE, roles(CORE), "n")
+
+
+def test_operating_point_shares_a_pair_between_its_devices():
+    values = {("m.a", "id"): 1.0e-3, ("m.a", "gm"): 10e-3, ("m.a", "gds"): 0.2e-3, ("m.a", "vgs"): 0.60,
+              ("m.a", "vth"): 0.45, ("m.a", "vdsat"): 0.12,
+              ("m.b", "id"): -1.4e-3, ("m.b", "gm"): 12e-3, ("m.b", "gds"): 0.4e-3, ("m.b", "vgs"): -0.62,
+              ("m.b", "vth"): -0.45, ("m.b", "vdsat"): -0.14}
+    points = operating_points(probes(values), {"rf": ["m.a", "m.b"]}, "run.log")
+    current, gm, gds, overdrive, vdsat = points["rf"]
+    assert current == pytest.approx(1.2e-3)
+    assert gm == pytest.approx(11e-3)
+    assert gds == pytest.approx(0.3e-3)
+    assert overdrive == pytest.approx(0.16)
+    assert vdsat == pytest.approx(0.13)
+
+
+def test_operating_point_of_a_lone_device_is_whole():
+    values = {("m.c", "id"): 2.6e-3, ("m.c", "gm"): 30e-3, ("m.c", "gds"): 1e-3, ("m.c", "vgs"): 0.55,
+              ("m.c", "vth"): 0.48, ("m.c", "vdsat"): 0.09}
+    current, gm, _, _, _ = operating_points(probes(values), {"tail": ["m.c"]}, "run.log")["tail"]
+    assert current == pytest.approx(2.6e-3)
+    assert gm == pytest.approx(30e-3)
+
+
+def test_operating_point_with_a_quantity_missing_fails():
+    values = {("m.a", "id"): 1.0e-3, ("m.a", "gm"): 10e-3, ("m.a", "gds"): 1e-4, ("m.a", "vgs"): 0.60,
+              ("m.a", "vdsat"): 0.12}
+    with pytest.raises(MeasureError, match="no operating point"):
+        operating_points(probes(values), {"rf": ["m.a"]}, "run.log")
+
+
+def test_loads_are_diodes_on_the_if_nodes():
+    found = loads(CORE)
+    assert found == ["m.xcore.x10.msky130_fd_pr__nfet_01v8"]
+
+
+@pytest.mark.parametrize("vth, vgs, vds", [(0.45, 0.60, 0.30), (0.45, 0.30, -0.30), (-0.45, -0.60, -0.30), (-0.45, -0.30, 0.30)])
+def test_overdrive_from_the_end_that_acts_as_source(vth, vgs, vds):
+    values = {("m.a", "id"): 1e-3, ("m.a", "gm"): 10e-3, ("m.a", "gds"): 1e-4, ("m.a", "vgs"): vgs,
+              ("m.a", "vth"): vth, ("m.a", "vds"): vds, ("m.a", "vdsat"): 0.12}
+    _, _, _, overdrive, _ = operating_points(probes(values), {"rf": ["m.a"]}, "run.log")["rf"]
+    assert overdrive == pytest.approx(0.15)
+
+
+def test_a_load_finger_drawn_the_other_way_round_is_a_load():
+    core = {**CORE, "m.xcore.x12.msky130_fd_pr__nfet_01v8": Device(NFET, ("vss", "ifn", "ifn", "vss"))}
+    assert loads(core) == ["m.xcore.x10.msky130_fd_pr__nfet_01v8", "m.xcore.x12.msky130_fd_pr__nfet_01v8"]
