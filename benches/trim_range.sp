@@ -56,7 +56,9 @@ let half_lsb_mv = ($mid_half - $mid) * 1e3
 let reach_positive_mv = ($mid_half - $high_half) * 1e3
 let reach_negative_mv = ($low_half - $mid_half) * 1e3
 let reach_mv = reach_positive_mv * (reach_positive_mv le reach_negative_mv) + reach_negative_mv * (reach_negative_mv lt reach_positive_mv)
-print range_mv range_half_off_mv lsb_mv half_lsb_mv reach_positive_mv reach_negative_mv reach_mv
+* step from code 32 to code 0 at DC, for the same step with the LO running below
+let lsb_dc_mv = reach_negative_mv / 32
+print range_mv range_half_off_mv lsb_mv half_lsb_mv reach_positive_mv reach_negative_mv reach_mv lsb_dc_mv
 
 * untrimmed offset: code 32 with the half-LSB cell on, LO starting from the op
 * The IF settles to within 20 uV in about 8 ns, so the post averages LO periods 18 to 28.
@@ -72,5 +74,11 @@ let ifd = v(ifp) - v(ifn)
 set wr_singlescale
 set wr_vecnames
 wrdata trim_range.dat ifd
+
+* code 0 with the LO running, so the post divides the step from code 32 by 32
+alter vt5 dc = 0
+tran 20p 15.7n
+let ifd = v(ifp) - v(ifn)
+wrdata trim_range_low.dat ifd
 .endc
 .end

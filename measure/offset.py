@@ -54,6 +54,9 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, help="window stop, s")
     parser.add_argument("--period", type=float, help="LO period, s")
     parser.add_argument("--name", default="offset", help="the offset prints as NAME_mv and NAME_signed_mv")
+    parser.add_argument("--reference", help="a second table over the same window: print the step from it to "
+                                            "the first, divided by --span, as NAME_mv")
+    parser.add_argument("--span", type=int, help="codes between the two tables, with --reference")
     parser.add_argument("--code", help="bit columns, bit 0 first, comma separated")
     parser.add_argument("--at", type=float, help="time at which the bits are read, s")
     parser.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
@@ -65,10 +68,19 @@ def main(argv=None):
     for option in needed:
         if getattr(arguments, option) is None:
             parser.error(f"--{option} is needed")
+    if (arguments.reference is None) != (arguments.span is None) or (arguments.reference and arguments.col is None):
+        parser.error("--reference and --span go together, with --col")
+    if arguments.span is not None and arguments.span < 1:
+        parser.error("--span must be at least one code")
 
     try:
         table = read_table(arguments.file)
-        if arguments.col is not None:
+        if arguments.reference is not None:
+            value = offset(table, arguments.col, arguments.start, arguments.stop, arguments.period)
+            base = offset(read_table(arguments.reference), arguments.col, arguments.start, arguments.stop,
+                          arguments.period)
+            print(f"{arguments.name}_mv = {figure((value - base) / arguments.span * 1e3)}")
+        elif arguments.col is not None:
             value = offset(table, arguments.col, arguments.start, arguments.stop, arguments.period)
             print(f"{arguments.name}_mv = {figure(abs(value) * 1e3)}")
             print(f"{arguments.name}_signed_mv = {figure(value * 1e3)}")

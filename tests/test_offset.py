@@ -129,3 +129,48 @@ def test_trim_code_refuses_an_unclear_read(code_table, at, extra, message):
 
 def test_bit_names_split_outside_parentheses():
     assert split_names("v(a,b),v(t1), t2") == ["v(a,b)", "v(t1)", "t2"]
+
+
+@pytest.fixture(scope="module")
+def codes(tmp_path_factory):
+    """Two offsets under the same LO ripple, 32 codes apart."""
+    time = np.linspace(START - 20e-9, STOP + 20e-9, 20001)
+    ripple = 20e-3 * np.sin(2 * math.pi * F_LO * time)
+    folder = tmp_path_factory.mktemp("step")
+    mid = write_table(folder / "mid.dat", {"time": time, "ifd": 1.5e-3 + ripple})
+    low = write_table(folder / "low.dat", {"time": time, "ifd": 1.5e-3 + 32 * 0.75e-3 + ripple})
+    return mid, low
+
+
+def step_cli(first, reference, span=32):
+    return run_module("measure.offset", first, "--col", "ifd", "--start", START, "--stop", STOP,
+                      "--period", PERIOD, "--name", "lsb_lo", "--reference", reference, "--span", span)
+
+
+def test_step_between_two_codes(codes):
+    mid, low = codes
+    done = step_cli(low, mid)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["lsb_lo_mv"] == pytest.approx(0.75, abs=1e-3)
+
+
+def test_step_keeps_its_sign_in_the_other_order(codes):
+    mid, low = codes
+    done = step_cli(mid, low)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["lsb_lo_mv"] == pytest.approx(-0.75, abs=1e-3)
+
+
+def test_step_needs_both_options_and_a_positive_span(codes):
+    mid, low = codes
+    assert step_cli(low, mid, span=0).returncode != 0
+    done = run_module("measure.offset", low, "--col", "ifd", "--start", START, "--stop", STOP,
+                      "--period", PERIOD, "--reference", mid)
+    assert done.returncode != 0
+
+
+def test_step_from_a_missing_reference_fails(codes, tmp_path):
+    mid, low = codes
+    done = step_cli(low, tmp_path / "absent.dat")
+    assert done.returncode != 0
+    assert done.stdout == ""
