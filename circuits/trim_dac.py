@@ -2,6 +2,8 @@
 from pathlib import Path
 
 UNIT_W, UNIT_L = 2.0, 2.0
+# two fingers of 1 um on one drain, so any unit can take any place in the drawn array
+UNIT_NF = 2
 
 
 def geom(w, nf=1):
@@ -35,13 +37,13 @@ def netlist():
     out.append("")
     out.append("* reference diode, eight units for the 12.5 uA that the bias sinks")
     for i in range(8):
-        out.append(pfet(f"XMREF{i + 1}", "NDAC", "NDAC", "VDD", "VDD", UNIT_W, UNIT_L))
+        out.append(pfet(f"XMREF{i + 1}", "NDAC", "NDAC", "VDD", "VDD", UNIT_W, UNIT_L, UNIT_NF))
     for k in range(6):
         units = 2 ** k
         out.append("")
         out.append(f"* bit {k}, {units} unit{'s' if units > 1 else ''}" + (", switch width follows the cell current" if k == 0 else ""))
         for i in range(units):
-            out.append(pfet(f"XMU{k}_{i + 1}", f"S{k}", "NDAC", "VDD", "VDD", UNIT_W, UNIT_L))
+            out.append(pfet(f"XMU{k}_{i + 1}", f"S{k}", "NDAC", "VDD", "VDD", UNIT_W, UNIT_L, UNIT_NF))
         out.append(pfet(f"XMSP{k}", "IFP", f"T{k}", f"S{k}", "VDD", SWITCH_W[k], 0.15))
         out.append(pfet(f"XMSN{k}", "IFN", f"T{k}B", f"S{k}", "VDD", SWITCH_W[k], 0.15))
         if k == 0:
@@ -50,7 +52,7 @@ def netlist():
         out.append(nfet(f"XMIN{k}", f"T{k}B", f"T{k}", "VSS", "VSS", 0.42, 0.15))
     out.append("")
     out.append("* half-LSB cell, into IFP while HALF is high, else to VSS")
-    out.append(pfet("XMUH", "SH", "NDAC", "VDD", "VDD", UNIT_W, UNIT_L))
+    out.append(pfet("XMUH", "SH", "NDAC", "VDD", "VDD", UNIT_W, UNIT_L, UNIT_NF))
     out.append(pfet("XMSPH", "IFP", "HALFB", "SH", "VDD", 0.42, 0.15))
     out.append(pfet("XMSDH", "VSS", "HALF", "SH", "VDD", 0.42, 0.15))
     out.append(pfet("XMIPH", "HALFB", "HALF", "VDD", "VDD", 0.84, 0.15))
