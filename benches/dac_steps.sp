@@ -1,7 +1,8 @@
 Schimix dac_steps: trim DAC output current at every code, IFP and IFN held at the IF level
 
-* IFP and IFN sit at 0.97 V, the core's IF level at tt (if_level_v = 0.9665 from the comparator
-* bench). The switches see the same drain voltage in the chain, so their drop matches.
+* IFP and IFN sit at 0.97 V, about the core's IF level at tt (0.9665 V in the comparator bench at
+* tt without mismatch, extracted core and the other blocks as schematic), so the switches drop what
+* they drop in the chain.
 VDD vdd 0 {vdd}
 VIFP ifp 0 0.97
 VIFN ifn 0 0.97

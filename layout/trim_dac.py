@@ -34,10 +34,10 @@ UNIT_W, UNIT_L = 1.0, 2.0           # per finger, two fingers on one drain
 SWITCH_W = {0: 0.42, 1: 0.5, 2: 1, 3: 2, 4: 4, 5: 8}
 
 TRACK = 0.32
-PITCH = 0.6
+PITCH = 0.5
 GAP = 1.5
-TRUNK_WIDTH = 0.8
-TRUNK_PITCH = 1.4
+TRUNK_WIDTH = 0.6
+TRUNK_PITCH = 1.0
 
 
 def snap(value):
