@@ -16,6 +16,7 @@ include mk/crossings.mk
 include mk/logic.mk
 include mk/sweep.mk
 include mk/convergence.mk
+include mk/trim_dac.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all
@@ -24,11 +25,14 @@ demo: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails
+# every configuration runs even when one fails
+CONFIGURATIONS := schimix mixer_core trim_dac
+
 signoff: all
 	status=0; \
-	$(SIGNOFF) run signoff/schimix.toml || status=1; \
-	$(SIGNOFF) run signoff/mixer_core.toml || status=1; \
+	for configuration in $(CONFIGURATIONS); do \
+	  $(SIGNOFF) run signoff/$$configuration.toml || status=1; \
+	done; \
 	exit $$status
 
 test: pytest signoff
