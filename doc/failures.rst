@@ -346,3 +346,25 @@ input_nv within 0.002 %), each compared in a copy of R11's run folder at ss_cold
 In the CI run R12 (commit b3319bb) the three bias_start runs took 3.9 minutes together and the
 three noise runs 10.3, against 15.4 and 14.9 in R11, with the same figures to the printed digits
 at tt (bias start 0.134 us, noise 5.45 nV/rtHz).
+
+Trim DAC units with no partner
+------------------------------
+
+The first layout of the trim DAC drew each unit source as one finger, and the array shares a drain
+between neighbouring fingers. Bit 0 and the half-LSB cell have one unit each, so they had no unit
+to share a drain with. Each unit is now two 1 um fingers on one drain (W = 2, L = 2, nf = 2), so any
+unit can take any place in the array, and circuits/trim_dac.py types the schematic with the same
+fingers.
+
+Trim DAC steps over mismatch
+----------------------------
+
+The dac_steps bench on the first extraction of the drawn DAC gave a largest DNL of 0.641 LSB at the
+major carry (code 32) in one of 30 fixed-seed samples at tt (``signoff sim signoff/trim_dac.toml
+dac_steps --corner tt``), against 0.474 LSB on the schematic. The cause is random unit mismatch,
+not the drawing: 2 by 2 um units have about 2.5 % current sigma, which gives about 0.2 LSB of DNL
+sigma at the major carry, and a redraw renumbers the devices, so the same seeds draw other values.
+The final extraction gives 0.48 LSB at tt over 100 samples and 0.55 LSB in one of 30 samples at
+ss_cold. No step went the wrong way in any sample. The gate over samples is therefore the
+monotonicity, which holds past 5 sigma, and the DNL over samples is a stretch row that prints its
+figure. Units of twice the area would bring the sigma to about 0.14 LSB.
