@@ -1,4 +1,4 @@
-# Picture of the mixer core layout for the documents
+# Picture of a drawn layout for the documents
 import os
 import sys
 from pathlib import Path
