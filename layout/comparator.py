@@ -314,7 +314,7 @@ def assign_trunks(rows, wanted):
                 break
         if net not in trunks:
             sys.exit(f"no room for the trunk of {net}")
-    return trunks, spans, landing
+    return trunks, landing
 
 
 def pack(wanted, trunks):
@@ -392,7 +392,7 @@ def draw():
 
     rows = place_rows(builder)
     wanted = slots(rows)
-    trunks, trunk_spans, landing = assign_trunks(rows, wanted)
+    trunks, landing = assign_trunks(rows, wanted)
     tracks, shields = pack(wanted, trunks)
 
     def count(channel, part):
