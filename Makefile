@@ -17,6 +17,7 @@ include mk/logic.mk
 include mk/sweep.mk
 include mk/convergence.mk
 include mk/trim_dac.mk
+include mk/comparator.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all
@@ -26,7 +27,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even when one fails
-CONFIGURATIONS := schimix mixer_core trim_dac
+CONFIGURATIONS := schimix mixer_core trim_dac comparator
 
 signoff: all
 	status=0; \

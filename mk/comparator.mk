@@ -1,6 +1,8 @@
 # Comparator GDS, with its devices from Magic's generators, and its picture for the documents
 
 .PHONY: comparator-layout comparator-layout-image
+layout: comparator-layout
+
 comparator-layout:
 	$(LAYOUT_PYTHON) layout/comparator.py
 
