@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import quad as integrate
-from scipy.optimize import brentq, curve_fit
+from scipy.optimize import brentq, curve_fit, minimize_scalar
 
+from measure.core import cascode_current, core_devices, roles
 from measure.gain import conversion
 from measure.ngspice import Runner, deck_body, environment
 from measure.waveform import MeasureError, fail, figure, printed, read_table, read_text, tone, window
@@ -18,6 +19,10 @@ F_RF = 1.8e9
 F_LO = 1.79e9
 F_IF = F_RF - F_LO
 PROBE = 20e6
+# DC draws from each fold node for the fold law, as fractions of the branch current
+DRAWS = (0.5, 0.85)
+OPERATING_POINT = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo", "op_pbias"]
+COUPLINGS = ["rf_gain", "rf_g", "rf_c", "lo_gain", "lo_g", "lo_c"]
 BENCH_LOAD_C = 0.5e-12
 BENCH_LOAD_R = 10e3
 SUBCKT = re.compile(r"^\s*\.subckt\s+mixer_core\s+(.*)$", re.IGNORECASE)
@@ -118,6 +123,67 @@ def fold_split(frequency, fold, if_node):
     return min(k_fold, 1.0), float(f_fold)
 
 
+def _weak_share(ic):
+    """n U_T g_m / I of the EKV interpolation at inversion coefficient ic, (1 - exp(-sqrt(ic))) / sqrt(ic)."""
+    root = np.sqrt(ic)
+    return -np.expm1(-root) / root
+
+
+def cascode_gm(ratio, ic):
+    """The cascode's g_m at ratio times its rest current, against its g_m at rest, for inversion coefficient ic at rest."""
+    ratio = np.asarray(ratio, dtype=float)
+    return ratio * _weak_share(ic * ratio) / _weak_share(ic)
+
+
+def cascode_law(y, i_rest, ic):
+    """The model's cascode current against its fold node y (in amperes of the rest g_m), as in schimix.va."""
+    root = math.sqrt(ic)
+    u = math.log(math.expm1(root)) + np.asarray(y, dtype=float) * root / (2 * i_rest * -math.expm1(-root))
+    return i_rest / ic * np.logaddexp(0.0, u) ** 2
+
+
+def split_at(k_fold, ratio, ic):
+    """The fold split at ratio times the rest branch current: the cascode's g_m against the fixed loss."""
+    gain = k_fold / (1 - k_fold) * cascode_gm(ratio, ic)
+    return gain / (1 + gain)
+
+
+def fold_law(currents, splits):
+    """Inversion coefficient of the cascode at the first current, fitted to the split at every current.
+
+    The first pair is the operating point, which the law passes through exactly. The law must meet
+    every split within 0.01.
+    """
+    currents, splits = np.asarray(currents, dtype=float), np.asarray(splits, dtype=float)
+    if currents.shape != splits.shape or currents.size < 2:
+        raise MeasureError(f"the fold law needs a split at each of two or more currents, not {currents.size} "
+                           f"currents and {splits.size} splits")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(splits))):
+        raise MeasureError("the fold law's currents or splits are not all numbers")
+    if not (np.all(currents > 0) and np.all(np.diff(currents) < 0)):
+        raise MeasureError(f"the branch currents {currents * 1e6} uA must be positive and fall")
+    if not (np.all(splits > 0) and np.all(splits < 1)):
+        raise MeasureError(f"the fold splits {splits} lie outside 0 to 1")
+    if not np.all(np.diff(splits) < 0):
+        raise MeasureError(f"the fold split {splits} does not fall with the branch current {currents * 1e6} uA")
+    ratio = currents[1:] / currents[0]
+    measured = np.log(splits[1:] / (1 - splits[1:]))
+
+    def misfit(log_ic):
+        law = split_at(splits[0], ratio, math.exp(log_ic))
+        return float(np.sum((np.log(law / (1 - law)) - measured) ** 2))
+
+    low, high = math.log(1e-3), math.log(1e3)
+    found = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-6})
+    if not (low + 1e-3 < found.x < high - 1e-3):
+        raise MeasureError(f"the fold law's inversion coefficient runs to the end of its range, {math.exp(found.x):.3g}")
+    ic = math.exp(found.x)
+    worst = float(np.max(np.abs(split_at(splits[0], ratio, ic) - splits[1:])))
+    if worst > 0.01:
+        raise MeasureError(f"the fold law with inversion coefficient {ic:.4g} misses a split by {worst:.3g}")
+    return ic
+
+
 def fundamental(amplitude, width):
     """Peak fundamental of tanh(amplitude sin(theta) / width)."""
     value, _ = integrate(lambda theta: math.tanh(amplitude * math.sin(theta) / width) * math.sin(theta),
@@ -142,6 +208,15 @@ def printed_values(text, source, names):
     return found
 
 
+def operating_point(text, source):
+    """({name: V} of the operating point that the other decks hold, {name: value} of the couplings) from blocks_ac's log."""
+    found = printed_values(text, source, OPERATING_POINT + COUPLINGS)
+    for name in ("rf_g", "rf_c", "lo_g", "lo_c"):
+        if not found[name] >= 0:
+            raise MeasureError(f"{source}: {name} is {found[name]:.4g}, a negative pin admittance")
+    return {name: found[name] for name in OPERATING_POINT}, {name: found[name] for name in COUPLINGS}
+
+
 class Bench:
     def __init__(self):
         self.runner = Runner()
@@ -155,29 +230,20 @@ class Bench:
         text = self.runner.run(folder, title, body, {"vdd": self.vdd, **params})
         return folder, text
 
-    def blocks(self, deck_ac, deck_fold, deck_dc, deck_load):
+    def blocks(self, deck_ac, deck_fold, deck_dc, deck_load, draws=DRAWS):
         folder, text = self.run("blocks_ac", deck_ac, {}, "model blocks, operating point and AC")
-        log = folder / "run.log"
         # op_pbias is the common-mode loop's output, which the decks that force the IF nodes hold
-        names = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo", "op_pbias",
-                 "rf_gain", "rf_g", "rf_c", "lo_gain", "lo_g", "lo_c"]
-        found = printed_values(text, log, names)
-        self.op = {name: found[name] for name in names[:7]}
-        for name in ("rf_g", "rf_c", "lo_g", "lo_c"):
-            if not found[name] >= 0:
-                raise MeasureError(f"{log}: {name} is {found[name]:.4g}, a negative pin admittance")
-        self.parameters.update(a_rf=found["rf_gain"], g_rf=found["rf_g"], c_rf=found["rf_c"],
-                               a_lo=found["lo_gain"], g_lo=found["lo_g"], c_lo=found["lo_c"])
+        self.op, couplings = operating_point(text, folder / "run.log")
+        self.parameters.update(a_rf=couplings["rf_gain"], g_rf=couplings["rf_g"], c_rf=couplings["rf_c"],
+                               a_lo=couplings["lo_gain"], g_lo=couplings["lo_g"], c_lo=couplings["lo_c"])
 
-        folder, _ = self.run("fold", deck_fold, self.op, "model blocks, fold split")
-        fold = read_table(folder / "fold.dat", scale="frequency")
-        if_node = read_table(folder / "if.dat", scale="frequency")
-        if len(fold.time) != len(if_node.time) or np.any(fold.time != if_node.time):
-            raise MeasureError(f"{folder}: the two AC runs have different frequencies")
-        frequency = fold.time
-        fold_transfer = fold.column("fold_re") + 1j * fold.column("fold_im")
-        if_transfer = if_node.column("if_re") + 1j * if_node.column("if_im")
-        self.parameters["k_fold"], self.parameters["f_fold"] = fold_split(frequency, fold_transfer, if_transfer)
+        # fold split at rest, then with each draw
+        fold_body = self.cascode_probe(deck_fold)
+        frequency, if_transfer, rest = self.fold(fold_body, 0.0)
+        self.parameters["k_fold"], self.parameters["f_fold"] = rest[1], rest[2]
+        self.fold_points = [rest] + [self.fold(fold_body, share * rest[0])[2] for share in draws]
+        self.parameters["ic_fold"] = fold_law([point[0] for point in self.fold_points],
+                                              [point[1] for point in self.fold_points])
 
         # IF node admittance of the core and DAC, one side, less the bench's own load
         admittance = 2 / if_transfer - (2 / BENCH_LOAD_R + 2j * math.pi * frequency * BENCH_LOAD_C)
@@ -206,6 +272,30 @@ class Bench:
         branch_n = 0.5 * beta * (v_n - v_t) ** 2 - across - found["dac_n"]
         self.parameters["i_os"] = feed - branch_n
         self.parameters["i_branch"] = 0.5 * (feed + branch_n)
+
+    def cascode_probe(self, deck):
+        """The fold deck's body with CASCODE_P as the IFP side's cascode fingers, found by their nets."""
+        body = self.probe + "\n" + deck_body(deck)
+        if "CASCODE_P" not in body:
+            raise MeasureError(f"{deck}: no CASCODE_P to fill in")
+        found = core_devices(self.runner.folder_for("devices"), self.runner.header, self.runner.netlist,
+                             body.replace("CASCODE_P", "0"))
+        return body.replace("CASCODE_P", cascode_current(found, roles(found), "p"))
+
+    def fold(self, body, draw):
+        """(frequencies, IF-to-IF transfer, (branch current, split, pole)) of one fold run with this draw."""
+        folder = self.runner.folder_for(f"fold_{round(draw * 1e6)}")
+        text = self.runner.run(folder, f"model blocks, fold split, draw {draw:.9g} A", body,
+                               {"vdd": self.vdd, **self.op, "draw": draw})
+        branch = printed_values(text, folder / "run.log", ["branch"])["branch"]
+        fold = read_table(folder / "fold.dat", scale="frequency")
+        if_node = read_table(folder / "if.dat", scale="frequency")
+        if len(fold.time) != len(if_node.time) or np.any(fold.time != if_node.time):
+            raise MeasureError(f"{folder}: the two AC runs have different frequencies")
+        fold_transfer = fold.column("fold_re") + 1j * fold.column("fold_im")
+        if_transfer = if_node.column("if_re") + 1j * if_node.column("if_im")
+        split, pole = fold_split(fold.time, fold_transfer, if_transfer)
+        return fold.time, if_transfer, (branch, split, pole)
 
     def quad(self, deck, amp, alo, probe):
         folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo, "probe": probe},
@@ -239,15 +329,18 @@ class Bench:
 
 
 def model_params(parameters):
-    return {**parameters, "i_soft": 0.01 * parameters["i_branch"], "v_soft": 10e-3}
+    return {**parameters, "v_soft": 10e-3}
+
+
+def conversion_run(bench, name, body, params):
+    """(gain in dB, IF peak, RF peak at the pins) of one conversion run, over conv's own window of one IF period."""
+    folder = bench.runner.folder_for(name)
+    bench.runner.run(folder, name.replace("_", ", "), body, {"vdd": bench.vdd, **params})
+    return conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
 
 
 def conversion_gain(bench, name, body, params):
-    """Gain in dB of one conversion run, over conv's own window of one IF period."""
-    folder = bench.runner.folder_for(name)
-    bench.runner.run(folder, name.replace("_", ", "), body, {"vdd": bench.vdd, **params})
-    gain, _, _ = conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
-    return gain
+    return conversion_run(bench, name, body, params)[0]
 
 
 def transistor_conv(bench, deck):
@@ -277,28 +370,52 @@ def two_tone(bench, deck, amp):
     return pins, wanted, third
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="measure.model", description=__doc__)
+def print_fold_points(bench):
+    """Each fold run's split and pole beside the law's, whose pole assumes a fixed fold capacitance."""
+    rest, k_fold, f_fold = bench.fold_points[0]
+    ic = bench.parameters["ic_fold"]
+    for branch, split, pole in bench.fold_points:
+        ratio = branch / rest
+        law = float(split_at(k_fold, ratio, ic))
+        law_pole = f_fold * float(cascode_gm(ratio, ic)) * k_fold / law
+        print(f"# fold at {branch * 1e6:.4g} uA: split {split:.4f} (law {law:.4f}), pole {pole / 1e6:.4g} MHz "
+              f"(law {law_pole / 1e6:.4g} MHz)", flush=True)
+
+
+def characterisation_arguments(parser):
     parser.add_argument("--decks", default="benches/model", help="folder of the model bench's decks")
-    parser.add_argument("--conv", default="benches/conv.sp", help="the transistors' conversion deck")
     parser.add_argument("--amp", type=float, default=10e-3, help="RF EMF of the quad run, V")
     parser.add_argument("--alo", type=float, default=0.4, help="LO EMF, V")
     parser.add_argument("--probe", type=float, default=10e-3, help="differential IF probe of the quad run, V")
+
+
+def characterised(arguments):
+    """A Bench with every model parameter from its block runs, printed and written to model_parameters.txt."""
+    decks = Path(arguments.decks)
+    bench = Bench()
+    bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
+    bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe)
+    written = bench.write()
+    for name, value in sorted(bench.parameters.items()):
+        print(f"# {name} = {value:.6g}")
+    print_fold_points(bench)
+    print(f"# quad fundamental {bench.a1:.4f}; IF admittance of one side at {PROBE / 1e6:g} MHz "
+          f"{bench.held_admittance * 1e3:.4g} mS with the quad held, {bench.switching_admittance * 1e3:.4g} mS "
+          f"switching; parameters in {written}", flush=True)
+    return bench
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.model", description=__doc__)
+    characterisation_arguments(parser)
+    parser.add_argument("--conv", default="benches/conv.sp", help="the transistors' conversion deck")
     # Two tones of 10 mV each already bring the branch near cut-off at ss_cold.
     parser.add_argument("--tones", type=float, nargs=2, default=[5e-3, 10e-3], help="EMF of each tone, two runs, V")
     arguments = parser.parse_args(argv)
     decks = Path(arguments.decks)
 
     try:
-        bench = Bench()
-        bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
-        bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe)
-        written = bench.write()
-        for name, value in sorted(bench.parameters.items()):
-            print(f"# {name} = {value:.6g}")
-        print(f"# quad fundamental {bench.a1:.4f}; IF admittance of one side at {PROBE / 1e6:g} MHz "
-              f"{bench.held_admittance * 1e3:.4g} mS with the quad held, {bench.switching_admittance * 1e3:.4g} mS "
-              f"switching; parameters in {written}", flush=True)
+        bench = characterised(arguments)
 
         transistors = transistor_conv(bench, Path(arguments.conv))
         model = model_conv(bench, decks / "model_conv.sp")

@@ -1,4 +1,4 @@
-// Schimix behaviour model: coupling, RF pair, switching quad, fold split, cut-off and diode loads
+// Schimix behaviour model: coupling, RF pair, switching quad, folded cascodes and diode loads
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -7,7 +7,7 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
     input T0, T1, T2, T3, T4, T5, HALF;
     electrical VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, HALF;
 
-    // Fold-node signal currents, one volt per ampere
+    // Fold nodes, each the cascode's source voltage times its g_m at i_branch, one volt per ampere
     electrical FOLDP, FOLDN;
 
     // pins and couplings
@@ -25,11 +25,11 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
     // quad
     parameter real v_sw = 50m from (0:inf);
 
-    // fold split and cascode cut-off
+    // fold split at i_branch and the cascode's inversion coefficient there
     parameter real k_fold = 1 from (0:1];
     parameter real f_fold = 1G from (0:inf);
     parameter real i_branch = 400u from (0:inf);
-    parameter real i_soft = 5u from (0:inf);
+    parameter real ic_fold = 1 from (0:inf);
 
     // diode loads
     parameter real beta = 10m from (0:inf);
@@ -45,12 +45,28 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
     parameter real v_edge = 50m from (0:inf);
 
     real v_gate, v_lo_gate, i_pair, s, i_quad;
-    real i_bp, i_bn, i_on_p, i_on_n, ov_p, ov_n, v_half_rail, code, half, up, down;
+    real i_rest_p, i_rest_n, i_bp, i_bn, ov_p, ov_n, v_half_rail, code, half, up, down;
 
     analog function real bit;
         input v, threshold, width;
         real v, threshold, width;
         bit = 0.5 * (1 + tanh((v - threshold) / width));
+    endfunction
+
+    analog function real soft_plus;
+        input x;
+        real x;
+        soft_plus = x > 0 ? x + ln(1 + exp(-x)) : ln(1 + exp(x));
+    endfunction
+
+    // EKV interpolation of the cascode's current against its source, with g_m = 1 at i_rest
+    analog function real cascode;
+        input y, i_rest, ic;
+        real y, i_rest, ic, sqrt_ic;
+        begin
+            sqrt_ic = sqrt(ic);
+            cascode = i_rest / ic * pow(soft_plus(ln(exp(sqrt_ic) - 1) + y * sqrt_ic / (2 * i_rest * (1 - exp(-sqrt_ic)))), 2);
+        end
     endfunction
 
     analog function real soft_positive;
@@ -73,17 +89,19 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
         s = tanh(v_lo_gate / v_sw);
         i_quad = 0.5 * i_pair * s;
 
-        // fold split, first order
-        I(FOLDP, VSS) <+ V(FOLDP, VSS) - k_fold * i_quad + ddt(V(FOLDP, VSS)) / (`M_TWO_PI * f_fold);
-        I(FOLDN, VSS) <+ V(FOLDN, VSS) + k_fold * i_quad + ddt(V(FOLDN, VSS)) / (`M_TWO_PI * f_fold);
+        // branch currents through the PMOS cascodes, whose g_m falls with their current
+        i_rest_p = i_branch + 0.5 * i_os;
+        i_rest_n = i_branch - 0.5 * i_os;
+        i_bp = cascode(V(FOLDP, VSS), i_rest_p, ic_fold);
+        i_bn = cascode(V(FOLDN, VSS), i_rest_n, ic_fold);
+        I(VDD, IFP) <+ i_bp;
+        I(VDD, IFN) <+ i_bn;
 
-        // branch currents, cut off at zero by the PMOS cascodes
-        i_bp = i_branch + 0.5 * i_os - V(FOLDP, VSS);
-        i_bn = i_branch - 0.5 * i_os - V(FOLDN, VSS);
-        i_on_p = soft_positive(i_bp, i_soft);
-        i_on_n = soft_positive(i_bn, i_soft);
-        I(VDD, IFP) <+ i_on_p;
-        I(VDD, IFN) <+ i_on_n;
+        // fold nodes: the quad's current against the source's loss, the fold capacitance and the cascode
+        I(FOLDP, VSS) <+ i_quad + (1 - k_fold) / k_fold * V(FOLDP, VSS) + (i_bp - i_rest_p)
+                       + ddt(V(FOLDP, VSS)) / (`M_TWO_PI * f_fold * k_fold);
+        I(FOLDN, VSS) <+ -i_quad + (1 - k_fold) / k_fold * V(FOLDN, VSS) + (i_bn - i_rest_n)
+                       + ddt(V(FOLDN, VSS)) / (`M_TWO_PI * f_fold * k_fold);
 
         // trim DAC, a low bit steers its current to IFP
         v_half_rail = 0.5 * V(VDD, VSS);

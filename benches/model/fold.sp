@@ -1,5 +1,7 @@
-Schimix model: fold split and IF admittance, quad held in one state
-* measure.model fills in the probe core and the operating point of blocks_ac.sp
+Schimix model: fold split and IF admittance at one branch current, quad held in one state
+* measure.model fills in the probe core, the operating point of blocks_ac.sp, the DC current draw
+* taken from each fold node, and CASCODE_P with the IFP side's cascode fingers
+.param draw=0
 
 VDD vdd 0 {vdd}
 XBIAS vdd 0 nbias ncas pbias pcas vlo vrf ndac bias
@@ -14,7 +16,6 @@ VLN ln 0 {op_vlo - 0.3}
 
 * core, DAC at code 32 with the half-LSB cell on, IF load
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas fp fn mixer_core_probe
-XLOOP vdd 0 ifp ifn pbias pcas cm_loop
 XDAC vdd 0 ifp ifn t0 t1 t2 t3 t4 t5 half ndac trim_dac
 VT0 t0 0 0
 VT1 t1 0 0
@@ -23,13 +24,18 @@ VT3 t3 0 0
 VT4 t4 0 0
 VT5 t5 0 {vdd}
 VHALF half 0 {vdd}
+
+* PBIAS held, so the loop does not put back the branch current that the draw takes
+XLOOP vdd 0 ifp ifn pbias pcas cm_loop
+VPBIAS pbias 0 {op_pbias}
+
 CLP ifp 0 0.5p
 CLN ifn 0 0.5p
 RIF ifp ifn 10k
 
-* test currents into the fold and IF nodes
-IFOLDP 0 fp dc 0 ac 0
-IFOLDN 0 fn dc 0 ac 0
+* test currents into the fold and IF nodes; the draw lowers both cascodes' current
+IFOLDP 0 fp dc {-draw} ac 0
+IFOLDN 0 fn dc {-draw} ac 0
 IIFP 0 ifp dc 0 ac 0
 IIFN 0 ifn dc 0 ac 0
 
@@ -37,6 +43,11 @@ IIFN 0 ifn dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* branch current left by the draw
+op
+let branch = CASCODE_P
+print branch
 
 * fold nodes to IF, differential unit current
 alter @ifoldp[acmag] = 1
