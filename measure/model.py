@@ -13,6 +13,7 @@ from scipy.optimize import brentq, curve_fit, minimize_scalar
 from measure.core import cascode_current, core_devices, roles
 from measure.gain import conversion
 from measure.ngspice import Runner, deck_body, environment
+from measure.two_tone import intercept, products
 from measure.waveform import MeasureError, fail, figure, printed, read_table, read_text, tone, window
 
 F_RF = 1.8e9
@@ -87,16 +88,17 @@ def pair_law(volts, pair_p, pair_n, span=0.2):
     return float(gm), float(i_sat)
 
 
-def load_law(volts, current, v_op, span=0.01):
+def load_law(volts, current, cascode, v_op, span=0.01):
     """(beta, v_t, i_branch) of the load's square law through its current and slope at v_op.
 
-    current is the load's less the cascode's, so its value with the load cut off at the sweep's low
-    end is the branch current.
+    current is the load's less the cascode's, and cascode the cascode's own, so the branch current
+    is the cascode's at v_op. The slope is taken from current, so the cascode's output conductance
+    counts in the load's g_m, as it does in the gain.
     """
     if not (volts[0] < v_op - 0.3 and v_op + span <= volts[-1]):
         raise MeasureError(f"the load's sweep from {volts[0]:.3g} to {volts[-1]:.3g} V does not reach "
                            f"0.3 V below and {span} V above the operating point {v_op:.4g} V")
-    i_branch = -float(current[0])
+    i_branch = float(np.interp(v_op, volts, cascode))
     near = np.abs(volts - v_op) <= span + 1e-9
     slope, level = np.polyfit(volts[near] - v_op, current[near], 1)
     i_load = level + i_branch
@@ -258,9 +260,11 @@ class Bench:
         pair = read_table(folder / "pair.dat", scale="v-sweep")
         self.parameters["gm"], self.parameters["i_sat"] = pair_law(
             pair.time, pair.column("pair_p"), pair.column("pair_n"))
-        folder, _ = self.run("load", deck_load, self.op, "model blocks, load law")
+        folder = self.runner.folder_for("load")
+        self.runner.run(folder, "model blocks, load law", self.cascode_probe(deck_load), {"vdd": self.vdd, **self.op})
         load = read_table(folder / "load.dat", scale="v-sweep")
-        beta, v_t, feed = load_law(load.column("load_v"), load.column("load_i"), self.op["op_ifp"])
+        beta, v_t, feed = load_law(load.column("load_v"), load.column("load_i"), load.column("load_cascode"),
+                                   self.op["op_ifp"])
         # the DAC code 32 puts 31 units and the half cell on IFP, 32 units on IFN
         i_lsb = found["dac_n"] / 32
         self.parameters.update(beta=beta, v_t=v_t, i_lsb=i_lsb, i_half=found["dac_p"] - 31 * i_lsb)
@@ -274,13 +278,16 @@ class Bench:
         self.parameters["i_branch"] = 0.5 * (feed + branch_n)
 
     def cascode_probe(self, deck):
-        """The fold deck's body with CASCODE_P as the IFP side's cascode fingers, found by their nets."""
+        """A deck's body with CASCODE_P as the IFP side's cascode current and CASCODE_SAVES as its
+        fingers' saves, found by their nets."""
         body = self.probe + "\n" + deck_body(deck)
         if "CASCODE_P" not in body:
             raise MeasureError(f"{deck}: no CASCODE_P to fill in")
         found = core_devices(self.runner.folder_for("devices"), self.runner.header, self.runner.netlist,
-                             body.replace("CASCODE_P", "0"))
-        return body.replace("CASCODE_P", cascode_current(found, roles(found), "p"))
+                             body.replace("CASCODE_SAVES", "").replace("CASCODE_P", "0"))
+        fingers = cascode_current(found, roles(found), "p")
+        saves = " ".join(term.strip() for term in fingers.split("+"))
+        return body.replace("CASCODE_SAVES", saves).replace("CASCODE_P", fingers)
 
     def fold(self, body, draw):
         """(frequencies, IF-to-IF transfer, (branch current, split, pole)) of one fold run with this draw."""
@@ -358,16 +365,7 @@ def two_tone(bench, deck, amp):
     folder = bench.runner.folder_for(f"two_tone_{round(amp * 1e6)}")
     bench.runner.run(folder, f"two tones, model, amp {amp:.9g} V", deck_body(deck),
                      {"vdd": bench.vdd, "amp": amp, **model_params(bench.parameters)})
-    table = read_table(folder / "two_tone.dat")
-    start, stop = 50e-9, 550e-9
-    ifd = window(table, table.column("ifd"), start, stop)
-    rfd = window(table, table.column("rfd"), start, stop)
-    pins = 0.5 * (abs(tone(*rfd, 1.8e9)) + abs(tone(*rfd, 1.802e9)))
-    wanted = 0.5 * (abs(tone(*ifd, 10e6)) + abs(tone(*ifd, 12e6)))
-    third = 0.5 * (abs(tone(*ifd, 8e6)) + abs(tone(*ifd, 14e6)))
-    if not (pins > 0 and wanted > 0 and third > 0):
-        raise MeasureError(f"{folder}: a tone or product is missing")
-    return pins, wanted, third
+    return products(read_table(folder / "two_tone.dat"), 50e-9, 550e-9, (1.8e9, 1.802e9), (10e6, 12e6), (8e6, 14e6))
 
 
 def print_fold_points(bench):
@@ -421,12 +419,10 @@ def main(argv=None):
         model = model_conv(bench, decks / "model_conv.sp")
 
         runs = [two_tone(bench, decks / "model_two_tone.sp", amp) for amp in arguments.tones]
+        slope, iip3 = intercept(*runs)
     except MeasureError as error:
         return fail(parser.prog, error)
 
-    (low_pins, low_wanted, low_third), (high_pins, high_wanted, high_third) = runs
-    slope = math.log(high_third / low_third) / math.log(high_pins / low_pins)
-    iip3 = low_pins * math.sqrt(low_wanted / low_third)
     print(f"gain_transistors_db = {figure(transistors)}")
     print(f"gain_model_db = {figure(model)}")
     print(f"gain_error_db = {figure(abs(model - transistors))}")

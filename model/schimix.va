@@ -98,10 +98,10 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
         I(VDD, IFN) <+ i_bn;
 
         // fold nodes: the quad's current against the source's loss, the fold capacitance and the cascode
-        I(FOLDP, VSS) <+ i_quad + (1 - k_fold) / k_fold * V(FOLDP, VSS) + (i_bp - i_rest_p)
-                       + ddt(V(FOLDP, VSS)) / (`M_TWO_PI * f_fold * k_fold);
-        I(FOLDN, VSS) <+ -i_quad + (1 - k_fold) / k_fold * V(FOLDN, VSS) + (i_bn - i_rest_n)
-                       + ddt(V(FOLDN, VSS)) / (`M_TWO_PI * f_fold * k_fold);
+        I(FOLDP, VSS) <+ i_quad + (1 - k_fold) / k_fold * V(FOLDP, VSS)
+                       + (i_bp - i_rest_p) + ddt(V(FOLDP, VSS)) / (`M_TWO_PI * f_fold * k_fold);
+        I(FOLDN, VSS) <+ -i_quad + (1 - k_fold) / k_fold * V(FOLDN, VSS)
+                       + (i_bn - i_rest_n) + ddt(V(FOLDN, VSS)) / (`M_TWO_PI * f_fold * k_fold);
 
         // trim DAC, a low bit steers its current to IFP
         v_half_rail = 0.5 * V(VDD, VSS);

@@ -29,6 +29,9 @@ VHALF half 0 {vdd}
 XLOOP vdd 0 ifp ifn pbias pcas cm_loop
 VPBIAS pbias 0 {op_pbias}
 
+* CASCODE_SAVES and CASCODE_P are filled in by measure.model with the IFP side's cascode fingers
+.save v(ifp) i(vifp) i(vdacp) CASCODE_SAVES
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -36,7 +39,8 @@ set wr_vecnames
 dc vifp -0.6 0.08 0.005
 let load_v = v(ifp)
 let load_i = i(vdacp) - i(vifp)
-wrdata load.dat load_v load_i
+let load_cascode = CASCODE_P
+wrdata load.dat load_v load_i load_cascode
 quit
 .endc
 .end
