@@ -7,6 +7,7 @@ Schimix two tones: 1.800 and 1.801 GHz at two amplitudes, IF products at 9, 10, 
 * amp is each tone's EMF, peak differential; the second run doubles it
 .param amp=20m alo=0.4
 .param max_step=10p
+.csparam amp_high={2 * amp}
 
 * every tone and product repeats in 1 us; the window starts after 20 ns, as conv's
 .options method=gear maxord=2
@@ -23,9 +24,8 @@ linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
 wrdata two_tone_low.dat ifd rfd
-echo "amp_low = $&amp"
 
-alterparam amp = {2 * amp}
+alterparam amp = $&amp_high
 reset
 run
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
