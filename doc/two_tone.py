@@ -105,9 +105,9 @@ def main(argv=None):
         raise SystemExit("two-tone: -j takes 1 to 3 calls at a time")
 
     corners = arguments.corners.split(",")
-    known = corners_of(CONFIG)
+    known = corners_of(MODEL_CONFIG)
     if unknown := [corner for corner in corners if corner not in known]:
-        raise SystemExit(f"two-tone: no corner {', '.join(unknown)} in {CONFIG}")
+        raise SystemExit(f"two-tone: no corner {', '.join(unknown)} in {MODEL_CONFIG}")
     revision = commit()
 
     # the long transistor runs first, then the model's
