@@ -7,7 +7,7 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
     input T0, T1, T2, T3, T4, T5, HALF;
     electrical VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, HALF;
 
-    // Fold nodes, each the cascode's source voltage times its g_m at i_branch, one volt per ampere
+    // fold nodes in amperes, each the cascode's source voltage times its g_m at i_branch
     electrical FOLDP, FOLDN;
 
     // pins and couplings
@@ -97,7 +97,9 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
         I(VDD, IFP) <+ i_bp;
         I(VDD, IFN) <+ i_bn;
 
-        // fold nodes: the quad's current against the source's loss, the fold capacitance and the cascode
+        // Fold nodes: the quad's current against the source's loss, the fold capacitance and the cascode.
+        // At i_branch the split is g_m / (g_m + g_loss) = k_fold and its pole (g_m + g_loss) / (2 pi C) =
+        // f_fold, so in units of that g_m the loss is (1 - k_fold) / k_fold and C is 1 / (2 pi f_fold k_fold).
         I(FOLDP, VSS) <+ i_quad + (1 - k_fold) / k_fold * V(FOLDP, VSS)
                        + (i_bp - i_rest_p) + ddt(V(FOLDP, VSS)) / (`M_TWO_PI * f_fold * k_fold);
         I(FOLDN, VSS) <+ -i_quad + (1 - k_fold) / k_fold * V(FOLDN, VSS)
