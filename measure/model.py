@@ -20,6 +20,7 @@ F_RF = 1.8e9
 F_LO = 1.79e9
 F_IF = F_RF - F_LO
 PROBE = 20e6
+FOLD_PROBE = 30e6
 # DC draws from each fold node for the fold law, as fractions of the branch current
 DRAWS = (0.5, 0.85)
 OPERATING_POINT = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo", "op_pbias"]
@@ -186,6 +187,23 @@ def fold_law(currents, splits):
     return ic
 
 
+def switching_split(measured, k_held, f_held, frequency=FOLD_PROBE):
+    """(k_fold, f_fold) while the quad switches, from the split measured at frequency.
+
+    The quad's crossings add a loss to the held split's, and the fold capacitance stays, so the pole
+    moves up by k_held / k_fold.
+    """
+    if not (0 < measured < 1 and 0 < k_held <= 1 and f_held > 0):
+        raise MeasureError(f"a fold split of {measured:.4g} while switching, {k_held:.4g} held, cannot be used")
+    shift = measured * frequency / (f_held * k_held)
+    if not shift < 1:
+        raise MeasureError(f"a fold split of {measured:.4g} at {frequency:g} Hz lies above the held split's pole")
+    k_fold = measured / math.sqrt(1 - shift**2)
+    if not k_fold < 1:
+        raise MeasureError(f"the fold split while switching comes to {k_fold:.4g}")
+    return k_fold, f_held * k_held / k_fold
+
+
 def fundamental(amplitude, width):
     """Peak fundamental of tanh(amplitude sin(theta) / width)."""
     value, _ = integrate(lambda theta: math.tanh(amplitude * math.sin(theta) / width) * math.sin(theta),
@@ -304,16 +322,23 @@ class Bench:
         split, pole = fold_split(fold.time, fold_transfer, if_transfer)
         return fold.time, if_transfer, (branch, split, pole)
 
-    def quad(self, deck, amp, alo, probe):
-        folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo, "probe": probe},
-                             "model blocks, switching quad")
+    def quad(self, deck, amp, alo, probe, fold_probe):
+        folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo, "probe": probe,
+                                            "fold_probe": fold_probe}, "model blocks, switching quad")
         table = read_table(folder / "quad.dat")
         start, stop = 10e-9, 110e-9
         gate = abs(tone(*window(table, table.column("gate"), start, stop), F_RF))
         if_current = abs(tone(*window(table, table.column("if_current"), start, stop), F_IF))
         lo_pins = abs(tone(*window(table, table.column("lo"), start, stop), F_LO))
-        if not (gate > 0 and if_current > 0 and lo_pins > 0):
-            raise MeasureError(f"{folder}: no gate, IF or LO tone")
+        folded = abs(tone(*window(table, table.column("if_current"), start, stop), FOLD_PROBE))
+        if not (gate > 0 and if_current > 0 and lo_pins > 0 and folded > 0):
+            raise MeasureError(f"{folder}: no gate, IF, LO or fold probe tone")
+
+        # fold split while switching, which the model uses in place of the held one
+        self.k_held, self.f_held = self.parameters["k_fold"], self.parameters["f_fold"]
+        self.parameters["k_fold"], self.parameters["f_fold"] = switching_split(
+            folded / fold_probe, self.k_held, self.f_held)
+
         # IF current = gm V_gate (a1 / 2) k_fold, with the IF nodes held
         a1 = 2 * if_current / (self.parameters["gm"] * gate * self.parameters["k_fold"])
         lo_gate = self.parameters["a_lo"] * lo_pins
@@ -372,6 +397,8 @@ def print_fold_points(bench):
     """Each fold run's split and pole beside the law's, whose pole assumes a fixed fold capacitance."""
     rest, k_fold, f_fold = bench.fold_points[0]
     ic = bench.parameters["ic_fold"]
+    print(f"# fold split held {bench.k_held:.4f} with its pole at {bench.f_held / 1e6:.4g} MHz, switching "
+          f"{bench.parameters['k_fold']:.4f} at {bench.parameters['f_fold'] / 1e6:.4g} MHz", flush=True)
     for branch, split, pole in bench.fold_points:
         ratio = branch / rest
         law = float(split_at(k_fold, ratio, ic))
@@ -385,6 +412,8 @@ def characterisation_arguments(parser):
     parser.add_argument("--amp", type=float, default=10e-3, help="RF EMF of the quad run, V")
     parser.add_argument("--alo", type=float, default=0.4, help="LO EMF, V")
     parser.add_argument("--probe", type=float, default=10e-3, help="differential IF probe of the quad run, V")
+    parser.add_argument("--fold-probe", type=float, default=40e-6,
+                        help="differential fold-node probe of the quad run, A")
 
 
 def characterised(arguments):
@@ -392,7 +421,7 @@ def characterised(arguments):
     decks = Path(arguments.decks)
     bench = Bench()
     bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
-    bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe)
+    bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe, arguments.fold_probe)
     written = bench.write()
     for name, value in sorted(bench.parameters.items()):
         print(f"# {name} = {value:.6g}")

@@ -25,7 +25,7 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
     // quad
     parameter real v_sw = 50m from (0:inf);
 
-    // fold split at i_branch and the cascode's inversion coefficient there
+    // fold split at i_branch while the quad switches, and the cascode's inversion coefficient there
     parameter real k_fold = 1 from (0:1];
     parameter real f_fold = 1G from (0:inf);
     parameter real i_branch = 400u from (0:inf);

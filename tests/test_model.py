@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT, write_table
 from measure.model import (Bench, cascode_gm, cascode_law, fold_law, fold_split, fundamental, load_law,
-                           operating_point, pair_law, probe_core, split_at, switching_width)
+                           operating_point, pair_law, probe_core, split_at, switching_split, switching_width)
 from measure.model_compression import error_db
 from measure.waveform import MeasureError
 
@@ -293,3 +293,28 @@ def test_compression_error_of_one_db():
 def test_compression_error_refuses_a_point_that_is_not_positive(model, transistors):
     with pytest.raises(MeasureError, match="not both positive"):
         error_db(model, transistors)
+
+
+# fold split while the quad switches
+
+@pytest.mark.parametrize("k_fold", [0.78, 0.86, 0.95])
+def test_switching_split_recovers_the_split_and_its_pole(k_fold):
+    k_held, f_held = 0.9372, 528.5e6
+    f_fold = f_held * k_held / k_fold
+    measured = k_fold / abs(1 + 1j * 30e6 / f_fold)
+    found = switching_split(measured, k_held, f_held)
+    assert found[0] == pytest.approx(k_fold, rel=1e-9)
+    assert found[1] == pytest.approx(f_fold, rel=1e-9)
+
+
+def test_switching_split_keeps_the_fold_capacitance():
+    k_fold, f_fold = switching_split(0.777, 0.9372, 528.5e6)
+    # C in units of the cascode's g_m at rest is 1 / (2 pi f k), the same held or switching
+    assert 1 / (f_fold * k_fold) == pytest.approx(1 / (528.5e6 * 0.9372), rel=1e-12)
+
+
+@pytest.mark.parametrize("measured, message", [(0.0, "cannot be used"), (1.2, "cannot be used"),
+                                               (float("nan"), "cannot be used"), (0.99, "comes to")])
+def test_switching_split_refuses_a_split_it_cannot_use(measured, message):
+    with pytest.raises(MeasureError, match=message):
+        switching_split(measured, 0.9372, 100e6, frequency=30e6)

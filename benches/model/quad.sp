@@ -17,7 +17,10 @@ XCRF rfp rfn gp gn vrf 0 coupling
 XCLO lop lon lp ln vlo 0 coupling
 
 * The fold nodes move, so the current that the quad passes between them at its crossings counts.
+* A small 30 MHz differential current into them reads the fold split while the quad switches.
 XCORE vdd 0 gp gn lp ln ifp ifn nbias ncas pbias pcas fp fn mixer_core_probe
+IFOLDP 0 fp dc 0 sin(0 {fold_probe/2} 30e6)
+IFOLDN 0 fn dc 0 sin(0 {-fold_probe/2} 30e6)
 * IF nodes held, with a small 20 MHz differential probe for their admittance while the quad switches
 VIFP ifp 0 dc {op_ifp} sin({op_ifp} {probe/2} 20e6)
 VIFN ifn 0 dc {op_ifn} sin({op_ifn} {-probe/2} 20e6)
