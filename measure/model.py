@@ -8,16 +8,23 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import quad as integrate
-from scipy.optimize import brentq, curve_fit
+from scipy.optimize import brentq, curve_fit, minimize_scalar
 
+from measure.core import cascode_current, core_devices, roles
 from measure.gain import conversion
 from measure.ngspice import Runner, deck_body, environment
+from measure.two_tone import intercept, products
 from measure.waveform import MeasureError, fail, figure, printed, read_table, read_text, tone, window
 
 F_RF = 1.8e9
 F_LO = 1.79e9
 F_IF = F_RF - F_LO
 PROBE = 20e6
+FOLD_PROBE = 30e6
+# DC draws from each fold node for the fold law, as fractions of the branch current
+DRAWS = (0.5, 0.85)
+OPERATING_POINT = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo", "op_pbias"]
+COUPLINGS = ["rf_gain", "rf_g", "rf_c", "lo_gain", "lo_g", "lo_c"]
 BENCH_LOAD_C = 0.5e-12
 BENCH_LOAD_R = 10e3
 SUBCKT = re.compile(r"^\s*\.subckt\s+mixer_core\s+(.*)$", re.IGNORECASE)
@@ -82,16 +89,17 @@ def pair_law(volts, pair_p, pair_n, span=0.2):
     return float(gm), float(i_sat)
 
 
-def load_law(volts, current, v_op, span=0.01):
+def load_law(volts, current, cascode, v_op, span=0.01):
     """(beta, v_t, i_branch) of the load's square law through its current and slope at v_op.
 
-    current is the load's less the cascode's, so its value with the load cut off at the sweep's low
-    end is the branch current.
+    current is the load's less the cascode's, and cascode the cascode's own, so the branch current
+    is the cascode's at v_op. The slope is taken from current, so the cascode's output conductance
+    counts in the load's g_m, as it does in the gain.
     """
     if not (volts[0] < v_op - 0.3 and v_op + span <= volts[-1]):
         raise MeasureError(f"the load's sweep from {volts[0]:.3g} to {volts[-1]:.3g} V does not reach "
                            f"0.3 V below and {span} V above the operating point {v_op:.4g} V")
-    i_branch = -float(current[0])
+    i_branch = float(np.interp(v_op, volts, cascode))
     near = np.abs(volts - v_op) <= span + 1e-9
     slope, level = np.polyfit(volts[near] - v_op, current[near], 1)
     i_load = level + i_branch
@@ -118,6 +126,84 @@ def fold_split(frequency, fold, if_node):
     return min(k_fold, 1.0), float(f_fold)
 
 
+def _weak_share(ic):
+    """n U_T g_m / I of the EKV interpolation at inversion coefficient ic, (1 - exp(-sqrt(ic))) / sqrt(ic)."""
+    root = np.sqrt(ic)
+    return -np.expm1(-root) / root
+
+
+def cascode_gm(ratio, ic):
+    """The cascode's g_m at ratio times its rest current, against its g_m at rest, for inversion coefficient ic at rest."""
+    ratio = np.asarray(ratio, dtype=float)
+    return ratio * _weak_share(ic * ratio) / _weak_share(ic)
+
+
+def cascode_law(y, i_rest, ic):
+    """The model's cascode current against its fold node y (in amperes of the rest g_m), as in schimix.va."""
+    root = math.sqrt(ic)
+    u = math.log(math.expm1(root)) + np.asarray(y, dtype=float) * root / (2 * i_rest * -math.expm1(-root))
+    return i_rest / ic * np.logaddexp(0.0, u) ** 2
+
+
+def split_at(k_fold, ratio, ic):
+    """The fold split at ratio times the rest branch current: the cascode's g_m against the fixed loss."""
+    gain = k_fold / (1 - k_fold) * cascode_gm(ratio, ic)
+    return gain / (1 + gain)
+
+
+def fold_law(currents, splits):
+    """Inversion coefficient of the cascode at the first current, fitted to the split at every current.
+
+    The first pair is the operating point, which the law passes through exactly. The law must meet
+    every split within 0.01.
+    """
+    currents, splits = np.asarray(currents, dtype=float), np.asarray(splits, dtype=float)
+    if currents.shape != splits.shape or currents.size < 2:
+        raise MeasureError(f"the fold law needs a split at each of two or more currents, not {currents.size} "
+                           f"currents and {splits.size} splits")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(splits))):
+        raise MeasureError("the fold law's currents or splits are not all numbers")
+    if not (np.all(currents > 0) and np.all(np.diff(currents) < 0)):
+        raise MeasureError(f"the branch currents {currents * 1e6} uA must be positive and fall")
+    if not (np.all(splits > 0) and np.all(splits < 1)):
+        raise MeasureError(f"the fold splits {splits} lie outside 0 to 1")
+    if not np.all(np.diff(splits) < 0):
+        raise MeasureError(f"the fold split {splits} does not fall with the branch current {currents * 1e6} uA")
+    ratio = currents[1:] / currents[0]
+    measured = np.log(splits[1:] / (1 - splits[1:]))
+
+    def misfit(log_ic):
+        law = split_at(splits[0], ratio, math.exp(log_ic))
+        return float(np.sum((np.log(law / (1 - law)) - measured) ** 2))
+
+    low, high = math.log(1e-3), math.log(1e3)
+    found = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-6})
+    if not (low + 1e-3 < found.x < high - 1e-3):
+        raise MeasureError(f"the fold law's inversion coefficient runs to the end of its range, {math.exp(found.x):.3g}")
+    ic = math.exp(found.x)
+    worst = float(np.max(np.abs(split_at(splits[0], ratio, ic) - splits[1:])))
+    if worst > 0.01:
+        raise MeasureError(f"the fold law with inversion coefficient {ic:.4g} misses a split by {worst:.3g}")
+    return ic
+
+
+def switching_split(measured, k_held, f_held, frequency=FOLD_PROBE):
+    """(k_fold, f_fold) while the quad switches, from the split measured at frequency.
+
+    The quad's crossings add a loss to the held split's, and the fold capacitance stays, so the pole
+    moves up by k_held / k_fold.
+    """
+    if not (0 < measured < 1 and 0 < k_held <= 1 and f_held > 0):
+        raise MeasureError(f"a fold split of {measured:.4g} while switching, {k_held:.4g} held, cannot be used")
+    shift = measured * frequency / (f_held * k_held)
+    if not shift < 1:
+        raise MeasureError(f"a fold split of {measured:.4g} at {frequency:g} Hz lies above the held split's pole")
+    k_fold = measured / math.sqrt(1 - shift**2)
+    if not k_fold < 1:
+        raise MeasureError(f"the fold split while switching comes to {k_fold:.4g}")
+    return k_fold, f_held * k_held / k_fold
+
+
 def fundamental(amplitude, width):
     """Peak fundamental of tanh(amplitude sin(theta) / width)."""
     value, _ = integrate(lambda theta: math.tanh(amplitude * math.sin(theta) / width) * math.sin(theta),
@@ -142,6 +228,15 @@ def printed_values(text, source, names):
     return found
 
 
+def operating_point(text, source):
+    """({name: V} of the operating point that the other decks hold, {name: value} of the couplings) from blocks_ac's log."""
+    found = printed_values(text, source, OPERATING_POINT + COUPLINGS)
+    for name in ("rf_g", "rf_c", "lo_g", "lo_c"):
+        if not found[name] >= 0:
+            raise MeasureError(f"{source}: {name} is {found[name]:.4g}, a negative pin admittance")
+    return {name: found[name] for name in OPERATING_POINT}, {name: found[name] for name in COUPLINGS}
+
+
 class Bench:
     def __init__(self):
         self.runner = Runner()
@@ -155,29 +250,20 @@ class Bench:
         text = self.runner.run(folder, title, body, {"vdd": self.vdd, **params})
         return folder, text
 
-    def blocks(self, deck_ac, deck_fold, deck_dc, deck_load):
+    def blocks(self, deck_ac, deck_fold, deck_dc, deck_load, draws=DRAWS):
         folder, text = self.run("blocks_ac", deck_ac, {}, "model blocks, operating point and AC")
-        log = folder / "run.log"
         # op_pbias is the common-mode loop's output, which the decks that force the IF nodes hold
-        names = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo", "op_pbias",
-                 "rf_gain", "rf_g", "rf_c", "lo_gain", "lo_g", "lo_c"]
-        found = printed_values(text, log, names)
-        self.op = {name: found[name] for name in names[:7]}
-        for name in ("rf_g", "rf_c", "lo_g", "lo_c"):
-            if not found[name] >= 0:
-                raise MeasureError(f"{log}: {name} is {found[name]:.4g}, a negative pin admittance")
-        self.parameters.update(a_rf=found["rf_gain"], g_rf=found["rf_g"], c_rf=found["rf_c"],
-                               a_lo=found["lo_gain"], g_lo=found["lo_g"], c_lo=found["lo_c"])
+        self.op, couplings = operating_point(text, folder / "run.log")
+        self.parameters.update(a_rf=couplings["rf_gain"], g_rf=couplings["rf_g"], c_rf=couplings["rf_c"],
+                               a_lo=couplings["lo_gain"], g_lo=couplings["lo_g"], c_lo=couplings["lo_c"])
 
-        folder, _ = self.run("fold", deck_fold, self.op, "model blocks, fold split")
-        fold = read_table(folder / "fold.dat", scale="frequency")
-        if_node = read_table(folder / "if.dat", scale="frequency")
-        if len(fold.time) != len(if_node.time) or np.any(fold.time != if_node.time):
-            raise MeasureError(f"{folder}: the two AC runs have different frequencies")
-        frequency = fold.time
-        fold_transfer = fold.column("fold_re") + 1j * fold.column("fold_im")
-        if_transfer = if_node.column("if_re") + 1j * if_node.column("if_im")
-        self.parameters["k_fold"], self.parameters["f_fold"] = fold_split(frequency, fold_transfer, if_transfer)
+        # fold split at rest, then with each draw
+        fold_body = self.cascode_probe(deck_fold)
+        frequency, if_transfer, rest = self.fold(fold_body, 0.0)
+        self.parameters["k_fold"], self.parameters["f_fold"] = rest[1], rest[2]
+        self.fold_points = [rest] + [self.fold(fold_body, share * rest[0])[2] for share in draws]
+        self.parameters["ic_fold"] = fold_law([point[0] for point in self.fold_points],
+                                              [point[1] for point in self.fold_points])
 
         # IF node admittance of the core and DAC, one side, less the bench's own load
         admittance = 2 / if_transfer - (2 / BENCH_LOAD_R + 2j * math.pi * frequency * BENCH_LOAD_C)
@@ -192,9 +278,11 @@ class Bench:
         pair = read_table(folder / "pair.dat", scale="v-sweep")
         self.parameters["gm"], self.parameters["i_sat"] = pair_law(
             pair.time, pair.column("pair_p"), pair.column("pair_n"))
-        folder, _ = self.run("load", deck_load, self.op, "model blocks, load law")
+        folder = self.runner.folder_for("load")
+        self.runner.run(folder, "model blocks, load law", self.cascode_probe(deck_load), {"vdd": self.vdd, **self.op})
         load = read_table(folder / "load.dat", scale="v-sweep")
-        beta, v_t, feed = load_law(load.column("load_v"), load.column("load_i"), self.op["op_ifp"])
+        beta, v_t, feed = load_law(load.column("load_v"), load.column("load_i"), load.column("load_cascode"),
+                                   self.op["op_ifp"])
         # the DAC code 32 puts 31 units and the half cell on IFP, 32 units on IFN
         i_lsb = found["dac_n"] / 32
         self.parameters.update(beta=beta, v_t=v_t, i_lsb=i_lsb, i_half=found["dac_p"] - 31 * i_lsb)
@@ -207,16 +295,50 @@ class Bench:
         self.parameters["i_os"] = feed - branch_n
         self.parameters["i_branch"] = 0.5 * (feed + branch_n)
 
-    def quad(self, deck, amp, alo, probe):
-        folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo, "probe": probe},
-                             "model blocks, switching quad")
+    def cascode_probe(self, deck):
+        """A deck's body with CASCODE_P as the IFP side's cascode current and CASCODE_SAVES as its
+        fingers' saves, found by their nets."""
+        body = self.probe + "\n" + deck_body(deck)
+        if "CASCODE_P" not in body:
+            raise MeasureError(f"{deck}: no CASCODE_P to fill in")
+        found = core_devices(self.runner.folder_for("devices"), self.runner.header, self.runner.netlist,
+                             body.replace("CASCODE_SAVES", "").replace("CASCODE_P", "0"))
+        fingers = cascode_current(found, roles(found), "p")
+        saves = " ".join(term.strip() for term in fingers.split("+"))
+        return body.replace("CASCODE_SAVES", saves).replace("CASCODE_P", fingers)
+
+    def fold(self, body, draw):
+        """(frequencies, IF-to-IF transfer, (branch current, split, pole)) of one fold run with this draw."""
+        folder = self.runner.folder_for(f"fold_{round(draw * 1e6)}")
+        text = self.runner.run(folder, f"model blocks, fold split, draw {draw:.9g} A", body,
+                               {"vdd": self.vdd, **self.op, "draw": draw})
+        branch = printed_values(text, folder / "run.log", ["branch"])["branch"]
+        fold = read_table(folder / "fold.dat", scale="frequency")
+        if_node = read_table(folder / "if.dat", scale="frequency")
+        if len(fold.time) != len(if_node.time) or np.any(fold.time != if_node.time):
+            raise MeasureError(f"{folder}: the two AC runs have different frequencies")
+        fold_transfer = fold.column("fold_re") + 1j * fold.column("fold_im")
+        if_transfer = if_node.column("if_re") + 1j * if_node.column("if_im")
+        split, pole = fold_split(fold.time, fold_transfer, if_transfer)
+        return fold.time, if_transfer, (branch, split, pole)
+
+    def quad(self, deck, amp, alo, probe, fold_probe):
+        folder, _ = self.run("quad", deck, {**self.op, "amp": amp, "alo": alo, "probe": probe,
+                                            "fold_probe": fold_probe}, "model blocks, switching quad")
         table = read_table(folder / "quad.dat")
         start, stop = 10e-9, 110e-9
         gate = abs(tone(*window(table, table.column("gate"), start, stop), F_RF))
         if_current = abs(tone(*window(table, table.column("if_current"), start, stop), F_IF))
         lo_pins = abs(tone(*window(table, table.column("lo"), start, stop), F_LO))
-        if not (gate > 0 and if_current > 0 and lo_pins > 0):
-            raise MeasureError(f"{folder}: no gate, IF or LO tone")
+        folded = abs(tone(*window(table, table.column("if_current"), start, stop), FOLD_PROBE))
+        if not (gate > 0 and if_current > 0 and lo_pins > 0 and folded > 0):
+            raise MeasureError(f"{folder}: no gate, IF, LO or fold probe tone")
+
+        # fold split while switching, which the model uses in place of the held one
+        self.k_held, self.f_held = self.parameters["k_fold"], self.parameters["f_fold"]
+        self.parameters["k_fold"], self.parameters["f_fold"] = switching_split(
+            folded / fold_probe, self.k_held, self.f_held)
+
         # IF current = gm V_gate (a1 / 2) k_fold, with the IF nodes held
         a1 = 2 * if_current / (self.parameters["gm"] * gate * self.parameters["k_fold"])
         lo_gate = self.parameters["a_lo"] * lo_pins
@@ -239,15 +361,18 @@ class Bench:
 
 
 def model_params(parameters):
-    return {**parameters, "i_soft": 0.01 * parameters["i_branch"], "v_soft": 10e-3}
+    return {**parameters, "v_soft": 10e-3}
+
+
+def conversion_run(bench, name, body, params):
+    """(gain in dB, IF peak, RF peak at the pins) of one conversion run, over conv's own window of one IF period."""
+    folder = bench.runner.folder_for(name)
+    bench.runner.run(folder, name.replace("_", ", "), body, {"vdd": bench.vdd, **params})
+    return conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
 
 
 def conversion_gain(bench, name, body, params):
-    """Gain in dB of one conversion run, over conv's own window of one IF period."""
-    folder = bench.runner.folder_for(name)
-    bench.runner.run(folder, name.replace("_", ", "), body, {"vdd": bench.vdd, **params})
-    gain, _, _ = conversion(read_table(folder / "conv.dat"), "ifd", "rfd", F_IF, F_RF, 20e-9, 120e-9)
-    return gain
+    return conversion_run(bench, name, body, params)[0]
 
 
 def transistor_conv(bench, deck):
@@ -265,51 +390,68 @@ def two_tone(bench, deck, amp):
     folder = bench.runner.folder_for(f"two_tone_{round(amp * 1e6)}")
     bench.runner.run(folder, f"two tones, model, amp {amp:.9g} V", deck_body(deck),
                      {"vdd": bench.vdd, "amp": amp, **model_params(bench.parameters)})
-    table = read_table(folder / "two_tone.dat")
-    start, stop = 50e-9, 550e-9
-    ifd = window(table, table.column("ifd"), start, stop)
-    rfd = window(table, table.column("rfd"), start, stop)
-    pins = 0.5 * (abs(tone(*rfd, 1.8e9)) + abs(tone(*rfd, 1.802e9)))
-    wanted = 0.5 * (abs(tone(*ifd, 10e6)) + abs(tone(*ifd, 12e6)))
-    third = 0.5 * (abs(tone(*ifd, 8e6)) + abs(tone(*ifd, 14e6)))
-    if not (pins > 0 and wanted > 0 and third > 0):
-        raise MeasureError(f"{folder}: a tone or product is missing")
-    return pins, wanted, third
+    return products(read_table(folder / "two_tone.dat"), 50e-9, 550e-9, (1.8e9, 1.802e9), (10e6, 12e6), (8e6, 14e6))
+
+
+def print_fold_points(bench):
+    """Each fold run's split and pole beside the law's, whose pole assumes a fixed fold capacitance."""
+    rest, k_fold, f_fold = bench.fold_points[0]
+    ic = bench.parameters["ic_fold"]
+    print(f"# fold split held {bench.k_held:.4f} with its pole at {bench.f_held / 1e6:.4g} MHz, switching "
+          f"{bench.parameters['k_fold']:.4f} at {bench.parameters['f_fold'] / 1e6:.4g} MHz", flush=True)
+    for branch, split, pole in bench.fold_points:
+        ratio = branch / rest
+        law = float(split_at(k_fold, ratio, ic))
+        law_pole = f_fold * float(cascode_gm(ratio, ic)) * k_fold / law
+        print(f"# fold at {branch * 1e6:.4g} uA: split {split:.4f} (law {law:.4f}), pole {pole / 1e6:.4g} MHz "
+              f"(law {law_pole / 1e6:.4g} MHz)", flush=True)
+
+
+def characterisation_arguments(parser):
+    parser.add_argument("--decks", default="benches/model", help="folder of the model bench's decks")
+    parser.add_argument("--amp", type=float, default=10e-3, help="RF EMF of the quad run, V")
+    parser.add_argument("--alo", type=float, default=0.4, help="LO EMF, V")
+    parser.add_argument("--probe", type=float, default=10e-3, help="differential IF probe of the quad run, V")
+    parser.add_argument("--fold-probe", type=float, default=40e-6,
+                        help="differential fold-node probe of the quad run, A")
+
+
+def characterised(arguments):
+    """A Bench with every model parameter from its block runs, printed and written to model_parameters.txt."""
+    decks = Path(arguments.decks)
+    bench = Bench()
+    bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
+    bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe, arguments.fold_probe)
+    written = bench.write()
+    for name, value in sorted(bench.parameters.items()):
+        print(f"# {name} = {value:.6g}")
+    print_fold_points(bench)
+    print(f"# quad fundamental {bench.a1:.4f}; IF admittance of one side at {PROBE / 1e6:g} MHz "
+          f"{bench.held_admittance * 1e3:.4g} mS with the quad held, {bench.switching_admittance * 1e3:.4g} mS "
+          f"switching; parameters in {written}", flush=True)
+    return bench
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.model", description=__doc__)
-    parser.add_argument("--decks", default="benches/model", help="folder of the model bench's decks")
+    characterisation_arguments(parser)
     parser.add_argument("--conv", default="benches/conv.sp", help="the transistors' conversion deck")
-    parser.add_argument("--amp", type=float, default=10e-3, help="RF EMF of the quad run, V")
-    parser.add_argument("--alo", type=float, default=0.4, help="LO EMF, V")
-    parser.add_argument("--probe", type=float, default=10e-3, help="differential IF probe of the quad run, V")
     # Two tones of 10 mV each already bring the branch near cut-off at ss_cold.
     parser.add_argument("--tones", type=float, nargs=2, default=[5e-3, 10e-3], help="EMF of each tone, two runs, V")
     arguments = parser.parse_args(argv)
     decks = Path(arguments.decks)
 
     try:
-        bench = Bench()
-        bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
-        bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe)
-        written = bench.write()
-        for name, value in sorted(bench.parameters.items()):
-            print(f"# {name} = {value:.6g}")
-        print(f"# quad fundamental {bench.a1:.4f}; IF admittance of one side at {PROBE / 1e6:g} MHz "
-              f"{bench.held_admittance * 1e3:.4g} mS with the quad held, {bench.switching_admittance * 1e3:.4g} mS "
-              f"switching; parameters in {written}", flush=True)
+        bench = characterised(arguments)
 
         transistors = transistor_conv(bench, Path(arguments.conv))
         model = model_conv(bench, decks / "model_conv.sp")
 
         runs = [two_tone(bench, decks / "model_two_tone.sp", amp) for amp in arguments.tones]
+        slope, iip3 = intercept(*runs)
     except MeasureError as error:
         return fail(parser.prog, error)
 
-    (low_pins, low_wanted, low_third), (high_pins, high_wanted, high_third) = runs
-    slope = math.log(high_third / low_third) / math.log(high_pins / low_pins)
-    iip3 = low_pins * math.sqrt(low_wanted / low_third)
     print(f"gain_transistors_db = {figure(transistors)}")
     print(f"gain_model_db = {figure(model)}")
     print(f"gain_error_db = {figure(abs(model - transistors))}")
