@@ -18,6 +18,7 @@ include mk/sweep.mk
 include mk/convergence.mk
 include mk/trim_dac.mk
 include mk/comparator.mk
+include mk/two_tone.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all
