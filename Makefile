@@ -28,12 +28,12 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even when one fails
-CONFIGURATIONS := schimix mixer_core trim_dac comparator
+CONFIGURATIONS := signoff/schimix.toml signoff/mixer_core.toml signoff/trim_dac.toml signoff/comparator.toml
 
 signoff: all
 	status=0; \
 	for configuration in $(CONFIGURATIONS); do \
-	  $(SIGNOFF) run signoff/$$configuration.toml || status=1; \
+	  $(SIGNOFF) run $$configuration || status=1; \
 	done; \
 	exit $$status
 
