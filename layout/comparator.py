@@ -1,21 +1,14 @@
 # Layout of the comparator: Magic's kit generators draw the devices, klayout.db places and wires them
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from drawing import Builder, magic, snap, unique
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 CELLS = BUILD / "comparator_cells"
-GRID = 0.005
-
-LAYERS = {
-    "diff": (65, 20), "poly": (66, 20), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "met3_pin": (70, 16),
-}
 
 PORTS = ["VDD", "VSS", "INP", "INN", "CK", "Q"]
 HALF = {"INP": "INN", "INPF": "INNF", "DIP": "DIN", "OUTP": "OUTN", "OUTPB": "OUTNB",
@@ -73,10 +66,6 @@ CLEAR = 0.8
 MIM_CLEAR = 1.5
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def cell_name(key):
     if key == "res":
         return "comparator_res"
@@ -89,7 +78,6 @@ def cell_name(key):
 
 def generate():
     """Draw each distinct device once with Magic's generators, one GDS each."""
-    CELLS.mkdir(parents=True, exist_ok=True)
     script = []
     done = set()
     for key in list(DEVICES) + ["res", "mim"]:
@@ -110,41 +98,7 @@ def generate():
         script.append(f"set p [sky130::{model}_defaults]")
         script += [f"dict set p {field} {value}" for field, value in settings.items()]
         script += [f"load {name}", f"sky130::{model}_draw $p", f"gds write {name}.gds"]
-    script.append("quit -noprompt")
-    (CELLS / "generate.tcl").write_text("\n".join(script) + "\n")
-    for old in CELLS.glob("*.gds"):
-        old.unlink()
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
-        cwd=CELLS, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    names = unique(cell_name(key) for key in list(DEVICES) + ["res", "mim"])
-    missing = [name for name in names if not (CELLS / f"{name}.gds").exists()]
-    if result.returncode or missing:
-        sys.exit(f"magic failed ({result.returncode}), missing {missing}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-
-
-def unique(values):
-    return list(dict.fromkeys(values))
-
-
-class Builder:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("comparator")
-        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def cut(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def shapes(self, name, layer):
-        cell = self.layout.cell(name)
-        return [shape.bbox().to_dtype(self.layout.dbu) for shape in cell.shapes(self.layer[layer]).each()]
+    magic(CELLS, script, unique(cell_name(key) for key in list(DEVICES) + ["res", "mim"]))
 
 
 def terminals(builder, key, nets):
@@ -385,7 +339,7 @@ def pack(wanted, trunks):
 
 def draw():
     generate()
-    builder = Builder()
+    builder = Builder("comparator")
     layout = builder.layout
     for name in unique(cell_name(key) for key in list(DEVICES) + ["res", "mim"]):
         layout.read(str(CELLS / f"{name}.gds"))

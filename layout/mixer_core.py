@@ -1,11 +1,11 @@
 # Layout of mixer_core: Magic's kit generators draw the devices, klayout.db places and wires them
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from drawing import LAYERS, Builder, magic, snap, unique
 
 # device sizes: total W and L in um
 SIZES = {
@@ -23,13 +23,6 @@ LATCHUP_REACH = 13.5
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
-GRID = 0.005
-
-LAYERS = {
-    "diff": (65, 20), "poly": (66, 20), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "met2_pin": (69, 16), "met3_pin": (70, 16),
-}
 
 # trunks on the right, inside out, beside the fold-node capacitors
 RIGHT_TRUNKS = ["FP", "FN", "VSS"]
@@ -40,14 +33,6 @@ TRUNK_PITCH = 2.4
 GATE_TRACK = 0.5
 GATE_PITCH = 1.0
 TRACK_MAX = 2.0
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def unique(values):
-    return list(dict.fromkeys(values))
 
 
 def split(group, step):
@@ -147,7 +132,6 @@ def devices():
 def generate(rows):
     """Draw every device and the MIM capacitor with Magic's generators, one GDS each."""
     cells = BUILD / "cells"
-    cells.mkdir(parents=True, exist_ok=True)
     script = []
     for row in rows:
         for item in row:
@@ -170,19 +154,8 @@ def generate(rows):
         "load mixer_core_mim",
         "sky130::sky130_fd_pr__cap_mim_m3_1_draw $p",
         "gds write mixer_core_mim.gds",
-        "quit -noprompt",
     ]
-    (cells / "generate.tcl").write_text("\n".join(script) + "\n")
-    for old in cells.glob("*.gds"):
-        old.unlink()
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
-        cwd=cells, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    names = [item["name"] for row in rows for item in row] + ["mixer_core_mim"]
-    missing = [name for name in names if not (cells / f"{name}.gds").exists()]
-    if result.returncode or missing:
-        sys.exit(f"magic failed ({result.returncode}), missing {missing}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    magic(cells, script, [item["name"] for row in rows for item in row] + ["mixer_core_mim"])
     return cells
 
 
@@ -207,43 +180,6 @@ def terminals(layout, cell):
         "diff": diff, "stripes": sorted(stripes, key=lambda box: box.left),
         "rings": sorted(rings, key=lambda box: box.left), "pads": pads, "bbox": cell.dbbox(),
     }
-
-
-class Builder:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("mixer_core")
-        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def cuts(self, layer, x1, y1, x2, y2, size, space):
-        """Cuts of one size, as many as fit, centred in a box."""
-        pitch = size + space
-        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        x0 = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
-        y0 = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                self.box(layer, x0 + column * pitch, y0 + row * pitch,
-                         x0 + column * pitch + size, y0 + row * pitch + size)
-
-    def via1(self, x, y1, y2):
-        """Via1 column on the met1 stripe at x, under a met2 track from y1 to y2."""
-        self.box("met1", x - 0.16, y1, x + 0.16, y2)
-        self.cuts("via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
-
-    def label(self, layer, name, x1, y1, x2, y2):
-        self.box(layer + "_pin", x1, y1, x2, y2)
-        where = db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
-        self.top.shapes(self.layer[layer + "_pin"]).insert(db.DText(name, where))
-
-    def place(self, name, x, y):
-        self.top.insert(db.DCellInstArray(self.layout.cell(name).cell_index(), db.DTrans(db.DVector(x, y))))
 
 
 def plan_row(row):
@@ -342,7 +278,7 @@ def draw_row(builder, row, bottom, trunks, left_edge, labels):
 def draw():
     rows = devices()
     cells = generate(rows)
-    builder = Builder()
+    builder = Builder("mixer_core")
     layout = builder.layout
     for row in rows:
         for item in row:

@@ -1,20 +1,15 @@
 # Layout of trim_dac: Magic's kit generators draw the devices, klayout.db places and wires them
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from drawing import LAYERS, Builder, magic, snap, unique
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 CELLS = BUILD / "trim_dac_cells"
-GRID = 0.005
 
-LAYERS = {
-    "diff": (65, 20), "poly": (66, 20), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met2_pin": (69, 16), "met3_pin": (70, 16),
-}
 PORTS = ["VDD", "VSS", "IFP", "IFN", "T0", "T1", "T2", "T3", "T4", "T5", "HALF", "NDAC"]
 
 # Unit sources, point-symmetric about the centre (rows bottom up, columns left to right).
@@ -38,14 +33,6 @@ PITCH = 0.5
 GAP = 1.5
 TRUNK_WIDTH = 0.6
 TRUNK_PITCH = 1.0
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def unique(values):
-    return list(dict.fromkeys(values))
 
 
 def array_row(units):
@@ -105,18 +92,7 @@ def generate():
             f"sky130::sky130_fd_pr__{model}_01v8_draw $p",
             f"gds write {name}.gds",
         ]
-    script.append("quit -noprompt")
-    CELLS.mkdir(parents=True, exist_ok=True)
-    for old in CELLS.glob("*.gds"):
-        old.unlink()
-    (CELLS / "generate.tcl").write_text("\n".join(script) + "\n")
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
-        cwd=CELLS, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    missing = [name for name in sizes if not (CELLS / f"{name}.gds").exists()]
-    if result.returncode or missing:
-        sys.exit(f"magic failed ({result.returncode}), missing {missing}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    magic(CELLS, script, list(sizes))
     return list(sizes)
 
 
@@ -138,39 +114,6 @@ def terminals(layout, cell):
             stripes.append(box)
     return {"stripes": sorted(stripes, key=lambda box: box.left), "rings": sorted(rings, key=lambda box: box.left),
             "pads": sorted(pads, key=lambda box: box.left), "bbox": cell.dbbox()}
-
-
-class Builder:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("trim_dac")
-        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layer[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def cuts(self, layer, x1, y1, x2, y2, size, space):
-        """Cuts of one size, as many as fit, centred in a box."""
-        pitch = size + space
-        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        x0 = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
-        y0 = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                self.box(layer, x0 + column * pitch, y0 + row * pitch,
-                         x0 + column * pitch + size, y0 + row * pitch + size)
-
-    def via1(self, x, y1, y2):
-        self.box("met1", x - 0.16, y1, x + 0.16, y2)
-        self.cuts("via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
-
-    def label(self, layer, name, x1, y1, x2, y2):
-        self.box(layer + "_pin", x1, y1, x2, y2)
-        where = db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
-        self.top.shapes(self.layer[layer + "_pin"]).insert(db.DText(name, where))
 
 
 def track_sets(row):
@@ -233,7 +176,7 @@ def draw_row(builder, row, bottom, trunks, left_edge, labels):
 
 def draw():
     rows = devices()
-    builder = Builder()
+    builder = Builder("trim_dac")
     layout = builder.layout
     shapes = {}
     for name in generate():
