@@ -2,13 +2,12 @@
 
 import argparse
 import csv
-import os
 import re
 import shlex
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from signoff_calls import Call, corners_of, run_all
 
 CONFIG = "signoff/schimix.toml"
 BUILD = Path("build/convergence")
@@ -29,12 +28,6 @@ ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)\s*$", re.MULTILINE)
 NETLISTS = re.compile(r"^Not a sign-off\. (.*); runs in (\S+)$", re.MULTILINE)
 
 
-def corners_of(config):
-    """{name: corner table} from the configuration's included limits."""
-    limits = tomllib.loads(Path(tomllib.loads(Path(config).read_text())["include"]).read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
-
-
 def picoseconds(text):
     match = re.fullmatch(r"(\d+(?:\.\d+)?)p", text)
     if not match:
@@ -42,28 +35,15 @@ def picoseconds(text):
     return float(match[1])
 
 
-class Job:
+class Job(Call):
     def __init__(self, signoff, bench, corner, values, step):
         self.bench, self.corner, self.step = bench, corner, step
         self.folder = BUILD / f"{bench}_{corner}_{step}"
-        self.command = [signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-                        f"--at=temp={values['temp']}", f"--at=vdd={values['vdd']}", f"--at=max_step={step}",
-                        "-j", "1", "--out", str(self.folder)]
-        self.log = BUILD / f"{bench}_{corner}_{step}.log"
-        self.process = None
-        self.cpu_minutes = None
-        self.exit_code = None
-
-    def start(self):
-        print("convergence:", shlex.join(self.command), flush=True)
-        with open(self.log, "w") as output:
-            self.process = subprocess.Popen(self.command, stdout=output, stderr=subprocess.STDOUT,
-                                            stdin=subprocess.DEVNULL)
-
-    def finish(self, status, usage):
-        # signoff waits for its ngspice runs, so their CPU time is in its own rusage
-        self.process.returncode = self.exit_code = os.waitstatus_to_exitcode(status)
-        self.cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+        super().__init__(f"{bench} {corner} {step}",
+                         [signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                          f"--at=temp={values['temp']}", f"--at=vdd={values['vdd']}", f"--at=max_step={step}",
+                          "-j", "1", "--out", str(self.folder)],
+                         BUILD / f"{bench}_{corner}_{step}.log")
 
     def result(self):
         """({figure: value}, data rows, netlists, failure text) of the finished run."""
@@ -94,21 +74,6 @@ class Job:
                 int(counts[-1]) if counts else None, netlists[1] if netlists else None, failure)
 
 
-def run_all(jobs, cores):
-    waiting, running = list(jobs), {}
-    while waiting or running:
-        while waiting and len(running) < cores:
-            job = waiting.pop(0)
-            job.start()
-            running[job.process.pid] = job
-        pid, status, usage = os.wait4(-1, 0)
-        job = running.pop(pid, None)
-        if job is None:
-            continue
-        job.finish(status, usage)
-        print(f"convergence: {job.bench} {job.corner} {job.step} done, {job.cpu_minutes:.2f} CPU minutes, "
-              f"exit {job.exit_code}", flush=True)
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="convergence", description=__doc__)
@@ -134,7 +99,7 @@ def main(argv=None):
     jobs = [Job(arguments.signoff, bench, corner, known[corner], step)
             for bench in benches for step in steps for corner in corners]
     jobs.sort(key=lambda job: (job.bench != "system", picoseconds(job.step)))
-    run_all(jobs, arguments.cores)
+    run_all(jobs, arguments.cores, "convergence")
 
     # every run against the one at the reference step
     results = {(job.bench, job.corner, job.step): (job, *job.result()) for job in jobs}

@@ -3,13 +3,12 @@
 import argparse
 import csv
 import math
-import os
 import re
-import shlex
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from signoff_calls import Call, corners_of, run_all
 
 CONFIG = "doc/two_tone.toml"
 MODEL_CONFIG = "signoff/schimix.toml"
@@ -22,34 +21,15 @@ TRANSISTOR_FIGURES = ["pins_low_mv", "wanted_low_mv", "third_low_uv", "pins_high
 MODEL_FIGURES = ["im3_slope", "iip3_mv"]
 
 
-def corners_of(config):
-    """{name: corner table} from the configuration's included limits."""
-    limits = tomllib.loads(Path(tomllib.loads(Path(config).read_text())["include"]).read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
-
-
-class Job:
+class Job(Call):
     def __init__(self, signoff, config, bench, corner, log_name, figures):
         self.bench, self.corner, self.figures = bench, corner, figures
         self.folder = BUILD / f"{bench}_{corner}"
-        self.command = [signoff, "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
-                        "--out", str(self.folder)]
-        self.log = BUILD / f"{bench}_{corner}.log"
         self.log_name = log_name
-        self.process = None
-        self.exit_code = None
-        self.cpu_minutes = None
-
-    def start(self):
-        print("two-tone:", shlex.join(self.command), flush=True)
-        with open(self.log, "w") as output:
-            self.process = subprocess.Popen(self.command, stdout=output, stderr=subprocess.STDOUT,
-                                            stdin=subprocess.DEVNULL)
-
-    def finish(self, status, usage):
-        # signoff waits for its ngspice runs, so their CPU time is in its own rusage
-        self.process.returncode = self.exit_code = os.waitstatus_to_exitcode(status)
-        self.cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+        super().__init__(f"{bench} {corner}",
+                         [signoff, "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                          "--out", str(self.folder)],
+                         BUILD / f"{bench}_{corner}.log")
 
     def result(self):
         """({figure: value}, netlists, failure text) of the finished run."""
@@ -67,22 +47,6 @@ class Job:
         missing = [name for name in self.figures if name not in found]
         failure = f"no {', '.join(missing)} in {path} (signoff sim exited {self.exit_code})" if missing else ""
         return found, netlists[1] if netlists else None, failure
-
-
-def run_all(jobs, cores):
-    waiting, running = list(jobs), {}
-    while waiting or running:
-        while waiting and len(running) < cores:
-            job = waiting.pop(0)
-            job.start()
-            running[job.process.pid] = job
-        pid, status, usage = os.wait4(-1, 0)
-        job = running.pop(pid, None)
-        if job is None:
-            continue
-        job.finish(status, usage)
-        print(f"two-tone: {job.bench} {job.corner} done, {job.cpu_minutes:.2f} CPU minutes, exit {job.exit_code}",
-              flush=True)
 
 
 def commit():
@@ -116,7 +80,7 @@ def main(argv=None):
                    for corner in corners}
     models = {corner: Job(arguments.signoff, MODEL_CONFIG, "model", corner, "command.log", MODEL_FIGURES)
               for corner in corners}
-    run_all([*transistors.values(), *models.values()], arguments.cores)
+    run_all([*transistors.values(), *models.values()], arguments.cores, "two-tone")
 
     rows, netlists, failures = [], set(), []
     for corner in corners:

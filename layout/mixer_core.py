@@ -3,8 +3,6 @@ import math
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 from drawing import LAYERS, Builder, magic, snap, unique
 
 # device sizes: total W and L in um

@@ -13,7 +13,7 @@ from scipy.optimize import brentq, curve_fit, minimize_scalar
 from measure.core import cascode_current, core_devices, roles
 from measure.gain import conversion
 from measure.ngspice import Runner, deck_body, environment
-from measure.two_tone import intercept, products
+from measure.two_tone import intercept, products, report
 from measure.waveform import MeasureError, fail, figure, printed, read_table, read_text, tone, window
 
 F_RF = 1.8e9
@@ -455,11 +455,10 @@ def main(argv=None):
     print(f"gain_transistors_db = {figure(transistors)}")
     print(f"gain_model_db = {figure(model)}")
     print(f"gain_error_db = {figure(abs(model - transistors))}")
-    print(f"im3_slope = {figure(slope)}")
-    if not 2.5 <= slope <= 3.5:
-        return fail(parser.prog, MeasureError(f"the third-order products grow as amplitude^{slope:.3g}, "
-                                              "so the tones are not in the third-order range"))
-    print(f"iip3_mv = {figure(iip3 * 1e3)}")
+    try:
+        report(slope, iip3)
+    except MeasureError as error:
+        return fail(parser.prog, error)
     return 0
 
 

@@ -33,6 +33,15 @@ def intercept(low, high):
     return slope, low_pins * math.sqrt(low_wanted / low_third)
 
 
+def report(slope, iip3):
+    """Print the products' slope, then the IIP3 in mV where the slope is that of third order."""
+    print(f"im3_slope = {figure(slope)}", flush=True)
+    if not 2.5 <= slope <= 3.5:
+        raise MeasureError(f"the third-order products grow as amplitude^{slope:.3g}, "
+                           "so the tones are not in the third-order range")
+    print(f"iip3_mv = {figure(iip3 * 1e3)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.two_tone", description=__doc__)
     parser.add_argument("folder", type=Path, help="run folder holding two_tone_low.dat and two_tone_high.dat")
@@ -59,11 +68,10 @@ def main(argv=None):
         print(f"pins_{name}_mv = {figure(pins * 1e3)}")
         print(f"wanted_{name}_mv = {figure(wanted * 1e3)}")
         print(f"third_{name}_uv = {figure(third * 1e6)}")
-    print(f"im3_slope = {figure(slope)}")
-    if not 2.5 <= slope <= 3.5:
-        return fail(parser.prog, MeasureError(f"the third-order products grow as amplitude^{slope:.3g}, "
-                                              "so the tones are not in the third-order range"))
-    print(f"iip3_mv = {figure(iip3 * 1e3)}")
+    try:
+        report(slope, iip3)
+    except MeasureError as error:
+        return fail(parser.prog, error)
     return 0
 
 
