@@ -74,6 +74,14 @@ class Builder:
         where = db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
         self.top.shapes(self.layer[layer + "_pin"]).insert(db.DText(name, where))
 
+    def label_ports(self, ports, labels):
+        """Label every port at its place in labels, {net: (layer, x1, y1, x2, y2)}, or stop."""
+        missing = [net for net in ports if net not in labels]
+        if missing:
+            sys.exit(f"ports without a label: {missing}")
+        for net, (layer, x1, y1, x2, y2) in labels.items():
+            self.label(layer, net, x1, y1, x2, y2)
+
     def place(self, name, x, y):
         self.top.insert(db.DCellInstArray(self.layout.cell(name).cell_index(), db.DTrans(db.DVector(x, y))))
 

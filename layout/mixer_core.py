@@ -337,11 +337,7 @@ def draw():
         if net in PORTS and side == "left":
             labels[net] = ("met3", trunk_x, low, trunk_x + TRUNK_WIDTH, low + 1.0)
 
-    missing = [net for net in PORTS if net not in labels]
-    if missing:
-        sys.exit(f"ports without a label: {missing}")
-    for net, (layer, x1, y1, x2, y2) in labels.items():
-        builder.label(layer, net, x1, y1, x2, y2)
+    builder.label_ports(PORTS, labels)
 
     BUILD.mkdir(parents=True, exist_ok=True)
     layout.write(str(BUILD / "mixer_core.gds"))
