@@ -368,3 +368,65 @@ The final extraction gives 0.48 LSB at tt over 100 samples and 0.55 LSB in one o
 ss_cold. No step went the wrong way in any sample. The gate over samples is therefore the
 monotonicity, which holds past 5 sigma, and the DNL over samples is a stretch row that prints its
 figure. Units of twice the area would bring the sigma to about 0.14 LSB.
+
+Systematic offset of the first drawn comparator
+-----------------------------------------------
+
+The first drawn comparator gave -3.7 mV of offset with no mismatch at tt on its extracted netlist,
+against 0.1 mV on the schematic (``signoff sim signoff/comparator.toml comparator --corner tt
+--samples 0``). The tracks that cross the axis of symmetry sat on uneven levels, so CK coupled
+1.40 fF to OUTN and 0.67 fF to OUTP, and DIP saw 3.43 fF to TAIL against 2.59 fF on DIN. Moving the
+crossing pairs outside the other tracks overshot to +3.9 mV. VSS shields on both sides of each
+crossing pair brought it to 0.6 mV, moving the CK, VDD and VSS trunks off the axis to 0.8 mV with CK
+balanced, and alternating which member of each crossing pair lies nearer its row gave the final
+0.4 mV. The largest difference left between mirrored nets is 0.13 fF (DIP and DIN to TAIL), from
+the ABBA order.
+
+First DRC of the comparator
+---------------------------
+
+Unused top gate contacts of L = 0.15 fingers left metal1 pads of 0.067 um2 against the 0.083 um2
+minimum (26 errors in KLayout's deck, 78 in Magic's), and met3 tracks passed 0.86 um from a MIM
+capacitor's bottom plate, where 1.2 um (capm.2b_a) and 1.34 um (capm.11) are needed. The pads are
+now 0.09 um2 and the tracks keep 1.5 um from the capacitors. Magic's generator contacts
+two-finger L = 0.15 devices at opposite ends, so the tail switch is drawn as two single fingers,
+which LVS merges into the schematic's W = 4, nf = 2.
+
+Model's compression point against the transistors
+-------------------------------------------------
+
+The first model with the fold split as a law of the branch current gave its 1 dB compression point
+1.05 dB above the transistors' at tt (131.5 against 116.6 mV, model_compression bench). Its branch
+current came from the cut-off end of the load sweep (362 uA), which includes the cascode's output
+conductance over 0.6 V, rather than the cascode's 345.6 uA at the operating point. Taking the
+current at the operating point brought it to 0.78 dB. ff_hot then stayed 1.38 dB high (186.9
+against 159.4 mV). Held IF nodes showed where the loss was: the transistors fell 1.17 dB with the
+fold nodes free and 0.59 dB with them held, so the quad's crossings conduct between the fold nodes
+while it switches. The split while switching is 0.78 at ff_hot against 0.94 with the quad held,
+and the model had folded that loss into the quad's fundamental. The model bench now reads the split
+and its pole from a 30 MHz probe into the fold nodes during the quad's own transient, and the
+errors are 0.110, 0.099 and 0.004 dB at tt, ss_cold and ff_hot. A common-mode current at twice the
+LO, fitted to the quad's common-source ripple, was tried and taken out, since it raised the error
+at tt to 1.22 dB.
+
+Model's IIP3 at ss_cold
+-----------------------
+
+With the fold split following the branch current, the model's IIP3 is within 1 dB of the
+transistors' two-tone at tt and ff_hot but 3.0 dB low at ss_cold (302 against 428 mV, run T1 of
+doc/data/two_tone.csv). The IIP3 there is a near-cancellation of the RF pair's compressive cubic and
+the diode loads' expansive one, so a small error in either moves it far. The pair's tanh law has a
+small-signal cubic 1.37 times that of the pair's own DC sweep at every corner. A cubic term in the
+tanh's argument, tried in the model alone, brought ss_cold to -1.05 dB but took tt to +1.13 dB, so
+another part's cubic is off too, and it was not kept. The gap is open, and the datasheet states it.
+
+Whole-circuit run with the DAC and comparator extracted
+-------------------------------------------------------
+
+Listing the drawn trim DAC and comparator in the main configuration took one whole-circuit run at
+tt from 9.9 to 17.5 minutes (``signoff sim`` of the system bench, three or four runs on the
+machine). With only the DAC extracted it took 15.5 minutes. The extracted DAC has 248 devices
+against the schematic's 100: every unit source is two fingers, and the ring of dummy units adds 76
+shorted fingers, each a full transistor in the simulation. The system bench's time-out went from
+20 to 40 minutes, and CI's time grew with it (README, "CI time"). Units of one finger in islands of
+two, sharing their source, would halve the DAC's devices and are the lever left.
