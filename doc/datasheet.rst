@@ -748,3 +748,43 @@ netgen's LVS in R12. The PMOS sources and the fold-node capacitors are at the to
 cascodes, the RF pair beside the quad, the tail pair, and the loads at the bottom.
 
 .. image:: img/mixer_core_layout.png
+
+The trim DAC is drawn by layout/trim_dac.py and the comparator by layout/comparator.py, each on
+Magic's generators in the same way, and each has a sign-off configuration of its own
+(signoff/trim_dac.toml and signoff/comparator.toml, kind analog) with its DRC, LVS and one row on
+the block alone at the three corners. The main configuration lists both with their layouts beside
+the core, so every bench there simulates the three blocks extracted.
+
+The DAC's 63 unit sources, the reference diode's eight and the half-LSB cell's unit fill an array of
+8 rows by 9 places. Each unit is two 1 um fingers (W = 2, L = 2) on one drain, so any unit can
+take any place. Every bit's units are point-symmetric about the array's centre (rows from the
+bottom, digits are bits, R the reference, H the half-LSB cell):
+
+.. code-block:: text
+
+   5 4 5 4 5 4 5 4 5
+   5 R 5 3 5 3 5 R 5
+   4 5 R 5 2 5 R 5 4
+   3 4 5 1 0 2 5 4 3
+   3 4 5 2 H 1 5 4 3
+   4 5 R 5 2 5 R 5 4
+   5 R 5 3 5 3 5 R 5
+   5 4 5 4 5 4 5 4 5
+
+Bit 0 and H sit just below and above the centre, half a row off it, and every other bit is centred
+exactly. A full row of dummy units runs above and below the array and a dummy unit ends every row,
+all on VDD. The steering switches and the inverters sit in two rows below the array, and the shared
+nets run on met3 trunks at the left. The DAC is 78.8 by 115.9 um (9124 um2).
+
+.. image:: img/trim_dac_layout.png
+
+The comparator is mirrored about one vertical axis, with P and N nets swapped across it, so OUTP and
+OUTN, DIP and DIN and the filter's nodes see the same wiring. From the bottom: the filter (MIM
+capacitors outside, resistors beside the axis), the tail switch as one finger on each side, the
+input pair as ABBA in one row with a dummy finger on TAIL at each end, the NMOS and then PMOS latch
+pairs with the precharge devices beside them, and the output inverters, set and reset gates and
+NOR latch in two mirrored rows above. Tracks that cross the axis run in pairs between VSS shields,
+and the pair member nearer its row alternates from channel to channel. The comparator is 58.1 by
+134.8 um (7836 um2).
+
+.. image:: img/comparator_layout.png
