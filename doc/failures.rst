@@ -365,9 +365,11 @@ dac_steps --corner tt``), against 0.474 LSB on the schematic. The cause is rando
 not the drawing: 2 by 2 um units have about 2.5 % current sigma, which gives about 0.2 LSB of DNL
 sigma at the major carry, and a redraw renumbers the devices, so the same seeds draw other values.
 The final extraction gives 0.48 LSB at tt over 100 samples and 0.55 LSB in one of 30 samples at
-ss_cold. No step went the wrong way in any sample. The gate over samples is therefore the
-monotonicity, which holds past 5 sigma, and the DNL over samples is a stretch row that prints its
-figure. Units of twice the area would bring the sigma to about 0.14 LSB.
+ss_cold. No step went the wrong way in any sample. Every sample must stay monotonic at every
+corner, which holds past 5 sigma, and the DNL over 30 samples gates at tt. For a while that row
+was a printed one at all three corners, which eased the gate at tt, and it gates again. At ss_cold
+and ff_hot the DNL over samples is printed, and the 0.55 LSB at ss_cold is listed in
+signoff/pending. Units of twice the area would bring the sigma to about 0.14 LSB.
 
 Systematic offset of the first drawn comparator
 -----------------------------------------------

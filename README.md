@@ -167,8 +167,8 @@ circuits, against the aim of 6. The whole-circuit run, 1.365 us at a 10 ps large
 controller co-simulated, is where further time lies. The fault stage starts when the spec stage
 ends, and its 9 runs leave most cores idle for its 3.1 minutes.
 
-Drawn core
-----------
+Drawn blocks
+------------
 
 `layout/mixer_core.py` draws mixer_core from the device sizes in the table at its top. Magic's SKY130
 generators make each row of fingers inside its own guard ring, and klayout.db places the rows, wires
@@ -183,12 +183,30 @@ the schematic's finger counts follow the layout's, so both use the same model bi
 
 The picture is drawn from the GDS by layout/plot_layout.py (`make layout-image`).
 
+`layout/trim_dac.py` and `layout/comparator.py` draw the other two blocks whose matching sets a row,
+on the same generators through the shared module `layout/drawing.py`. The DAC's 63 unit sources,
+its reference diode's eight units and the half-LSB cell sit in one array, each bit's units
+point-symmetric about the array's centre, inside a ring of dummy units, with the switches and
+inverters in two rows below. The comparator is mirrored about one vertical axis: its input pair is
+ABBA with a dummy finger at each end, its latch pairs and its filter's resistors and capacitors
+mirror each other, and the tracks that cross the axis run in pairs between VSS shields.
+
+![Trim DAC layout](doc/img/trim_dac_layout.png) ![Comparator layout](doc/img/comparator_layout.png)
+
+`signoff/trim_dac.toml` holds the drawn DAC alone to its DRC, LVS and the dac_steps bench (the
+differential output current at every code into both IF nodes held at 0.97 V): DNL at most 0.5 LSB at
+every corner, no step the wrong way in any of 30 mismatch samples at every corner, and DNL at most
+0.5 LSB over the 30 samples at tt. `signoff/comparator.toml` holds the drawn comparator to its DRC,
+LVS and its offset sigma over 30 samples at every corner, at most 2.5 mV. The detail of both
+drawings is in doc/datasheet.rst, "Layout".
+
 `signoff/mixer_core.toml` checks the drawn core alone: Magic's and KLayout's DRC, LVS in netgen, and
 the conversion gain of the extracted core with the bias, common-mode loop, couplings and trim DAC
 as schematic
 (benches/conv.sp). Its planted fault ties the well of the cascode XMCP to VDD, and LVS catches it.
-In R12 it ended SIGNOFF PASS (area 14359 um2). The main configuration lists mixer_core with the
-same layout in place of its three children, so every bench there simulates the extracted core.
+In R17 it ended SIGNOFF PASS (area 14359 um2). The main configuration lists mixer_core with the
+same layout in place of its three children, and the trim DAC and comparator with theirs, so every
+bench there simulates the three blocks extracted.
 Benches read only labelled nets of the core. The model bench also uses the fold nets fp and fn,
 which the extracted netlist names after the schematic, as ports of a copy of that netlist. The
 saturation margins, the compression search's cascode current and the noise bench's groups find
@@ -209,8 +227,8 @@ are copied unchanged into `signoff/schimix.limits.toml`. Its last line is the ve
 ```
 make setup      # installs the Python packages (numpy, scipy, pytest, matplotlib)
 make demo       # builds the controller's d_cosim image, then the whole-circuit run at tt
-make layout     # draws build/layout/mixer_core.gds (needs $PYTHON_EXE with klayout, and magic)
-make test       # pytest, then signoff run on both configurations, then the open items
+make layout     # draws the core, trim DAC and comparator into build/layout/ (needs $PYTHON_EXE with klayout, and magic)
+make test       # pytest, then signoff run on the four configurations, then the open items
 make crossings  # each block's shortest bench at the crossings of doc/crossings.rst, outside CI
 make model      # compiles model/schimix.va with OpenVAF into build/model/schimix.osdi
 make logic      # the controller's testbench and reset test in Icarus
@@ -218,6 +236,8 @@ make gain-temperature  # conv over -40 to 105 C and 1.65 and 1.95 V at three cor
 make plots      # the datasheet's plots from build/signoff/schimix and doc/data
 make convergence  # conv and system at 5, 10 and 20 ps largest steps, into doc/data/convergence.csv, outside CI
 make run-times  # minutes of each bench's runs from the last sign-off run's folders
+make two-tone   # the transistors' two-tone run at three corners, into doc/data/two_tone.csv, outside CI
+make layout-image trim-dac-image comparator-layout-image  # the three layout pictures in doc/img
 ```
 
 The controller's flow runs as the flow bench of signoff (`bash flow/run.sh`), which builds it from
@@ -239,7 +259,7 @@ Layout of the project
 | model/ | the Verilog-A behaviour model |
 | benches/ | ngspice decks for each row of the specification, and the d_cosim harness |
 | measure/ | FFT gain, compression search, offset readout, noise estimate, saturation margins, the netlist reader and the model's characterisation (Python), tested in tests/ |
-| layout/ | the mixer core's layout script and the script for its picture |
+| layout/ | the layout scripts of the mixer core, trim DAC and comparator, their shared drawing module, and the script for their pictures |
 | tests/ | pytest of measure/, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | the configuration of the crossings run outside CI (make crossings) |
