@@ -1,7 +1,7 @@
 * RF transconductor: NMOS pair on a cascoded tail
 .subckt rf_transconductor VSS DP DN GP GN NBIAS NCAS
 
-* RF pair, 1.3 mA each at 4 uA/um (17 mS at tt), moderate inversion. L = 0.5 tracks the loads'
+* RF pair, 1.3 mA each at 4 uA/um (18 mS at tt), moderate inversion. L = 0.5 tracks the loads'
 * inversion over the corners, and 320 um keeps V_dsat near 0.2 V at 105 C for the stack at 1.65 V
 XMP DP GP TAIL VSS sky130_fd_pr__nfet_01v8 W=320 L=0.5 nf=12 ad=46.4 as=54.1333 pd=323.48 ps=377.393
 XMN DN GN TAIL VSS sky130_fd_pr__nfet_01v8 W=320 L=0.5 nf=12 ad=46.4 as=54.1333 pd=323.48 ps=377.393

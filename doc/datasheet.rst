@@ -36,8 +36,9 @@ At start-up the bias settles, the LO runs with the RF quiet, and a SAR controlle
 outputs. A half-LSB cell is on during the search, so the residual lies within half an LSB of the
 comparator's own offset. The comparator's clock stops when the search ends.
 
-All figures below come from the CI run R12 named in the README, on the extracted core, unless a
-line says otherwise.
+All figures below come from the CI run R17 named in the README, with the core, trim DAC and
+comparator extracted from their layouts and the bias, common-mode loop, couplings and clock gate as
+schematic, unless a line says otherwise.
 
 Pins
 ----
@@ -100,8 +101,9 @@ and ff_hot (ff, 1.95 V, 105 C, resistors and capacitors low).
 Characteristics
 ---------------
 
-All figures are from the CI run R12 named in the README, with the core extracted from its layout
-and the blocks around it as schematic. The model rows compare the Verilog-A model with that circuit.
+All figures are from the CI run R17 named in the README, with the core, trim DAC and comparator
+extracted and the other blocks as schematic. The model rows compare the Verilog-A model with that
+circuit, and the DAC and comparator rows come from their own configurations, on each block alone.
 
 .. list-table::
    :header-rows: 1
@@ -118,14 +120,14 @@ and the blocks around it as schematic. The model rows compare the Verilog-A mode
      - 10.30
    * - Gain over 12 mismatch samples, least, dB
      - at least 8
-     - 9.71
-     - 10.57
-     - 10.24
+     - 9.81
+     - 10.62
+     - 10.27
    * - Gain sigma over the same samples, dB
      - at most 0.15
-     - 0.134
-     - 0.085
-     - 0.027
+     - 0.110
+     - 0.071
+     - 0.021
    * - Gain change at 350 and 450 mV of LO from 400 mV, dB
      - at most 0.5
      - 0.17
@@ -133,29 +135,29 @@ and the blocks around it as schematic. The model rows compare the Verilog-A mode
      - 0.60 (open)
    * - Gain after start-up and trim, whole circuit, dB
      - at least 8
-     - 9.94
-     - 10.69
-     - 10.26
+     - 9.93
+     - 10.68
+     - 10.25
    * - Input 1 dB compression at the pins, mV peak differential
      - at least 50
-     - 89.3
+     - 89.2
      - 116.5
-     - 159.4
+     - 159.3
    * - Compression, worst of 6 mismatch samples, mV
      - at least 50
-     - 87.3
+     - 86.9
      -
      -
    * - Residual IF offset after trim, worst of 6 samples, mV
      - at most 10
-     - 2.62
+     - 2.53
      -
-     - 2.76
+     - 2.89
    * - IF offset before trim, largest of 6 samples, mV
      - printed
-     - 6.15
+     - 6.01
      -
-     - 7.11
+     - 6.96
    * - Input-referred noise at 10 MHz, nV/rtHz
      - at most 7
      - 5.08
@@ -169,8 +171,28 @@ and the blocks around it as schematic. The model rows compare the Verilog-A mode
    * - Comparator offset sigma at the IF level, 30 samples, mV
      - at most 2.5
      -
-     - 1.13
+     - 1.54
      -
+   * - Comparator alone, offset sigma, 30 samples, mV
+     - at most 2.5
+     - 1.44
+     - 1.54
+     - 1.72
+   * - Trim DAC alone, largest DNL, LSB
+     - at most 0.5
+     - 0.0088
+     - 0.0029
+     - 0.0006
+   * - Trim DAC alone, steps the wrong way in 30 samples
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - Trim DAC alone, largest DNL over 30 samples, LSB
+     - at most 0.5 at tt
+     - 0.548 (listed)
+     - 0.482
+     - 0.430
    * - Least saturation margin of the stacked devices, mV
      - at least 50
      - 56.0
@@ -188,9 +210,9 @@ and the blocks around it as schematic. The model rows compare the Verilog-A mode
      - 0.10
    * - Common-mode loop phase margin, degrees
      - at least 45
-     - 63.1
-     - 60.7
-     - 58.5
+     - 62.9
+     - 60.4
+     - 58.0
    * - Common-mode loop start-up after the supply reaches 90 %, us
      - at most 0.4
      - 0.21
@@ -198,18 +220,31 @@ and the blocks around it as schematic. The model rows compare the Verilog-A mode
      - 0.11
    * - Model gain against the transistors, magnitude, dB
      - at most 0.5
-     - 0.060
-     - 0.048
-     - 0.007
+     - 0.052
+     - 0.034
+     - 0.010
+   * - Model 1 dB compression against the transistors', magnitude, dB
+     - at most 1
+     - 0.097
+     - 0.105
+     - 0.003
    * - IIP3 of the model at the pins, peak differential per tone, mV
      - at least 250 (stretch)
-     - 421
-     - 603
-     - 808
+     - 302
+     - 399
+     - 489
+   * - IIP3 of the transistors at the pins, two-tone run T2, mV
+     - printed
+     - 427
+     - 434
+     - 517
 
 The supply current at ff_hot is above 7 mA, where the specification sets no limit. At 105 C and
 1.65 V the gain is 10.51 dB at tt and 9.76 dB at ff, with least margins of 72.5 and 66.2 mV. The
-gain's change with LO drive at ff_hot is open (see "Gain against LO drive" below).
+gain's change with LO drive at ff_hot is open (see "Gain against LO drive" below). The DAC's DNL
+over 30 samples at ss_cold is printed and listed in signoff/pending. The model's IIP3 lies
+3.0 dB below the transistors' at ss_cold, more than 1 dB, and within 1 dB at tt and
+ff_hot (see "Behaviour model" below).
 
 .. image:: img/gain_corners.png
 
@@ -244,18 +279,18 @@ fast and slow, for the start-up.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (cm_loop bench, R12)
+   * - Figure (cm_loop bench, R17)
      - ss_cold
      - tt
      - ff_hot
    * - Unity-gain frequency, MHz
-     - 42.9
-     - 53.5
-     - 66.3
+     - 42.8
+     - 53.2
+     - 65.5
    * - Phase margin, degrees (at least 45)
-     - 63.1
-     - 60.7
-     - 58.5
+     - 62.9
+     - 60.4
+     - 58.0
    * - Start-up from the supply at 90 %, us (at most 0.4)
      - 0.21
      - 0.15
@@ -271,9 +306,9 @@ fast and slow, for the start-up.
 
 Before the loop the load current was the small difference of the PMOS source current and the RF
 current, and conv's gain over 12 mismatch samples at ss_cold spread from 9.84 to 11.62 dB (sigma
-0.515 dB, run M1, commit a400ec2). With the loop and the degenerated reference, the same 12 samples
-give 9.71 to 10.17 dB at ss_cold (sigma 0.134 dB), 10.57 to 10.87 dB at tt (0.085) and 10.24 to
-10.34 dB at ff_hot (0.027), all in R12. The largest contributions left, read from per-device
+0.515 dB, run M1, commit a400ec2). With the loop and the degenerated reference, the same 12 seeds
+give 9.81 to 10.17 dB at ss_cold (sigma 0.110 dB), 10.62 to 10.86 dB at tt (0.071) and 10.27 to
+10.34 dB at ff_hot (0.021), all in R17. The largest contributions left, read from per-device
 sensitivities on the schematic before the quad was widened (doc/failures.rst), are the beta
 multiplier's NMOS pair and the loop's reference sink.
 
@@ -282,7 +317,7 @@ Gain against LO drive
 
 The lo_drive bench runs conv's chain at 350, 400 and 450 mV of LO (peak differential EMF from
 50 ohm) and prints the largest change from the 400 mV gain. The quad is 4 x 240/0.15, twice the
-first cut's width. In R12:
+first cut's width. In R17:
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +362,7 @@ Compression
 The compression bench measures the gain at 5 mV EMF, then steps up from 50 mV, each step going to
 where a power law through the two highest runs' gain drops puts the 1 dB crossing, but at least
 1.5 and at most 2.25 times up. It then refines the bracket, in at most nine runs, and prints the least PMOS
-cascode current of the run nearest the answer. In R12 it took six runs at tt and ss_cold and seven
+cascode current of the run nearest the answer. In R17 it took six runs at tt and ss_cold and seven
 at ff_hot. The least cascode current falls from 274 to 4.9 uA at tt and from 169 to 0.7 uA at
 ss_cold, so there the gain drops where the cascode cuts off on the peaks of the IF current. At
 ff_hot 54 uA of 472 uA is left, so the fast corner compresses before cut-off.
@@ -342,10 +377,11 @@ a current over the load's g_m and scales with the load overdrive. Its range at s
 about half that at ff_hot, while the untrimmed offset does not scale with it. The trim_range
 bench takes the range and step from operating points at codes 0, 32 and 63 with the LO quiet, and
 the untrimmed offset at code 32 with the half-LSB cell on from a short transient with the LO
-running and the RF quiet, averaged over ten LO periods. The first four rows are single runs without
-mismatch (run T2, ``signoff sim signoff/schimix.toml trim_range --corner C --samples 0`` on the
-tree committed as c973ab8, whose circuits are those of R12), and the last two are from the 30
-samples of run R12. All are on the extracted core.
+running and the RF quiet, averaged over ten LO periods. A second transient at code 0 gives the
+step with the LO running, which the table sets beside the DC step. The first five rows are single
+runs without mismatch (run D1, ``signoff sim signoff/schimix.toml trim_range --corner C --samples
+0`` at commit 1f5c426, whose circuits are those of R17), and the last two are from the 30 samples
+of R17. All are on the extracted core and DAC.
 
 .. list-table::
    :header-rows: 1
@@ -355,32 +391,45 @@ samples of run R12. All are on the extracted core.
      - tt
      - ff_hot
    * - Range, code 0 to code 63
-     - 54.9
-     - 80.1
-     - 111.7
-   * - Step (LSB)
-     - 0.87
-     - 1.27
-     - 1.77
+     - 55.2
+     - 80.3
+     - 112.0
+   * - Step (LSB) at DC
+     - 0.876
+     - 1.275
+     - 1.778
+   * - Step with the LO running, code 32 to code 0
+     - 0.894
+     - 1.332
+     - 1.926
    * - Half-LSB cell
      - 0.44
      - 0.64
      - 0.89
    * - Reach from code 32, positive and negative offsets
-     - 27.0 and 27.9
-     - 39.4 and 40.7
-     - 55.0 and 56.7
+     - 27.2 and 28.0
+     - 39.5 and 40.8
+     - 55.1 and 56.9
    * - Reach in the weaker direction, least of 30 samples
-     - 24.9
+     - 25.1
      -
-     - 52.3
+     - 52.6
    * - Untrimmed offset sigma, 30 samples
-     - 2.98
+     - 3.01
      -
-     - 3.77
+     - 3.81
 
-The reach must be at least four times the untrimmed sigma at both corners. It is 8.3 times at
-ss_cold and 13.9 times at ff_hot.
+With the LO running, the step is 2 % larger at ss_cold, 4 % at tt and 8 % at ff_hot, the same in
+every one of R17's samples to within 0.4 %. The reach is taken at DC, so it errs low. The reach
+must be at least four times the untrimmed sigma at both corners. It is 8.3 times at ss_cold and
+13.8 times at ff_hot.
+
+The DAC alone (signoff/trim_dac.toml, both IF nodes held at 0.97 V, a 12.5 uA reference) has a
+largest DNL of 0.0029, 0.0088 and 0.0006 LSB at tt, ss_cold and ff_hot in R17. Over 30 mismatch
+samples at each corner no step goes the wrong way, and the largest DNL is 0.482 LSB at tt, 0.548 at
+ss_cold and 0.430 at ff_hot. The row holds 0.5 LSB at tt. The figure at
+ss_cold is listed in signoff/pending, and units of twice the area would bring the DNL's sigma from
+about 0.2 to about 0.14 LSB.
 
 Noise estimate
 --------------
@@ -426,7 +475,7 @@ balanced,
   by the gate noise, and the bench takes the whole charge through the device turning on, so this
   term is an upper bound.
 
-In R12 the parts were, in nV/rtHz at the pins:
+In R17 the parts were, in nV/rtHz at the pins:
 
 .. list-table::
    :header-rows: 1
@@ -495,7 +544,7 @@ Start-up and trim
      - gain window, supply current averaged
 
 The bias settles in 0.10 to 0.16 us after the supply reaches 90 %, the coupling gates in 0.17 to
-0.30 us (bias_start bench) and the common-mode loop in 0.11 to 0.21 us (cm_loop bench, both R12).
+0.30 us (bias_start bench) and the common-mode loop in 0.11 to 0.21 us (cm_loop bench, both R17).
 The latest, the coupling gates at ss_cold, falls about 0.39 us after the supply starts in the
 system run, whose supply reaches 90 % at 0.09 us, so the first decision at 0.65 us comes 0.26 us
 after it, and the untrimmed read at 0.5 us 0.11 us after it.
@@ -508,7 +557,7 @@ reversal in the co-simulation (doc/failures.rst).
 .. image:: img/system_tt.png
 
 The gain, compression, noise, two-tone and whole-circuit plots are drawn by doc/plots.py from
-R12's own files (``make plots RUN=R12`` on that run's folder), and the temperature plot from S2's
+R17's own files (``make plots RUN=R17`` on that run's folder), and the temperature plot from S2's
 CSV.
 
 Behaviour model
@@ -524,24 +573,33 @@ equations, in order from the pins:
   chip.
 - The gates see v_g = a_rf V(RFP, RFN) and v_lo = a_lo V(LOP, LON), the couplings' transfers.
 - The RF pair gives i_pair = i_sat tanh(gm v_g / i_sat).
-- The quad multiplies it by s = tanh(v_lo / v_sw), so each fold node takes i_pair s / 2.
-- The fold split passes k_fold of that current on, through a first-order pole at f_fold
-  (the fold capacitors and the cascodes' input).
-- Each branch current is i_branch +- i_os/2 less the folded signal, clipped smoothly at zero,
-  which is where the PMOS cascode cuts off.
+- The quad multiplies it by s = tanh(v_lo / v_sw), so the fold nodes take +-i_pair s / 2.
+- Each fold node is a node of the model. Its voltage y is the PMOS cascode's source voltage
+  expressed in amperes of the cascode's g_m at rest. The quad's current there meets three others:
+  the cascode's change from its rest current, the loss into the PMOS source's output conductance
+  and the quad's crossings, y (1 - k_fold) / k_fold, and the fold capacitance,
+  (dy/dt) / (2 pi f_fold k_fold). For small signals this is the split k_fold / (1 + j f / f_fold).
+- The cascode follows the EKV interpolation of its current against its source voltage,
+  I = (I_rest / ic_fold) ln(1 + e^u)^2, with u shifted so that I = I_rest and dI/dy = 1 at y = 0.
+  ic_fold is the cascode's inversion coefficient at rest. As the quad takes current from a fold
+  node, the cascode's g_m falls, the loss takes a larger share of the IF current, and the branch
+  current into the load falls smoothly toward zero. This is where the transistors compress.
+- The rest currents are i_branch +- i_os / 2.
 - The DAC adds i_lsb (63 - code) + i_half HALF to IFP and i_lsb code to IFN.
 - Each load is the diode's own law, I = (beta/2)(V - v_t)^2, that is V_GS = v_t +
   sqrt(2 I / beta), beside c_out, and g_cross across IFP and IFN is the conductance that the
   switching quad adds through the cascodes.
 
 The model uses no cross, timer, transition, idtmod or absdelay, since OpenVAF is continuous-time
-only. Logic inputs pass through a tanh of 50 mV width about VDD/2.
+only. Logic inputs pass through a tanh of 50 mV width about VDD/2. The common-mode loop is not in
+the model. It holds the PMOS sources' gate, whose value at the operating point is in the other
+parameters, and the model's compression points agree with the transistors' without it.
 
 The model bench (``measure.model``, decks in benches/model/) characterises every parameter at the
-run's corner from its blocks: the drawn core from its extraction, and the bias, couplings and DAC
-as schematic. The extracted netlist carries the schematic's names for the core's inner nets, so
-the bench copies the extracted core with the fold nets fp and fn brought out as ports and changes
-nothing else. It then runs:
+run's corner from its blocks: the drawn core and DAC from their extraction, and the bias, loop and
+couplings as schematic. The extracted netlist carries the schematic's names for the core's inner
+nets, so the bench copies the extracted core with the fold nets fp and fn brought out as ports and
+changes nothing else. It then runs:
 
 .. list-table::
    :header-rows: 1
@@ -551,20 +609,25 @@ nothing else. It then runs:
      - Parameters
    * - blocks_ac
      - operating point, then AC of each coupling into the core's gates
-     - a_rf, g_rf, c_rf, a_lo, g_lo, c_lo, and the operating point that the other runs hold
-   * - fold
-     - quad held in one state, AC currents into the fold nodes and then the IF nodes
-     - k_fold, f_fold, c_out
+     - a_rf, g_rf, c_rf, a_lo, g_lo, c_lo, and the operating point that the other runs hold,
+       PBIAS among it
+   * - fold_0, and two more with a draw
+     - quad held in one state, PBIAS held, AC currents into the fold nodes and then the IF nodes,
+       with no DC draw and with 0.5 and 0.85 of the branch current drawn from each fold node
+     - the held split and pole, c_out, and ic_fold, fitted to the split at the three branch
+       currents. The fit must meet each split within 0.01
    * - blocks_dc
      - fold and IF nodes held, gates swept +-300 mV
      - gm, i_sat (tanh fitted within +-200 mV), i_lsb, i_half
    * - load
      - fold nodes free, IFP swept from 600 mV below to 80 mV above its operating point
-     - i_branch (at cut-off), beta and v_t (through the current and slope at the operating
-       point), i_os
+     - beta and v_t (through the current and slope at the operating point), i_branch and i_os
+       from the current balance at the operating point
    * - quad
-     - RF and LO running as in conv, IF nodes held with a 10 mV differential probe at 20 MHz
-     - v_sw, from the quad's fundamental a1 = 2 I_IF / (gm v_g k_fold), and g_cross
+     - RF and LO running as in conv, IF nodes held with a 10 mV differential probe at 20 MHz, and
+       a 40 uA differential probe at 30 MHz into the fold nodes
+     - k_fold and f_fold while the quad switches (the 30 MHz split, with the held fold
+       capacitance), v_sw from the quad's fundamental a1 = 2 I_IF / (gm v_g k_fold), and g_cross
    * - conv_transistors and conv_model
      - conv's deck through the run's netlist, and the model in the same conditions
      - gain_error_db
@@ -573,9 +636,42 @@ nothing else. It then runs:
      - iip3_mv, from the 5 mV run. The bench fails if the products do not grow as the third
        power (slope 2.5 to 3.5)
 
-The quad run lets the fold nodes move, so the current that the quad passes between them at its
-crossings counts in a1, together with the loss in its common-source capacitance at 1.8 GHz. The
-parameters at each corner, from R12 (each run folder keeps them in model_parameters.txt):
+While the quad switches, its crossings conduct between the two fold nodes, so the split is lower
+than with the quad held: 0.896 against 0.955 at ss_cold, 0.862 against 0.950 at tt and 0.777
+against 0.937 at ff_hot in R17. The fold runs give the split's fall with the branch current,
+which the law follows within 0.0064:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Branch current, uA
+     - Split held
+     - Law
+     - Pole, MHz
+     - Law's pole, MHz
+   * - ss_cold
+     - 222.4, 118.1, 48.1
+     - 0.9545, 0.9303, 0.8609
+     - 0.9545, 0.9287, 0.8622
+     - 319.9, 189.1, 86.4
+     - 319.9, 204.3, 105.7
+   * - tt
+     - 345.4, 185.0, 77.4
+     - 0.9497, 0.9251, 0.8558
+     - 0.9497, 0.9231, 0.8574
+     - 410.7, 249.5, 118.3
+     - 410.7, 268.6, 144.7
+   * - ff_hot
+     - 555.1, 303.0, 133.2
+     - 0.9372, 0.9065, 0.8085
+     - 0.9372, 0.9001, 0.8140
+     - 528.7, 322.2, 157.4
+     - 528.7, 332.3, 178.4
+
+The law holds the fold capacitance fixed, and its pole lies 3 to 22 % above the measured one at
+the lower currents. At 10 MHz that moves the split by under 0.3 %. The parameters at each corner, from R17 (each run folder keeps them in
+model_parameters.txt):
 
 .. list-table::
    :header-rows: 1
@@ -637,27 +733,33 @@ parameters at each corner, from R12 (each run folder keeps them in model_paramet
    * - v_sw
      - quad, switching width
      - mV
-     - 223.9
-     - 233.9
-     - 273.5
+     - 188.5
+     - 179.9
+     - 174.3
    * - k_fold
-     - fold split at low frequency
+     - fold split at i_branch while the quad switches
      - ratio
-     - 0.9545
-     - 0.9497
-     - 0.9372
+     - 0.896
+     - 0.8615
+     - 0.7768
    * - f_fold
-     - fold split pole
+     - fold split pole while the quad switches
      - MHz
-     - 320.2
-     - 410.7
-     - 528.5
+     - 340.8
+     - 452.8
+     - 637.9
+   * - ic_fold
+     - PMOS cascode, inversion coefficient at i_branch
+     -
+     - 2.129
+     - 2.771
+     - 0.7766
    * - i_branch
      - branch current into each load
      - uA
-     - 231.6
-     - 362
-     - 586
+     - 222.5
+     - 345.5
+     - 555.1
    * - i_os
      - offset current, IFP less IFN
      - nA
@@ -667,53 +769,117 @@ parameters at each corner, from R12 (each run folder keeps them in model_paramet
    * - beta
      - load, square-law beta
      - mA/V^2
-     - 6.777
-     - 4.642
-     - 3.129
+     - 7.017
+     - 4.835
+     - 3.282
    * - v_t
      - load, threshold
      - mV
-     - 631.7
-     - 546.8
-     - 435.9
+     - 641.2
+     - 563.6
+     - 466.1
    * - c_out
      - IF node capacitance of core and DAC
      - fF
-     - 369.7
-     - 434.9
-     - 515.2
+     - 415.5
+     - 571.9
+     - 761.5
    * - g_cross
      - conductance across IFP and IFN
      - uS
-     - 10.38
-     - 26.51
+     - 10.27
+     - 26.48
      - 82.59
    * - i_lsb
      - DAC unit current
      - uA
-     - 0.9345
-     - 1.46
-     - 2.312
+     - 0.9394
+     - 1.465
+     - 2.318
    * - i_half
      - half-LSB cell current
      - uA
-     - 0.9451
-     - 1.467
-     - 2.314
+     - 0.9487
+     - 1.471
+     - 2.32
 
 The runs are without mismatch, so i_os is only the residual of the load law fitted on IFP and used
 on IFN, about 0.1 mV at the IF. With mismatch the same readout gives the sample's offset.
 
-The gain error is 0.060, 0.048 and 0.007 dB at ss_cold, tt and ff_hot (R12, model against the
-extracted core), against 0.5. The IIP3 from the two-tone run is 421, 603 and 808 mV at the pins,
-peak differential per tone (stretch limit 250), with third-order slopes of 2.98, 2.99 and 3.00.
-It is the intercept of the weak nonlinearity (the pair's tanh and the loads' square law). In R7,
-before the common-mode loop and the wider quad, it was 1104, 755 and 888 mV; why it fell most at
-ss_cold has not been analysed. The cascode cut-off is a hard limit that sets in where the quad's
-current into one fold node peaks at about i_branch / k_fold, well below any IIP3 figure, so two
-tones whose summed peak nears the single-tone 1 dB point (89 mV at ss_cold in R12) are clipped
-there. The model leaves out the fold split's dependence on the cascode current and the quad's own
-nonlinearity beyond s.
+The gain error is 0.052, 0.034 and 0.010 dB at ss_cold, tt and ff_hot (R17, model against the
+extracted core), against 0.5.
+
+The model_compression bench characterises the model as the model bench does, then searches the
+1 dB point of the model and of the transistors at the run's corner, each in its own runs. The
+transistors' search starts just below the model's answer to save runs, and still brackets and
+refines its own answer. In R17:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input 1 dB compression at the pins, mV
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Model
+     - 88.2
+     - 117.9
+     - 159.3
+   * - Transistors
+     - 89.2
+     - 116.5
+     - 159.3
+   * - Difference, dB (project row, at most 1)
+     - 0.097
+     - 0.105
+     - 0.003
+
+The model's IIP3 from the two-tone run is 302, 399 and 489 mV at the pins, peak differential per
+tone, at ss_cold, tt and ff_hot (stretch limit 250), with third-order slopes of 3.00, 3.00 and
+3.00. ``make two-tone`` runs the transistors' two-tone on the extracted core outside CI
+(doc/two_tone.py, tones at 1.800 and 1.801 GHz of 20 and 40 mV EMF each, a 1 us window after
+20 ns) and records doc/data/two_tone.csv. In run T2 (``make two-tone`` at commit 1f5c426):
+
+.. list-table::
+   :header-rows: 1
+
+   * - IIP3 at the pins, mV per tone
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Transistors, run T2
+     - 427
+     - 434
+     - 517
+   * - Third-order slope, run T2
+     - 3.50
+     - 3.10
+     - 3.03
+   * - Model, R17
+     - 302
+     - 399
+     - 489
+   * - Model less transistors, dB
+     - -3.01
+     - -0.73
+     - -0.49
+
+At ss_cold the transistors' products grow with a slope of 3.50 between 20 and 40 mV per tone, so
+higher orders already add to them there, and the intercept from the lower run is the better
+estimate. The model's IIP3 lies 3.0 dB below the transistors' at ss_cold, more than the 1 dB that
+the other corners meet, and the gap stays open in signoff/pending. The IIP3 is where the RF pair's
+compressive cubic and the diode loads' expansive one nearly cancel, and the loads' cubic scales as
+1/i_branch^2, so a small error in either moves the intercept far. The tanh law's cubic is 1.37
+times that of the pair's own DC sweep at every corner, and a cubic term in its argument brought
+ss_cold to -1.05 dB but took tt to +1.13 dB, so another part's cubic is off too (doc/failures.rst,
+"Model's IIP3 at ss_cold"). The same cancellation explains why the model's IIP3 at ss_cold fell
+from 1104 mV in R7 to 421 mV in R12. In run Y4a, R12's model (commit b3319bb) with R12's
+parameters at ss_cold gave 421.0 mV, and with R7's i_branch (186.8 against 231.6 uA) 833.1 mV. With
+R7's LO coupling and v_sw as well it gave 1056.9 mV, so the common-mode loop's larger branch
+current made most of the fall and the wider quad's LO drive most of the rest. The cascode cut-off
+is a hard limit that sets in where the quad's current into one fold node nears the branch
+current, well below any IIP3 figure, so two tones whose summed peak nears the single-tone 1 dB
+point are clipped there.
 
 .. image:: img/model_two_tone.png
 
@@ -724,36 +890,38 @@ rtl/sar_ctrl.sv holds code 32 for four clocks after reset, then decides one bit 
 edge from the MSB down and moves the code on the falling edge, so the DAC has half a period to
 settle. Its testbench (tb/sar_ctrl_tb.sv, ``make logic``) runs it in Icarus against a behavioural
 trim loop (tb/analog_loop.sv) with a DAC step and half-LSB cell of 1.32 and 0.66 mV (their tt
-values before the common-mode loop; 1.27 and 0.64 mV now), a comparator offset of +-1.14 mV and
+values before the common-mode loop; 1.27 and 0.64 mV now), a comparator offset of +-1.14 mV (the
+schematic comparator's sigma at tt; the drawn one's is 1.54 mV) and
 seeded noise of 0.1 mV sigma clipped at 4 sigma.
 It sweeps the IF offset from -48 to +48 mV in 0.25 mV steps for both comparator offsets, and adds
 22 searches interrupted by a reset at each falling edge on either clock phase, 792 cases in all.
 Each case's wait, trial bits, done and CMP_EN are checked edge by edge, and the final code must lie
 between the ideal codes for the comparator's offset +-0.4 mV, or at code 0 or 63 on the right side
 past the range. A reset test starts from unknown inputs and clock and counts unknown or floating
-output bits over twelve clocks after release and at the end of the search. In R12 the testbench
+output bits over twelve clocks after release and at the end of the search. In R17 the testbench
 reported 0 failures of 792 cases and the reset test 0 unknown bits.
 
 The controller goes through the kit's stock OpenROAD flow (flow/, platform sky130hd) in a
 60 x 60 um die. In R12 it placed 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the
 core. The flow repairs at the slow and fast corners and the script times the routed design at each with its
-extracted parasitics and a 5 % derate at 10 MHz. In R12 the worst setup slack was 28.45 ns (slow
+extracted parasitics and a 5 % derate at 10 MHz. In R17 the worst setup slack was 28.45 ns (slow
 corner), the worst hold slack 0.206 ns (fast corner), with no routing DRC or antenna violations.
 
 Layout
 ------
 
 The core is drawn by layout/mixer_core.py (``make layout``) and passes Magic's and KLayout's DRC and
-netgen's LVS in R12. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
+netgen's LVS in R17. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
 cascodes, the RF pair beside the quad, the tail pair, and the loads at the bottom.
 
 .. image:: img/mixer_core_layout.png
 
 The trim DAC is drawn by layout/trim_dac.py and the comparator by layout/comparator.py, each on
 Magic's generators in the same way, and each has a sign-off configuration of its own
-(signoff/trim_dac.toml and signoff/comparator.toml, kind analog) with its DRC, LVS and one row on
-the block alone at the three corners. The main configuration lists both with their layouts beside
-the core, so every bench there simulates the three blocks extracted.
+(signoff/trim_dac.toml and signoff/comparator.toml, kind analog) with its DRC, LVS and its rows on
+the block alone at the three corners. Both passed DRC and LVS and ended SIGNOFF PASS in R17. The
+main configuration lists both with their layouts beside the core, so every bench there simulates the
+three blocks extracted.
 
 The DAC's 63 unit sources, the reference diode's eight and the half-LSB cell's unit fill an array of
 8 rows by 9 places. Each unit is two 1 um fingers (W = 2, L = 2) on one drain, so any unit can

@@ -8,8 +8,10 @@ keeps each case, what was changed, the run that covers it now and what that run 
 S rows give the figures of the first cut's schematic, in sign-off run R1 at commit 2e421d9. The V
 rows give figures of the extracted core in run R5, the CI run named in the README, unless a row
 names another run. Every row may name another run, as R8 does. The W rows come from the review of
-the signed-off circuit (run R10, commit a400ec2), and give figures of the extracted core in run
-R12, the CI run named in the README, unless a row names another run.
+the signed-off circuit (run R10, commit a400ec2), and the Y rows from the review of the common-mode
+loop and the wider quad. Where the R, W and Y rows give today's result, it comes from run R17, the
+CI run named in the README, with the core, trim DAC and comparator extracted, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +31,8 @@ R12, the CI run named in the README, unless a row names another run.
        LO gates held at VLO +- 200 mV. A second .noise of the coupling alone at 1.8 GHz refers the
        figure to the pins. The bench prints each part.
      - noise row, every corner
-     - 8.7 nV/rtHz at tt, 9.5 at ff_hot, against 7: open, see doc/failures.rst
+     - in R17 5.45, 5.08 and 6.09 nV/rtHz at tt, ss_cold and ff_hot, against 7, from the estimate of
+       V1
    * - R2
      - Compression was budgeted against the load swing only. The cascode cuts off when the IF
        current reaches I_C, about 30 to 44 mV at ss_cold in the first plan.
@@ -39,7 +42,8 @@ R12, the CI run named in the README, unless a row names another run.
        current. In the runs the diode loads' square law expands the gain while the cascode cuts
        off, so the 1 dB point lies well above the cut-off amplitude.
      - compression row, every corner
-     - 88.9 mV at ss_cold, 142 at tt, 192 at ff_hot, against 50
+     - in R17 89.2 mV at ss_cold, 116.5 at tt and 159.3 at ff_hot, against 50, with the least
+       cascode current near the answer 0.69, 4.96 and 53.7 uA
    * - R3
      - Square-law g_m overstated the gain by about 2 dB, and the coupling divider, fold-node split and
        IF load were missing from the budget.
@@ -47,7 +51,7 @@ R12, the CI run named in the README, unless a row names another run.
      - Sized from the kit's g_m/I_D. The RF pair (240/0.5) sits in moderate inversion at
        6.25 uA/um. Gain is measured, not budgeted.
      - gain and system_gain rows
-     - conv 9.6 to 10.8 dB, system 9.6 to 10.8 dB, spread 1.2 dB
+     - in R17 conv 10.02 to 10.75 dB and system 9.93 to 10.68 dB, a spread of 0.73 dB
    * - R4
      - A long-L PMOS cascode needs its gate below VSS at ss_cold, and the NMOS stack's VLO does not
        fit at the fast, hot, low-supply crossing.
@@ -55,22 +59,24 @@ R12, the CI run named in the README, unless a row names another run.
      - Short-L PMOS cascodes in their own n-wells tied to the fold nodes. PCAS, VLO and VRF come from
        replicas on res_high_po. conv prints the least V_DS - V_dsat of every stacked device.
      - conv at every corner, and the rows gain_tt_hot_low and compression_tt_hot_low
-     - least margin 46 mV at ss_cold and 22 mV at ff_hot, see S2 for 105 C at 1.65 V
+     - in R17 the least margin is 56.0 mV at ss_cold, 75.0 at tt and 97.0 at ff_hot, and 72.5 and
+       66.2 mV at tt and ff at 105 C and 1.65 V (V2)
    * - R5
      - A model with an ideal voltage output and one fixed switching constant can't follow the
        transistors within 0.5 dB.
      - serious
-     - Not built yet. The model's output is to be a current into 1/g_m,L with C_out, and its
-       switching constant comes from a DC sweep of the quad at each corner.
+     - The model's output is a current into the diode loads' own law beside c_out (V9), and its
+       switching width comes from a transient of the quad at each corner.
      - model_gain_error row
-     - pending, no model yet
+     - in R17 0.052, 0.034 and 0.010 dB at ss_cold, tt and ff_hot, against 0.5
    * - R6
      - The whole-circuit run was under-budgeted at 12 to 19 minutes.
      - serious
      - The run is 1.55 us with 100 ns windows. One run took 7.8 to 8.7 minutes of wall time in
        R1 with every core busy, and the bench sets minutes = 20. Faults are to go on short benches.
      - CI wall time in the README
-     - each system run 7.8 to 8.7 minutes under full load, the whole sign-off run 22 minutes on 8 cores
+     - in R17 each system run took 12.2 to 14.3 minutes with 8 cores busy, and CI 59 minutes
+       (W4)
    * - R7
      - The DAC range and step scale with the load overdrive while the untrimmed offset does not,
        a SAR leaves up to one LSB, and the comparator samples one LO phase every time.
@@ -78,7 +84,7 @@ R12, the CI run named in the README, unless a row names another run.
      - The DAC has a half-LSB cell on during the search only. The comparator has a 3 ns RC filter
        at its inputs, which leaves under 0.1 mV of a 10 mV LO ripple.
      - offset_residual at ss_cold and ff_hot, 6 samples each
-     - residual at most 3.4 mV over 12 samples, against 10
+     - in R17 the residual is at most 2.89 mV over 12 samples, against 10
    * - R8
      - Both bias rows passed on a dead bias.
      - moderate
@@ -87,7 +93,8 @@ R12, the CI run named in the README, unless a row names another run.
        the bias under test. bias_start runs a fast and a slow ramp and also needs each run to end
        settled. The planted fault startup_never_fires ties the start-up's sense gate to NB1.
      - bias_start and bias_loop_gain rows, the fault startup_never_fires
-     - in R5: settling 0.16 to 0.27 us, loop gain 0.58 to 0.63, the fault caught at every corner
+     - in R17 settling 0.10 to 0.16 us and loop gain 0.57 to 0.63, and the fault printed no
+       settling at any of the three corners
    * - R9
      - The DAC's complement inputs had no source.
      - moderate
@@ -225,9 +232,10 @@ R12, the CI run named in the README, unless a row names another run.
        start-up from zero at every corner.
      - project rows gain_mismatch and gain_mismatch_sigma (conv, 12 samples, every corner),
        cm_loop_phase_margin and cm_loop_start
-     - in R12 the least sample gives 9.71, 10.57 and 10.24 dB at ss_cold, tt and ff_hot, with a
-       sigma of 0.134, 0.085 and 0.027 dB; phase margin 63.1, 60.7 and 58.5 degrees; start-up
-       0.21, 0.15 and 0.11 us: all met
+     - in R17 the least sample gives 9.81, 10.62 and 10.27 dB at ss_cold, tt and ff_hot, with a
+       sigma of 0.110, 0.071 and 0.021 dB, phase margin 62.9, 60.4 and 58.0 degrees and start-up
+       in 0.21, 0.15 and 0.11 us, all met. R12, with the DAC and comparator as schematic, gave a
+       sigma of 0.134, 0.085 and 0.027 dB on the same seeds
    * - W1
      - The gain depends on the LO amplitude where the quad carries most current. At ff_hot conv gave
        9.71, 10.40 and 10.88 dB at 350, 400 and 450 mV of LO with the quad at 4 x 120/0.15.
@@ -239,7 +247,7 @@ R12, the CI run named in the README, unless a row names another run.
        480 um its gate load and common-source capacitance cost more than the sharper steering
        gains.
      - project row lo_drive, every corner
-     - in R12 0.17, 0.25 and 0.60 dB at ss_cold, tt and ff_hot: open at ff_hot, and listed in
+     - in R17 0.17, 0.25 and 0.60 dB at ss_cold, tt and ff_hot. It is open at ff_hot and listed in
        signoff/pending with its figure and three attempts
    * - W2
      - The crossing of slow silicon with low resistors at 105 C and 1.65 V left the RF pair 23.1 mV
@@ -255,8 +263,26 @@ R12, the CI run named in the README, unless a row names another run.
        PDK documentation, Device Details, "1.8V NMOS FET" and "1.8V PMOS FET").
      - crossings row sat_least_ss_hot_low_rc_low (crossings/schimix_crossings.toml) and project
        row device_voltage
-     - 58.9 mV at that crossing in run X2 (``make crossings`` at commit 56dd186), met; the largest
-       device voltage 1.107 V at ff_hot in R12 (highest gate 2.043 V), met
+     - 58.9 mV at that crossing in run X2 (``make crossings`` at commit 56dd186), met. The largest
+       device voltage is 1.107 V at ff_hot in R17, met
+   * - W3
+     - The model's large-signal side was never compared with the transistors. It left out the fold
+       split's fall as the branch current falls, where the transistors compress, and a two-tone
+       run of the transistors at tt put their IIP3 about 4 dB below the model's 755 mV.
+     - serious
+     - Each fold node is a node of the model, with the PMOS cascode on the EKV law. Its inversion
+       coefficient ic_fold is fitted to the fold split that the fold run measures with 0.5 and 0.85
+       of the branch current drawn from the fold nodes (PBIAS held), and the law must meet each
+       split within 0.01. The split and its pole while the quad switches come from a 30 MHz probe
+       into the fold nodes of the quad run, and i_branch from the load's operating point. The
+       common-mode loop is left out, since the compression points agree without it. The
+       model_compression bench searches the model's and the transistors' 1 dB points at each
+       corner, and ``make two-tone`` records the transistors' IIP3 at two amplitudes at the three
+       corners (doc/data/two_tone.csv). One attempt on the IIP3 at ss_cold is in doc/failures.rst.
+     - project row model_compression, every corner; make two-tone (run T2)
+     - compression error 0.097, 0.105 and 0.003 dB at ss_cold, tt and ff_hot, against 1. The
+       model's IIP3 is -0.73 and -0.49 dB from the transistors' at tt and ff_hot,
+       and -3.01 dB at ss_cold, which stays open and listed in signoff/pending
    * - W4
      - CI took 52 minutes against its 30-minute aim, and about 400 CPU minutes, 225 to 250 of them
        in the 15 whole-circuit runs at a 5 ps step over 1.55 us.
@@ -276,5 +302,78 @@ R12, the CI run named in the README, unless a row names another run.
        time and 199.5 CPU minutes, against R10's 52 minutes and about 400; the 15 whole-circuit
        runs took 106 CPU minutes, 6.7 to 7.4 minutes each with 8 cores busy. R12 took 32 min
        29 s and 231 CPU minutes, and one whole-circuit run alone at tt between them 7 min 37 s,
-       against the aim of 6, so the 30-minute aim is met in R13 within the machine's own
-       variation; the README's "CI time" says where the time goes
+       against the aim of 6, so the 30-minute aim was met in R13 within the machine's own
+       variation. With the trim DAC and comparator extracted (W5), R17 took 58 min 59 s and 397.8
+       CPU minutes, 199 of them in the 15 whole-circuit runs at 12.2 to 14.3 minutes each. The aim
+       is missed again and listed in signoff/pending (ci_time), and the README's "CI time" says
+       where the time goes
+   * - W5
+     - Only the core was drawn. Unequal wiring on a StrongARM's output and internal nodes gives a
+       systematic offset, and a current DAC's gradients set its DNL, yet neither block's layout
+       was extracted.
+     - moderate
+     - layout/trim_dac.py and layout/comparator.py draw both on Magic's generators, as the core is
+       drawn. The DAC's units sit in one common-centroid array inside a ring of dummy units, and
+       the comparator is mirrored about one axis with an ABBA input pair and shielded crossings
+       (doc/datasheet.rst, "Layout"). Each has a configuration of its own, and the main
+       configuration lists both with their layouts. The DNL over 30 samples at tt had been made a
+       printed row once ss_cold missed, which eased its gate. It gates again at tt, and ss_cold
+       and ff_hot are printed, with the miss at ss_cold listed in signoff/pending.
+     - signoff/trim_dac.toml (dnl, monotonic_mismatch, dnl_mismatch), signoff/comparator.toml
+       (offset sigma over 30 samples at every corner), and every bench of signoff/schimix.toml
+     - in R17 both configurations end SIGNOFF PASS with DRC and LVS clean. The DAC's DNL is at
+       most 0.0088 LSB, no step goes the wrong way in any of 90 samples, and the DNL over 30
+       samples is at most 0.482 LSB at tt (0.548 at ss_cold, listed, and 0.430 at ff_hot). The
+       comparator's sigma is 1.435, 1.539 and 1.716 mV at ss_cold, tt and ff_hot, and its offset
+       with no mismatch 0.3, 0.4 and 0.6 mV (run K2). In the main configuration its sigma at the
+       chain's IF level is 1.54 mV at tt, against 1.13 mV in R12 with the comparator as schematic
+   * - W6
+     - The "Result now" column of R1 to R8 gave the first cut's figures, the circuit comments'
+       operating-point figures predated the layout's finger counts, and trim_range's DAC step with
+       the LO running was never compared with its DC step.
+     - minor
+     - The column gives each row's figure in R17. The comments' figures were read again from the
+       headroom bench's operating point on the extracted core at tt. trim_range prints the step
+       at DC (lsb_dc_mv) and with the LO running (lsb_lo_mv), the latter from a second 15.7 ns
+       transient at code 0 against code 32.
+     - trim_range, every corner
+     - in R17 the step with the LO running is 2 % above the DC step at ss_cold (0.894 against
+       0.877 mV, means of 30 samples) and 8 % above it at ff_hot (1.927 against 1.779 mV), so the
+       reach, taken at DC, errs low. The headroom bench's readout at tt gives the figures that
+       the core's comments now quote
+   * - Y1
+     - lo_drive stays open at ff_hot after three attempts on the quad's width, and the LO can't
+       reach the gates much better (at most 0.92 of the EMF through any coupling capacitor).
+     - moderate
+     - The lever left is the quad's current density, a PMOS bleed of part of the RF pair's current
+       around the quad. It is held until the quadrature pair is built, as the three-attempt rule
+       allows.
+     - project row lo_drive, every corner
+     - in R17 0.60 dB at ff_hot, open and listed (W1)
+   * - Y2
+     - The quadrature pair's supply budget predates the common-mode loop.
+     - moderate
+     - Held for the pair, which is not built yet (signoff/pending, quadrature_pair).
+     - the pair's supply row
+     - not built yet
+   * - Y3
+     - The loop's 14.5 pF dominant-pole MIM is half the drawn core's area, and the pair needs two.
+     - minor
+     - Held until the loop is drawn. The loop is schematic in every bench today.
+     - cm_loop rows once the loop is drawn
+     - not built yet
+   * - Y4
+     - measure/model.py's op_pbias path had no pytest case, and the model's IIP3 at ss_cold fell
+       from 1104 mV (R7) to 421 mV (R12) with no analysis.
+     - minor
+     - tests/test_model.py has known-answer cases for the operating point with op_pbias and for
+       its missing line. The IIP3 is a near-cancellation of the RF pair's compressive cubic and
+       the diode loads' expansive one, which scales as 1/i_branch^2. With the loop, i_branch at
+       ss_cold rose from 186.8 to 231.6 uA while the other parameters moved little, so the
+       loads' cubic fell to 0.65 of its R7 share and cancelled less of the pair's.
+     - pytest; run Y4a
+     - the cases pass in R17. Run Y4a ran R12's model (commit b3319bb) with the parameter tables
+       of R7 and R12 at ss_cold and gave 1103.9 and 421.0 mV, the two runs' own figures. R12's
+       parameters with R7's i_branch give 833.1 mV, and with R7's LO coupling and v_sw as well
+       1056.9 mV, so the loop's larger branch current moved 5.9 dB of the 8.4 dB and the wider
+       quad's LO drive most of the rest

@@ -415,8 +415,9 @@ Model's IIP3 at ss_cold
 -----------------------
 
 With the fold split following the branch current, the model's IIP3 is within 1 dB of the
-transistors' two-tone at tt and ff_hot but 3.0 dB low at ss_cold (302 against 428 mV, run T1 of
-doc/data/two_tone.csv). The IIP3 there is a near-cancellation of the RF pair's compressive cubic and
+transistors' two-tone at tt and ff_hot but 3.0 dB low at ss_cold (302 against 427 mV in run T2,
+``make two-tone`` at commit 1f5c426, doc/data/two_tone.csv; the first record, at commit def5bc8
+with the DAC as schematic, gave 428 mV). The IIP3 there is a near-cancellation of the RF pair's compressive cubic and
 the diode loads' expansive one, so a small error in either moves it far. The pair's tanh law has a
 small-signal cubic 1.37 times that of the pair's own DC sweep at every corner. A cubic term in the
 tanh's argument, tried in the model alone, brought ss_cold to -1.05 dB but took tt to +1.13 dB, so
@@ -430,5 +431,6 @@ tt from 9.9 to 17.5 minutes (``signoff sim`` of the system bench, three or four 
 machine). With only the DAC extracted it took 15.5 minutes. The extracted DAC has 248 devices
 against the schematic's 100: every unit source is two fingers, and the ring of dummy units adds 76
 shorted fingers, each a full transistor in the simulation. The system bench's time-out went from
-20 to 40 minutes, and CI's time grew with it (README, "CI time"). Units of one finger in islands of
-two, sharing their source, would halve the DAC's devices and are the lever left.
+20 to 40 minutes, and CI's time grew with it, to 58 min 59 s in the CI run R17 against the aim of
+30 (README, "CI time"). Units of one finger in islands of two, sharing their source, would halve
+the DAC's devices and are the lever left. CI's time is listed in signoff/pending.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import quad as integrate
-from scipy.optimize import brentq, curve_fit, minimize_scalar
+from scipy.optimize import brentq, minimize_scalar
 
 from measure.core import cascode_current, core_devices, roles
 from measure.gain import conversion
@@ -67,38 +67,39 @@ def probe_core(netlist_text, source):
 
 # fits
 
-def pair_law(volts, pair_p, pair_n, span=0.2):
-    """(gm, i_sat) of i = i_sat tanh(gm v / i_sat), fitted to the pair's differential current within +-span."""
+def pair_law(volts, pair_p, pair_n, span=0.06):
+    """(gm, i_sat) of i = i_sat tanh(gm v / i_sat) through the pair's small-signal slope and cubic.
+
+    An odd polynomial to the fifth power, fitted within +-span, gives both. The tanh's cubic is
+    -gm^3 / (3 i_sat^2), so i_sat follows from the cubic over the slope.
+    """
     current = -(pair_p - pair_n)
     centre = np.interp(0.0, volts, current)
     current = current - centre
     inside = np.abs(volts) <= span + 1e-9
     if np.count_nonzero(inside) < 9:
         raise MeasureError(f"only {np.count_nonzero(inside)} points of the pair's sweep lie within {span} V")
-    slope = np.polyfit(volts[np.abs(volts) <= 0.02 + 1e-9], current[np.abs(volts) <= 0.02 + 1e-9], 1)[0]
-    if not slope > 0:
-        raise MeasureError(f"the pair's transconductance is {slope:.4g} S, not positive")
-
-    def law(v, gm, i_sat):
-        return i_sat * np.tanh(gm * v / i_sat)
-
-    start = (slope, max(np.max(np.abs(current[inside])), 1e-6))
-    (gm, i_sat), _ = curve_fit(law, volts[inside], current[inside], p0=start, maxfev=2000)
-    if not (gm > 0 and i_sat > 0):
-        raise MeasureError(f"the pair's fit gives gm {gm:.4g} S and i_sat {i_sat:.4g} A")
-    return float(gm), float(i_sat)
+    powers = np.column_stack([volts[inside] ** n for n in (1, 3, 5)])
+    (gm, cubic, _), *_ = np.linalg.lstsq(powers, current[inside], rcond=None)
+    if not gm > 0:
+        raise MeasureError(f"the pair's transconductance is {gm:.4g} S, not positive")
+    if not cubic < 0:
+        raise MeasureError(f"the pair's cubic term {cubic:.4g} A/V^3 does not compress, so no tanh fits it")
+    return float(gm), float(gm / math.sqrt(-3 * cubic / gm))
 
 
-def load_law(volts, current, cascode, v_op, span=0.01):
-    """(beta, v_t, i_branch) of the load's square law through its current and slope at v_op.
+def load_law(volts, current, cascode, v_op, span=0.01, curve_span=0.03):
+    """(beta, v_t, alpha, i_branch) of the load's alpha-power law I = (beta/2)(V - v_t)^alpha at v_op.
 
     current is the load's less the cascode's, and cascode the cascode's own, so the branch current
     is the cascode's at v_op. The slope is taken from current, so the cascode's output conductance
-    counts in the load's g_m, as it does in the gain.
+    counts in the load's g_m, as it does in the gain. alpha comes from the load's own current and
+    its first two derivatives within +-curve_span, since I I'' / I'^2 = (alpha - 1) / alpha.
     """
-    if not (volts[0] < v_op - 0.3 and v_op + span <= volts[-1]):
+    reach = max(span, curve_span)
+    if not (volts[0] < v_op - 0.3 and v_op + reach <= volts[-1]):
         raise MeasureError(f"the load's sweep from {volts[0]:.3g} to {volts[-1]:.3g} V does not reach "
-                           f"0.3 V below and {span} V above the operating point {v_op:.4g} V")
+                           f"0.3 V below and {reach} V above the operating point {v_op:.4g} V")
     i_branch = float(np.interp(v_op, volts, cascode))
     near = np.abs(volts - v_op) <= span + 1e-9
     slope, level = np.polyfit(volts[near] - v_op, current[near], 1)
@@ -106,8 +107,15 @@ def load_law(volts, current, cascode, v_op, span=0.01):
     if not (i_branch > 0 and i_load > 0 and slope > 0):
         raise MeasureError(f"the load sweep gives a branch current {i_branch:.4g} A, a load current "
                            f"{i_load:.4g} A and a slope {slope:.4g} S at {v_op:.4g} V")
-    overdrive = 2 * i_load / slope
-    return float(slope**2 / (2 * i_load)), float(v_op - overdrive), i_branch
+
+    wide = np.abs(volts - v_op) <= curve_span + 1e-9
+    bend, own_slope, own = np.polyfit(volts[wide] - v_op, current[wide] + cascode[wide], 2)
+    ratio = own * 2 * bend / own_slope**2
+    if not 0 <= ratio < 2 / 3:
+        raise MeasureError(f"the load's I I''/I'^2 is {ratio:.4g}, which puts alpha outside 1 to 3")
+    alpha = 1 / (1 - ratio)
+    overdrive = alpha * i_load / slope
+    return float(2 * i_load / overdrive**alpha), float(v_op - overdrive), float(alpha), i_branch
 
 
 def fold_split(frequency, fold, if_node):
@@ -281,17 +289,17 @@ class Bench:
         folder = self.runner.folder_for("load")
         self.runner.run(folder, "model blocks, load law", self.cascode_probe(deck_load), {"vdd": self.vdd, **self.op})
         load = read_table(folder / "load.dat", scale="v-sweep")
-        beta, v_t, feed = load_law(load.column("load_v"), load.column("load_i"), load.column("load_cascode"),
-                                   self.op["op_ifp"])
+        beta, v_t, alpha, feed = load_law(load.column("load_v"), load.column("load_i"),
+                                          load.column("load_cascode"), self.op["op_ifp"])
         # the DAC code 32 puts 31 units and the half cell on IFP, 32 units on IFN
         i_lsb = found["dac_n"] / 32
-        self.parameters.update(beta=beta, v_t=v_t, i_lsb=i_lsb, i_half=found["dac_p"] - 31 * i_lsb)
+        self.parameters.update(beta=beta, v_t=v_t, alpha=alpha, i_lsb=i_lsb, i_half=found["dac_p"] - 31 * i_lsb)
 
         # The branch currents of both sides follow from the balance at the operating point, the IFP side's
         # from its sweep. Their difference is the offset current.
         v_p, v_n = self.op["op_ifp"], self.op["op_ifn"]
         across = (v_p - v_n) / BENCH_LOAD_R
-        branch_n = 0.5 * beta * (v_n - v_t) ** 2 - across - found["dac_n"]
+        branch_n = 0.5 * beta * (v_n - v_t) ** alpha - across - found["dac_n"]
         self.parameters["i_os"] = feed - branch_n
         self.parameters["i_branch"] = 0.5 * (feed + branch_n)
 

@@ -31,8 +31,9 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
     parameter real i_branch = 400u from (0:inf);
     parameter real ic_fold = 1 from (0:inf);
 
-    // diode loads
+    // diode loads, alpha-power law
     parameter real beta = 10m from (0:inf);
+    parameter real alpha = 2 from (1:3);
     parameter real v_t = 0.5 from (0:inf);
     parameter real v_soft = 20m from (0:inf);
     parameter real c_out = 0 from [0:inf);
@@ -116,11 +117,11 @@ module schimix(VDD, VSS, RFP, RFN, LOP, LON, IFP, IFN, T0, T1, T2, T3, T4, T5, H
         I(VDD, IFP) <+ up;
         I(VDD, IFN) <+ down;
 
-        // diode loads, V_GS = V_T + sqrt(2 I / beta)
+        // diode loads, I = (beta/2)(V_GS - V_T)^alpha
         ov_p = soft_positive(V(IFP, VSS) - v_t, v_soft);
         ov_n = soft_positive(V(IFN, VSS) - v_t, v_soft);
-        I(IFP, VSS) <+ 0.5 * beta * ov_p * ov_p + c_out * ddt(V(IFP, VSS));
-        I(IFN, VSS) <+ 0.5 * beta * ov_n * ov_n + c_out * ddt(V(IFN, VSS));
+        I(IFP, VSS) <+ 0.5 * beta * pow(ov_p, alpha) + c_out * ddt(V(IFP, VSS));
+        I(IFN, VSS) <+ 0.5 * beta * pow(ov_n, alpha) + c_out * ddt(V(IFN, VSS));
 
         // the quad's crossings pass differential fold current, which the cascodes show across the IF
         I(IFP, IFN) <+ g_cross * V(IFP, IFN);

@@ -50,7 +50,17 @@ def test_pair_law_recovers_a_tanh_pair():
     # the fold sources carry the pair's current with the opposite sign
     gm, i_sat = pair_law(volts, -current / 2 + 1e-3, current / 2 + 1e-3)
     assert gm == pytest.approx(18e-3, rel=1e-3)
-    assert i_sat == pytest.approx(2.5e-3, rel=1e-3)
+    assert i_sat == pytest.approx(2.5e-3, rel=5e-3)
+
+
+def test_pair_law_takes_the_small_signal_cubic():
+    # a pair whose cubic is half a tanh's, with the same slope: the tanh's limit grows by sqrt(2)
+    volts = np.arange(-0.3, 0.3001, 0.005)
+    gm, i_sat = 18e-3, 2.5e-3
+    current = gm * volts - 0.5 * gm**3 / (3 * i_sat**2) * volts**3
+    found = pair_law(volts, -current / 2, current / 2)
+    assert found[0] == pytest.approx(gm, rel=1e-6)
+    assert found[1] == pytest.approx(i_sat * np.sqrt(2), rel=1e-6)
 
 
 def test_pair_law_refuses_a_swapped_sense():
@@ -58,6 +68,13 @@ def test_pair_law_refuses_a_swapped_sense():
     current = 2.5e-3 * np.tanh(18e-3 * volts / 2.5e-3)
     with pytest.raises(MeasureError, match="not positive"):
         pair_law(volts, current / 2, -current / 2)
+
+
+def test_pair_law_refuses_an_expanding_pair():
+    volts = np.arange(-0.3, 0.3001, 0.005)
+    current = 18e-3 * volts + 0.5 * volts**3
+    with pytest.raises(MeasureError, match="does not compress"):
+        pair_law(volts, -current / 2, current / 2)
 
 
 def test_load_law_recovers_a_square_law_load_and_its_branch_current():
@@ -68,8 +85,9 @@ def test_load_law_recovers_a_square_law_load_and_its_branch_current():
     current = 0.5 * beta * np.maximum(volts - v_t, 0) ** 2 - cascode
     found = load_law(volts, current, cascode, 0.97)
     slope = beta * (0.97 - v_t) + output
+    assert found[2] == pytest.approx(2, rel=1e-6)
     assert found[0] == pytest.approx(slope**2 / (2 * 0.5 * beta * 0.42**2), rel=2e-3)
-    assert found[2] == pytest.approx(branch, rel=1e-9)
+    assert found[3] == pytest.approx(branch, rel=1e-9)
     # the law's current and slope at the operating point are the load's and the load less cascode's
     assert 0.5 * found[0] * (0.97 - found[1]) ** 2 == pytest.approx(0.5 * beta * 0.42**2, rel=1e-3)
     assert found[0] * (0.97 - found[1]) == pytest.approx(slope, rel=2e-3)
@@ -82,6 +100,25 @@ def test_load_law_without_output_conductance_is_the_square_law():
     found = load_law(volts, 0.5 * beta * np.maximum(volts - v_t, 0) ** 2 - cascode, cascode, 0.97)
     assert found[0] == pytest.approx(beta, rel=2e-3)
     assert found[1] == pytest.approx(v_t, abs=1e-3)
+
+
+@pytest.mark.parametrize("alpha", [1.6, 1.9, 2.3])
+def test_load_law_recovers_an_alpha_power_load(alpha):
+    volts = np.arange(0.37, 1.0501, 0.005)
+    beta, v_t, branch = 4.6e-3, 0.55, 0.37e-3
+    cascode = np.full_like(volts, branch)
+    found = load_law(volts, 0.5 * beta * np.maximum(volts - v_t, 0) ** alpha - cascode, cascode, 0.97)
+    assert found[2] == pytest.approx(alpha, abs=0.01)
+    assert found[1] == pytest.approx(v_t, abs=3e-3)
+    assert 0.5 * found[0] * (0.97 - found[1]) ** found[2] == pytest.approx(0.5 * beta * 0.42**alpha, rel=2e-3)
+
+
+def test_load_law_refuses_a_load_that_bends_the_wrong_way():
+    volts = np.arange(0.37, 1.0501, 0.005)
+    cascode = np.full_like(volts, 0.37e-3)
+    current = 0.6e-3 + 1e-3 * (volts - 0.97) - 5e-3 * (volts - 0.97) ** 2 - cascode
+    with pytest.raises(MeasureError, match="alpha outside"):
+        load_law(volts, current, cascode, 0.97)
 
 
 def test_load_law_needs_a_sweep_that_reaches_cut_off():

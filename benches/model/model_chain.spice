@@ -16,7 +16,7 @@ NMIX vdd 0 rfp rfn lop lon ifp ifn t0 t1 t2 t3 t4 t5 half schimix_model
 + g_rf={g_rf} c_rf={c_rf} a_rf={a_rf} g_lo={g_lo} c_lo={c_lo} a_lo={a_lo}
 + gm={gm} i_sat={i_sat} v_sw={v_sw}
 + k_fold={k_fold} f_fold={f_fold} i_branch={i_branch} ic_fold={ic_fold}
-+ beta={beta} v_t={v_t} v_soft={v_soft} c_out={c_out} g_cross={g_cross}
++ beta={beta} alpha={alpha} v_t={v_t} v_soft={v_soft} c_out={c_out} g_cross={g_cross}
 + i_os={i_os} i_lsb={i_lsb} i_half={i_half}
 
 VT0 t0 0 0

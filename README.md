@@ -29,18 +29,21 @@ with the LO running.
 Results
 -------
 
-Every figure below comes from run R12: `.ci/run` on a clean clone of commit b3319bb with an empty
-HOME, which ran pytest (179 passed), `signoff run signoff/schimix.toml` (SIGNOFF OPEN: spec 29
-of 30, goals 3 of 3, planted faults 3 of 3 caught; the one open row is listed in signoff/pending)
-and `signoff run signoff/mixer_core.toml` (SIGNOFF PASS). The corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 105 C, low). The lock
-was not compared there, since a clean clone has no lock beside it. `signoff lock` in the working
-checkout reports LOCK PASS. The final run R13 (clean clone of c2c6c25) gave the same spec/values.csv
-to the last digit.
+Every figure below comes from run R17: `.ci/run` on a clean clone of commit 9840c97 with an empty
+HOME, which ran pytest (251 passed) and `signoff run` on the four configurations.
+`signoff/schimix.toml` ended SIGNOFF OPEN (spec 30 of 31, goals 3 of 3, planted faults 3 of 3
+caught), its one open row being listed in signoff/pending, and `signoff/mixer_core.toml`,
+`signoff/trim_dac.toml` and `signoff/comparator.toml` ended SIGNOFF PASS. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
+105 C, low). The lock was not compared there, since a clean clone has no lock beside it.
+`signoff lock` in the working checkout reports LOCK PASS. The commits after 9840c97 change
+documents, comments, and the DNL row of the trim DAC over samples, which R17's own figures meet at
+tt.
 
-The mixer core is simulated from its extracted layout in every bench. The bias, common-mode loop,
-couplings, trim DAC, comparator and the kit's standard cells around it are schematic, so signoff's
-table says "met on the schematic" for the mix. In the Source column, "extracted" means that mix,
+The mixer core, trim DAC and comparator are simulated from their extracted layouts in every bench
+of the main configuration. The bias, common-mode loop, couplings and the kit's standard cells of
+the clock gate are schematic, so signoff's table says "met on the schematic" for the mix. In the
+Source column, "extracted" means that mix, "block" a drawn block alone in its own configuration,
 "model" the Verilog-A model, and "RTL" and "routed" the controller's testbench and its routed
 layout.
 
@@ -48,17 +51,17 @@ layout.
 |---|---|---|---|---|---|---|
 | Conversion gain, dB | at least 8 | 10.75 | 10.02 | 10.30 | extracted | conv |
 | Gain spread over the corners, dB | at most 3 | 0.73 | | | extracted | conv |
-| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.69 | 9.94 | 10.26 | extracted | system |
-| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 2.62 | 2.76 | extracted | system |
-| IF offset before trim, largest of 6 samples, mV | printed | | 6.15 | 7.11 | extracted | system |
-| Input 1 dB compression at the pins, mV peak differential | at least 50 | 116.5 | 89.3 | 159.4 | extracted | compression |
+| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.68 | 9.93 | 10.25 | extracted | system |
+| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 2.53 | 2.89 | extracted | system |
+| IF offset before trim, largest of 6 samples, mV | printed | | 6.01 | 6.96 | extracted | system |
+| Input 1 dB compression at the pins, mV peak differential | at least 50 | 116.5 | 89.2 | 159.3 | extracted | compression |
 | Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.45 | 5.08 | 6.09 | extracted | noise |
 | Supply current while mixing, mA | at most 7 at tt | 4.91 | 3.16 | 7.76 | extracted | system |
-| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.13 | | | extracted | comparator |
+| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.54 | | | extracted | comparator |
 | Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.57 | 0.63 | schematic | bias_loop |
 | Bias start-up, us | at most 0.4 | 0.13 | 0.16 | 0.10 | schematic | bias_start |
-| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.048 | 0.060 | 0.007 | model and extracted | model |
-| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 603 | 421 | 808 | model | model |
+| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.034 | 0.052 | 0.010 | model and extracted | model |
+| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 399 | 302 | 489 | model | model |
 | Controller testbench failures, of 792 cases | at most 0 | 0 | | | RTL | logic |
 | Controller outputs unknown after reset | at most 0 | 0 | | | RTL | logic |
 | Worst setup slack, slow and fast corners, 5 % derate, ns | at least 0 | 28.45 | | | routed | flow |
@@ -68,104 +71,133 @@ layout.
 | Least saturation margin of the stacked devices, mV (project row) | at least 50 | 75.0 | 56.0 | 97.0 | extracted | headroom |
 | Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.51 | | | extracted | conv |
 | Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 72.5 | | | extracted | headroom |
-| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 144.2 | | | extracted | compression |
+| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 144.1 | | | extracted | compression |
 | Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 9.76 | extracted | conv |
 | Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 66.2 | extracted | headroom |
-| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 87.3 | | extracted | compression |
-| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 24.9 | 52.3 | extracted | trim_range |
-| Untrimmed IF offset sigma, 30 samples, mV | printed | | 2.98 | 3.77 | extracted | trim_range |
-| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 12.9 | 37.2 | extracted | trim_range |
-| Gain over 12 mismatch samples, least, dB (project row) | at least 8 | 10.57 | 9.71 | 10.24 | extracted | conv |
-| Gain sigma over the same 12 samples, dB (project row) | at most 0.15 | 0.085 | 0.134 | 0.027 | extracted | conv |
-| Common-mode loop phase margin, degrees (project row) | at least 45 | 60.7 | 63.1 | 58.5 | extracted | cm_loop |
+| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 86.9 | | extracted | compression |
+| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 25.1 | 52.6 | extracted | trim_range |
+| Untrimmed IF offset sigma, 30 samples, mV | printed | | 3.01 | 3.81 | extracted | trim_range |
+| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 13.02 | 37.35 | extracted | trim_range |
+| Gain over 12 mismatch samples, least, dB (project row) | at least 8 | 10.62 | 9.81 | 10.27 | extracted | conv |
+| Gain sigma over the same 12 samples, dB (project row) | at most 0.15 | 0.071 | 0.110 | 0.021 | extracted | conv |
+| Common-mode loop phase margin, degrees (project row) | at least 45 | 60.4 | 62.9 | 58.0 | extracted | cm_loop |
 | Common-mode loop start-up, us (project row) | at most 0.4 | 0.15 | 0.21 | 0.11 | extracted | cm_loop |
 | Gain change at 350 and 450 mV of LO from 400 mV, dB (project row) | at most 0.5 | 0.25 | 0.17 | **0.60, open** | extracted | lo_drive |
 | Largest terminal voltage of a core device, 450 mV of LO, V (project row) | at most 1.95 | | | 1.107 | extracted | device_voltage |
-| Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 10.75 | 10.02 | 10.30 | extracted | conv |
+| Model 1 dB compression against the transistors', magnitude, dB (project row) | at most 1 | 0.105 | 0.097 | 0.003 | model and extracted | model_compression |
+| Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 10.75 | 10.02 | 10.30 | extracted core | conv |
+| Trim DAC alone, largest DNL, LSB (signoff/trim_dac.toml) | at most 0.5 | 0.0029 | 0.0088 | 0.0006 | block | dac_steps |
+| Trim DAC alone, steps the wrong way, every one of 30 samples | at most 0 | 0 | 0 | 0 | block | dac_steps |
+| Trim DAC alone, largest DNL over 30 samples, LSB | at most 0.5 at tt | 0.482 | **0.548, printed and listed** | 0.430 | block | dac_steps |
+| Comparator alone, offset sigma over 30 samples, mV (signoff/comparator.toml) | at most 2.5 | 1.54 | 1.44 | 1.72 | block | comparator |
 
 The bias benches run the bias block alone, which is schematic. The supply current at ss_cold and
 ff_hot is printed by the same runs, where no row applies. The noise figure is the three-part
 estimate of doc/datasheet.rst. The planted faults startup_never_fires (bias_start),
 logic_wrong_sense (logic), rf_coupling_on_lo_bias (model_gain_error) and cascode_well_on_vdd (LVS
-of the drawn core) were all caught in R12. The model's fault left the gain error at 0.78 to 1.52 dB
+of the drawn core) were all caught in R17. The model's fault left the gain error at 0.79 to 1.53 dB
 over the three corners, and the logic fault failed all 792 cases.
 
-Outside CI: the crossings of doc/crossings.rst come from run X2 (`make crossings` at commit
-56dd186, with the common-mode loop and the wider quad), where the one crossing that had been open,
-slow silicon with low resistors at 105 C and 1.65 V, now meets its project row
-sat_least_ss_hot_low_rc_low at 58.9 mV (at least 50). The gain from -40 to 105 C at 1.65 and
-1.95 V is in doc/data/gain_temperature.csv, from run S2 (`make gain-temperature`, 30 runs, none
-failed, 9.76 to 11.29 dB). The step of conv and system comes from the convergence run C1
-(`make convergence` at commit 56dd186, doc/data/convergence.csv).
+Outside CI, the transistors' two-tone run T2 (`make two-tone` at commit 1f5c426, recorded in
+doc/data/two_tone.csv) gave an IIP3 of 434, 427 and 517 mV at tt, ss_cold and ff_hot on
+the extracted core and DAC, against the model's 399, 302 and 489 mV in R17. The model lies within
+1 dB at tt and ff_hot and 3.0 dB low at ss_cold, which is listed in signoff/pending. The
+DAC's step at DC and with the LO running at every corner comes from run D1 (doc/datasheet.rst,
+"Offset trim"), and the comparator's offset with no mismatch from run K2 (`signoff sim
+signoff/comparator.toml comparator --corner C --samples 0` at commit 1f5c426, 0.4, 0.3 and 0.6 mV
+at tt, ss_cold and ff_hot). The crossings of doc/crossings.rst come from run X2 (`make crossings`
+at commit 56dd186, with the common-mode loop and the wider quad, the DAC and comparator as
+schematic), where the one crossing that had been open, slow silicon with low resistors at 105 C and
+1.65 V, meets its project row sat_least_ss_hot_low_rc_low at 58.9 mV (at least 50). The gain from
+-40 to 105 C at 1.65 and 1.95 V is in doc/data/gain_temperature.csv, from run S2 (`make
+gain-temperature`, 30 runs, none failed, 9.76 to 11.29 dB). The step of conv and system comes from
+the convergence run C1 (`make convergence` at commit 56dd186, doc/data/convergence.csv).
 
-Open, and listed in signoff/pending: the gain's change with LO drive at ff_hot, 0.60 dB against
-0.5 when the LO falls from 400 to 350 mV. The quad at 4 x 240/0.15 halved the first cut's 1.2 dB
-over 100 mV, and three recorded attempts (doc/failures.rst, "Gain against LO drive at ff_hot")
-show that a wider quad does no better: it stays in moderate inversion at ff_hot, and past 480 um
-its gate load lowers the LO at its gates while its common-source capacitance costs more at 1.8 GHz
-than the sharper steering gains. The levers left lie outside the quad, in how much of the LO's
-EMF reaches the gates (0.855 now) or the quad's current at ff_hot.
+Open, and listed in signoff/pending:
+
+- The gain's change with LO drive at ff_hot, 0.60 dB against 0.5 when the LO falls from 400 to
+  350 mV. The quad at 4 x 240/0.15 halved the first cut's 1.2 dB over 100 mV, and three recorded
+  attempts (doc/failures.rst, "Gain against LO drive at ff_hot") show that a wider quad does no
+  better. The lever left is the quad's current density at ff_hot, held until the quadrature pair
+  is built.
+- The model's IIP3 at ss_cold, 3.0 dB below the transistors'.
+- The trim DAC's DNL over 30 samples at ss_cold, 0.548 LSB in one sample against 0.5, a printed
+  row (the gate is at tt).
+- CI's time, 59 minutes against the aim of 30 (see below).
+- The quadrature pair, which is not built yet.
 
 CI time
 -------
 
-The last clean run, R13 (`.ci/run` on a clean clone of commit c2c6c25 with an empty HOME, green,
-with the same spec/values.csv as R12 to the last digit), took 28 min 14 s of wall time on 8
-cores, with the package installs, and 199.5 CPU minutes (from bash's `time` around `.ci/run`,
-which counts every child process). R12, on the same circuits and benches an hour earlier, took
-32 min 29 s and 231 CPU minutes. The table gives the minutes of each bench's runs in R13, from
-the birth and last write of each run's log (doc/run_times.py, which `make run-times` runs, on
-R13's two folders). Each run is one ngspice thread, so the minutes are close to its CPU time on
-a loaded machine.
+R17 took 58 min 59 s of wall time on 8 cores, with the package installs, and 397.8 CPU minutes
+(from bash's `time` around `.ci/run`, which counts every child process). That is twice the
+30-minute aim, which R13 had met at 28 min 14 s and 199.5 CPU minutes before the trim DAC and
+comparator were extracted in every bench, so CI's time is listed in signoff/pending. The table
+gives the minutes of each bench's runs in R17, from the birth and last write of each run's log
+(doc/run_times.py, which `make run-times` runs, on R17's four folders). Each run is one ngspice
+thread, so the minutes are close to its CPU time on a loaded machine.
 
 | Folder | Bench or check | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|---|
-| schimix | system | 15 | 105.7 | 7.4 |
-| schimix | compression | 10 | 29.7 | 3.1 |
-| schimix | conv | 41 | 18.4 | 0.5 |
-| schimix | noise | 3 | 8.4 | 4.0 |
-| schimix | trim_range | 60 | 5.9 | 0.2 |
-| schimix | model | 3 | 5.3 | 2.0 |
-| schimix | fault rf_coupling_on_lo_bias model | 3 | 4.7 | 1.7 |
-| schimix | lo_drive | 3 | 3.8 | 1.4 |
-| schimix | bias_start | 3 | 3.6 | 1.7 |
-| schimix | comparator | 30 | 3.3 | 0.1 |
-| schimix | fault startup_never_fires bias_start | 3 | 3.2 | 1.7 |
-| schimix | cm_loop | 3 | 3.0 | 1.5 |
-| schimix | flow | 1 | 1.2 | 1.2 |
-| schimix | device_voltage | 1 | 0.2 | 0.2 |
-| schimix | headroom | 5 | 0.1 | 0.0 |
-| schimix | fault startup_never_fires cells/mixer_core | 2 | 0.0 | 0.0 |
+| schimix | system | 15 | 199.1 | 14.3 |
+| schimix | compression | 10 | 50.8 | 5.5 |
+| schimix | conv | 41 | 33.9 | 1.2 |
+| schimix | model_compression | 3 | 16.0 | 5.9 |
+| schimix | noise | 3 | 14.4 | 7.4 |
+| schimix | trim_range | 60 | 14.2 | 0.5 |
+| schimix | fault startup_never_fires bias_start | 3 | 9.5 | 6.3 |
+| schimix | bias_start | 3 | 9.0 | 6.3 |
+| schimix | model | 3 | 8.8 | 3.2 |
+| schimix | fault rf_coupling_on_lo_bias model | 3 | 8.4 | 2.9 |
+| schimix | lo_drive | 3 | 6.2 | 2.2 |
+| schimix | cm_loop | 3 | 4.8 | 2.5 |
+| schimix | comparator | 30 | 4.3 | 0.2 |
+| schimix | flow | 1 | 1.1 | 1.1 |
+| schimix | device_voltage | 1 | 0.3 | 0.3 |
+| schimix | headroom | 5 | 0.2 | 0.1 |
 | schimix | cells/mixer_core | 2 | 0.0 | 0.0 |
 | schimix | fault rf_coupling_on_lo_bias cells/mixer_core | 2 | 0.0 | 0.0 |
+| schimix | fault startup_never_fires cells/mixer_core | 2 | 0.0 | 0.0 |
+| schimix | cells/trim_dac | 2 | 0.0 | 0.0 |
+| schimix | fault startup_never_fires cells/trim_dac | 2 | 0.0 | 0.0 |
 | schimix | bias_loop | 3 | 0.0 | 0.0 |
+| schimix | fault rf_coupling_on_lo_bias cells/trim_dac | 2 | 0.0 | 0.0 |
+| schimix | cells/comparator | 2 | 0.0 | 0.0 |
 | schimix | fault logic_wrong_sense logic | 1 | 0.0 | 0.0 |
 | schimix | logic | 1 | 0.0 | 0.0 |
-| schimix | fault rf_coupling_on_lo_bias patch | 1 | 0.0 | 0.0 |
-| schimix | fault logic_wrong_sense patch | 1 | 0.0 | 0.0 |
 | schimix | fault startup_never_fires patch | 1 | 0.0 | 0.0 |
-| mixer_core | conv | 3 | 1.8 | 0.6 |
-| mixer_core | drc | 2 | 0.3 | 0.2 |
-| mixer_core | fault cascode_well_on_vdd cells/mixer_core | 1 | 0.1 | 0.1 |
+| schimix | fault logic_wrong_sense patch | 1 | 0.0 | 0.0 |
+| schimix | fault rf_coupling_on_lo_bias patch | 1 | 0.0 | 0.0 |
+| mixer_core | conv | 3 | 1.4 | 0.5 |
+| mixer_core | drc | 2 | 0.2 | 0.1 |
+| mixer_core | fault cascode_well_on_vdd build | 1 | 0.1 | 0.1 |
 | mixer_core | cells/mixer_core | 2 | 0.1 | 0.1 |
-| mixer_core | fault cascode_well_on_vdd build | 1 | 0.0 | 0.0 |
+| mixer_core | fault cascode_well_on_vdd cells/mixer_core | 1 | 0.0 | 0.0 |
 | mixer_core | fault cascode_well_on_vdd patch | 1 | 0.0 | 0.0 |
-| schimix | total | | 196.9 | |
-| mixer_core | total | | 2.2 | |
-| all | total | | 199.0 | |
+| trim_dac | dac_steps | 93 | 2.5 | 0.0 |
+| trim_dac | drc | 2 | 0.1 | 0.1 |
+| trim_dac | cells/trim_dac | 2 | 0.0 | 0.0 |
+| comparator | comparator | 90 | 11.5 | 0.2 |
+| comparator | drc | 2 | 0.1 | 0.1 |
+| comparator | cells/comparator | 2 | 0.0 | 0.0 |
+| comparator | cells/sky130_fd_sc_hd__buf_2 | 2 | 0.0 | 0.0 |
+| comparator | cells/sky130_fd_sc_hd__and2_1 | 2 | 0.0 | 0.0 |
+| schimix | total | | 381.4 | |
+| mixer_core | total | | 1.8 | |
+| trim_dac | total | | 2.7 | |
+| comparator | total | | 11.6 | |
+| all | total | | 397.4 | |
 
-R13 is within the 30-minute aim and R12 went 2.5 minutes past it, so the margin is the machine's
-own variation. In R13 the installs, pytest and the model and layout builds took 27 s, signoff's
-spec stage of schimix 23.9 minutes, its planted faults 3.1 minutes after it, and mixer_core's
-sign-off 46 s. The spec stage is bound by CPU, not by its order: its runs took 189 of the stage's
-191 core-minutes (8 cores for 23.9 minutes). The 15 whole-circuit runs are 106 of the 199.5 CPU
-minutes. They start with the stage, in two waves of 8 and 7, and took 6.7 to 7.4 minutes each
-with all 8 cores busy (7.6 to 9.9 in R12). One run alone at tt between R12 and R13 (`signoff sim
-signoff/schimix.toml system --corner tt --samples 0` at commit b3319bb) took 7 min 37 s, and the
-convergence run C1 had measured 5.9 to 6.1 CPU minutes a run, three at a time, on the same
-circuits, against the aim of 6. The whole-circuit run, 1.365 us at a 10 ps largest step with the
-controller co-simulated, is where further time lies. The fault stage starts when the spec stage
-ends, and its 9 runs leave most cores idle for its 3.1 minutes.
+In R17 signoff's spec stage of schimix took 49.3 minutes and its planted faults 6.4 minutes after
+it. The installs, pytest, the builds and the other three configurations took the remaining 3.3
+minutes. The 15
+whole-circuit runs are 199 of the 397 CPU minutes. They start with the spec stage, in two waves of
+8 and 7, and took 12.2 to 14.3 minutes each with all 8 cores busy, against 6.7 to 7.4 in R13. The
+extracted DAC has 248 devices against the schematic's 100 (two fingers a unit and a ring of 76
+dummy fingers, each a full transistor in the simulation), and every transient that holds it runs
+slower: compression took 50.8 minutes against 29.7 and conv 33.9 against 18.4. Units of one finger
+in islands of two that share their source would halve the DAC's devices, and the whole-circuit run
+(1.365 us at a 10 ps largest step with the controller co-simulated) is still where most time lies.
 
 Drawn blocks
 ------------
