@@ -218,22 +218,22 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
      - 0.21
      - 0.15
      - 0.11
-   * - Model gain against the transistors, magnitude, dB
+   * - Model gain against the transistors, magnitude, dB (run W3a)
      - at most 0.5
-     - 0.052
-     - 0.034
-     - 0.010
-   * - Model 1 dB compression against the transistors', magnitude, dB
+     - 0.042
+     - 0.028
+     - 0.012
+   * - Model 1 dB compression against the transistors', magnitude, dB (W3a)
      - at most 1
-     - 0.097
-     - 0.105
-     - 0.003
-   * - IIP3 of the model at the pins, peak differential per tone, mV
+     - 0.393
+     - 0.516
+     - 0.426
+   * - IIP3 of the model at the pins, peak differential per tone, mV (W3a)
      - at least 250 (stretch)
-     - 302
-     - 399
-     - 489
-   * - IIP3 of the transistors at the pins, two-tone run T2, mV
+     - 375
+     - 459
+     - 522
+   * - IIP3 of the transistors at the pins, two-tone run T3, mV
      - printed
      - 427
      - 434
@@ -242,9 +242,10 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
 The supply current at ff_hot is above 7 mA, where the specification sets no limit. At 105 C and
 1.65 V the gain is 10.51 dB at tt and 9.76 dB at ff, with least margins of 72.5 and 66.2 mV. The
 gain's change with LO drive at ff_hot is open (see "Gain against LO drive" below). The DAC's DNL
-over 30 samples at ss_cold is printed and listed in signoff/pending. The model's IIP3 lies
-3.0 dB below the transistors' at ss_cold, more than 1 dB, and within 1 dB at tt and
-ff_hot (see "Behaviour model" below).
+over 30 samples at ss_cold is printed and listed in signoff/pending. The model's rows come from
+run W3a, with the model of the last commit, and the rest from R17, whose model was the one before
+(see "Behaviour model" below). The model's IIP3 lies 1.13 dB below the transistors' at ss_cold,
+more than 1 dB, and within 1 dB at tt and ff_hot.
 
 .. image:: img/gain_corners.png
 
@@ -572,7 +573,8 @@ equations, in order from the pins:
   input admittance at 1.8 and 1.79 GHz, so the 50 ohm sources load the model as they load the
   chip.
 - The gates see v_g = a_rf V(RFP, RFN) and v_lo = a_lo V(LOP, LON), the couplings' transfers.
-- The RF pair gives i_pair = i_sat tanh(gm v_g / i_sat).
+- The RF pair gives i_pair = i_sat tanh(gm v_g / i_sat). gm and i_sat come from the pair's
+  small-signal slope and cubic, so the tanh's cubic, -gm^3 / (3 i_sat^2), is the pair's own.
 - The quad multiplies it by s = tanh(v_lo / v_sw), so the fold nodes take +-i_pair s / 2.
 - Each fold node is a node of the model. Its voltage y is the PMOS cascode's source voltage
   expressed in amperes of the cascode's g_m at rest. The quad's current there meets three others:
@@ -586,9 +588,11 @@ equations, in order from the pins:
   current into the load falls smoothly toward zero. This is where the transistors compress.
 - The rest currents are i_branch +- i_os / 2.
 - The DAC adds i_lsb (63 - code) + i_half HALF to IFP and i_lsb code to IFN.
-- Each load is the diode's own law, I = (beta/2)(V - v_t)^2, that is V_GS = v_t +
-  sqrt(2 I / beta), beside c_out, and g_cross across IFP and IFN is the conductance that the
-  switching quad adds through the cascodes.
+- Each load follows the alpha-power law, I = (beta/2)(V - v_t)^alpha, beside c_out. alpha is 2
+  for a square-law device and falls toward 1 as velocity saturation and mobility degradation set
+  in. It sets the curvature of the load's V(I), whose expansion cancels part of the pair's
+  compression. g_cross across IFP and IFN is the conductance that the switching quad adds through
+  the cascodes.
 
 The model uses no cross, timer, transition, idtmod or absdelay, since OpenVAF is continuous-time
 only. Logic inputs pass through a tanh of 50 mV width about VDD/2. The common-mode loop is not in
@@ -618,10 +622,12 @@ changes nothing else. It then runs:
        currents. The fit must meet each split within 0.01
    * - blocks_dc
      - fold and IF nodes held, gates swept +-300 mV
-     - gm, i_sat (tanh fitted within +-200 mV), i_lsb, i_half
+     - gm and i_sat (slope and cubic of an odd fit to the fifth power within +-60 mV), i_lsb,
+       i_half
    * - load
      - fold nodes free, IFP swept from 600 mV below to 80 mV above its operating point
-     - beta and v_t (through the current and slope at the operating point), i_branch and i_os
+     - beta, v_t and alpha (through the current, slope and curvature at the operating point),
+       i_branch and i_os
        from the current balance at the operating point
    * - quad
      - RF and LO running as in conv, IF nodes held with a 10 mV differential probe at 20 MHz, and
@@ -638,7 +644,7 @@ changes nothing else. It then runs:
 
 While the quad switches, its crossings conduct between the two fold nodes, so the split is lower
 than with the quad held: 0.896 against 0.955 at ss_cold, 0.862 against 0.950 at tt and 0.777
-against 0.937 at ff_hot in R17. The fold runs give the split's fall with the branch current,
+against 0.937 at ff_hot in run W3a (below). The fold runs give the split's fall with the branch current,
 which the law follows within 0.0064:
 
 .. list-table::
@@ -670,8 +676,10 @@ which the law follows within 0.0064:
      - 528.7, 332.3, 178.4
 
 The law holds the fold capacitance fixed, and its pole lies 3 to 22 % above the measured one at
-the lower currents. At 10 MHz that moves the split by under 0.3 %. The parameters at each corner, from R17 (each run folder keeps them in
-model_parameters.txt):
+the lower currents. At 10 MHz that moves the split by under 0.3 %. The parameters at each corner
+come from run W3a (``signoff sim signoff/schimix.toml model --corner C --samples 0`` and the same
+for model_compression, at commit f1e25d7), and each run folder keeps them in
+model_parameters.txt:
 
 .. list-table::
    :header-rows: 1
@@ -719,23 +727,23 @@ model_parameters.txt):
      - 553.5
      - 557.2
    * - gm
-     - RF pair, differential transconductance
+     - RF pair, small-signal differential transconductance
      - mS
-     - 15.28
-     - 18.13
-     - 21.13
+     - 14.81
+     - 17.72
+     - 20.9
    * - i_sat
-     - RF pair, tanh limit
+     - RF pair, tanh limit from its small-signal cubic
      - mA
-     - 1.684
-     - 2.782
-     - 4.879
+     - 1.918
+     - 3.206
+     - 5.507
    * - v_sw
      - quad, switching width
      - mV
-     - 188.5
-     - 179.9
-     - 174.3
+     - 169.1
+     - 165.6
+     - 167.8
    * - k_fold
      - fold split at i_branch while the quad switches
      - ratio
@@ -767,17 +775,23 @@ model_parameters.txt):
      - -159.3
      - -106
    * - beta
-     - load, square-law beta
-     - mA/V^2
-     - 7.017
-     - 4.835
-     - 3.282
+     - load, alpha-power law coefficient
+     - mA/V^alpha
+     - 6.807
+     - 4.869
+     - 3.804
+   * - alpha
+     - load, alpha-power law exponent
+     -
+     - 1.91
+     - 1.767
+     - 1.656
    * - v_t
      - load, threshold
      - mV
-     - 641.2
-     - 563.6
-     - 466.1
+     - 653.2
+     - 610.6
+     - 572.5
    * - c_out
      - IF node capacitance of core and DAC
      - fF
@@ -806,13 +820,13 @@ model_parameters.txt):
 The runs are without mismatch, so i_os is only the residual of the load law fitted on IFP and used
 on IFN, about 0.1 mV at the IF. With mismatch the same readout gives the sample's offset.
 
-The gain error is 0.052, 0.034 and 0.010 dB at ss_cold, tt and ff_hot (R17, model against the
+The gain error is 0.042, 0.028 and 0.012 dB at ss_cold, tt and ff_hot (W3a, model against the
 extracted core), against 0.5.
 
 The model_compression bench characterises the model as the model bench does, then searches the
 1 dB point of the model and of the transistors at the run's corner, each in its own runs. The
 transistors' search starts just below the model's answer to save runs, and still brackets and
-refines its own answer. In R17:
+refines its own answer. In W3a:
 
 .. list-table::
    :header-rows: 1
@@ -822,23 +836,30 @@ refines its own answer. In R17:
      - tt
      - ff_hot
    * - Model
-     - 88.2
-     - 117.9
-     - 159.3
+     - 93.3
+     - 123.7
+     - 167.3
    * - Transistors
      - 89.2
      - 116.5
      - 159.3
    * - Difference, dB (project row, at most 1)
-     - 0.097
-     - 0.105
-     - 0.003
+     - 0.393
+     - 0.516
+     - 0.426
 
-The model's IIP3 from the two-tone run is 302, 399 and 489 mV at the pins, peak differential per
-tone, at ss_cold, tt and ff_hot (stretch limit 250), with third-order slopes of 3.00, 3.00 and
-3.00. ``make two-tone`` runs the transistors' two-tone on the extracted core outside CI
+In R17, before the pair's tanh took its small-signal cubic and the loads the alpha-power law, the
+differences were 0.097, 0.105 and 0.003 dB. The pair's tanh now saturates at a higher current
+(i_sat 1.92 mA against 1.68 at ss_cold), since a tanh fitted over +-200 mV had the right limit
+but 1.37 times the pair's small-signal cubic. The model's compression therefore lies 0.4 to
+0.5 dB high, well within the row, and its IIP3 much nearer the transistors'.
+
+The model's IIP3 from the two-tone run is 375, 459 and 522 mV at the pins, peak differential per
+tone, at ss_cold, tt and ff_hot in W3a (stretch limit 250), with third-order slopes of 3.01, 3.01
+and 3.00. ``make two-tone`` runs the transistors' two-tone on the extracted core outside CI
 (doc/two_tone.py, tones at 1.800 and 1.801 GHz of 20 and 40 mV EMF each, a 1 us window after
-20 ns) and records doc/data/two_tone.csv. In run T2 (``make two-tone`` at commit 1f5c426):
+20 ns) beside the model bench at each corner, and records both in doc/data/two_tone.csv. In run T3
+(``make two-tone`` at commit f1e25d7):
 
 .. list-table::
    :header-rows: 1
@@ -847,39 +868,42 @@ tone, at ss_cold, tt and ff_hot (stretch limit 250), with third-order slopes of 
      - ss_cold
      - tt
      - ff_hot
-   * - Transistors, run T2
+   * - Transistors
      - 427
      - 434
      - 517
-   * - Third-order slope, run T2
+   * - Third-order slope of the transistors
      - 3.50
      - 3.10
      - 3.03
-   * - Model, R17
-     - 302
-     - 399
-     - 489
+   * - Model
+     - 375
+     - 459
+     - 522
    * - Model less transistors, dB
-     - -3.01
-     - -0.73
-     - -0.49
+     - -1.13
+     - +0.49
+     - +0.08
 
-At ss_cold the transistors' products grow with a slope of 3.50 between 20 and 40 mV per tone, so
-higher orders already add to them there, and the intercept from the lower run is the better
-estimate. The model's IIP3 lies 3.0 dB below the transistors' at ss_cold, more than the 1 dB that
-the other corners meet, and the gap stays open in signoff/pending. The IIP3 is where the RF pair's
-compressive cubic and the diode loads' expansive one nearly cancel, and the loads' cubic scales as
-1/i_branch^2, so a small error in either moves the intercept far. The tanh law's cubic is 1.37
-times that of the pair's own DC sweep at every corner, and a cubic term in its argument brought
-ss_cold to -1.05 dB but took tt to +1.13 dB, so another part's cubic is off too (doc/failures.rst,
-"Model's IIP3 at ss_cold"). The same cancellation explains why the model's IIP3 at ss_cold fell
-from 1104 mV in R7 to 421 mV in R12. In run Y4a, R12's model (commit b3319bb) with R12's
-parameters at ss_cold gave 421.0 mV, and with R7's i_branch (186.8 against 231.6 uA) 833.1 mV. With
-R7's LO coupling and v_sw as well it gave 1056.9 mV, so the common-mode loop's larger branch
-current made most of the fall and the wider quad's LO drive most of the rest. The cascode cut-off
-is a hard limit that sets in where the quad's current into one fold node nears the branch
-current, well below any IIP3 figure, so two tones whose summed peak nears the single-tone 1 dB
-point are clipped there.
+The model is within 1 dB at tt and ff_hot and 1.13 dB low at ss_cold, where the gap stays open in
+signoff/pending. At ss_cold the transistors' products grow with a slope of 3.50 between 20 and
+40 mV per tone, so higher orders already add to them there. In run W3b, W3a's two-tone deck of the
+model at the transistors' own amplitudes, the model gives 366 mV there with a slope of 3.33, so
+the comparison does not hinge on the amplitude. The IIP3 is where the RF pair's compressive cubic and the diode loads' expansive one
+nearly cancel, and the loads' cubic scales as 1/i_branch^2, so a small error in either moves the
+intercept far. Two attempts are recorded in doc/failures.rst ("Model's IIP3 at ss_cold"). The
+second, the pair's small-signal cubic and the loads' alpha-power law, moved the model from 3.0 dB
+to 1.13 dB below the transistors at ss_cold and from 0.7 dB below to 0.5 dB above at tt.
+
+The same cancellation explains why the model's IIP3 at ss_cold fell from 1104 mV in R7 to 421 mV
+in R12. In run Y4a, R12's model (commit b3319bb) with R12's parameters at ss_cold gave 421.0 mV,
+and with R7's i_branch (186.8 against 231.6 uA) 833.1 mV. With R7's LO coupling and v_sw as well it
+gave 1056.9 mV, so the common-mode loop's larger branch current made most of the fall and the
+wider quad's LO drive most of the rest. The cascode cut-off is a hard limit that sets in where the
+quad's current into one fold node nears the branch current, well below any IIP3 figure, so two
+tones whose summed peak nears the single-tone 1 dB point are clipped there.
+
+The plot below is R17's model run at tt, with the model as it was before the second attempt.
 
 .. image:: img/model_two_tone.png
 

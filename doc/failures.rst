@@ -414,14 +414,27 @@ at tt to 1.22 dB.
 Model's IIP3 at ss_cold
 -----------------------
 
-With the fold split following the branch current, the model's IIP3 is within 1 dB of the
+With the fold split following the branch current, the model's IIP3 was within 1 dB of the
 transistors' two-tone at tt and ff_hot but 3.0 dB low at ss_cold (302 against 427 mV in run T2,
-``make two-tone`` at commit 1f5c426, doc/data/two_tone.csv; the first record, at commit def5bc8
-with the DAC as schematic, gave 428 mV). The IIP3 there is a near-cancellation of the RF pair's compressive cubic and
-the diode loads' expansive one, so a small error in either moves it far. The pair's tanh law has a
-small-signal cubic 1.37 times that of the pair's own DC sweep at every corner. A cubic term in the
-tanh's argument, tried in the model alone, brought ss_cold to -1.05 dB but took tt to +1.13 dB, so
-another part's cubic is off too, and it was not kept. The gap is open, and the datasheet states it.
+``make two-tone`` at commit 1f5c426; the first record, at commit def5bc8 with the DAC as
+schematic, gave 428 mV). The IIP3 is a near-cancellation of the RF pair's compressive cubic and the
+diode loads' expansive one, so a small error in either moves it far. The pair's tanh, fitted over
++-200 mV, had a small-signal cubic 1.37 times that of the pair's own DC sweep at every corner. Two
+attempts:
+
+1. A cubic term in the tanh's argument, tried in the model alone, brought ss_cold to -1.05 dB but
+   took tt to +1.13 dB, so another part's cubic was off too. It was not kept.
+2. The tanh through the pair's small-signal slope and cubic (an odd fit within +-60 mV), and the
+   loads on the alpha-power law with alpha from the load's own curvature at the operating point
+   (1.91, 1.77 and 1.66 at ss_cold, tt and ff_hot, where the square law has 2). The model's IIP3
+   came to 375, 459 and 522 mV (run W3a, ``signoff sim`` of the model bench at commit f1e25d7),
+   -1.13, +0.49 and +0.08 dB from the transistors'. The compression error rose to 0.39, 0.52 and
+   0.43 dB (from 0.10, 0.10 and 0.003), within its 1 dB row. It is kept.
+
+ss_cold stays 0.13 dB past the 1 dB and is listed in signoff/pending. The transistors' products
+there grow with a slope of 3.50, so higher orders already take part at 20 mV per tone. The
+pair's law is taken from a DC sweep, while at 1.8 GHz the tail node's capacitance carries part of
+the pair's second-harmonic current, which changes its cubic. That has not been tried.
 
 Whole-circuit run with the DAC and comparator extracted
 -------------------------------------------------------

@@ -111,7 +111,7 @@ def load_law(volts, current, cascode, v_op, span=0.01, curve_span=0.03):
     wide = np.abs(volts - v_op) <= curve_span + 1e-9
     bend, own_slope, own = np.polyfit(volts[wide] - v_op, current[wide] + cascode[wide], 2)
     ratio = own * 2 * bend / own_slope**2
-    if not 0 <= ratio < 2 / 3:
+    if not 0 < ratio < 2 / 3:
         raise MeasureError(f"the load's I I''/I'^2 is {ratio:.4g}, which puts alpha outside 1 to 3")
     alpha = 1 / (1 - ratio)
     overdrive = alpha * i_load / slope

@@ -29,16 +29,20 @@ with the LO running.
 Results
 -------
 
-Every figure below comes from run R17: `.ci/run` on a clean clone of commit 9840c97 with an empty
-HOME, which ran pytest (251 passed) and `signoff run` on the four configurations.
+The figures below come from the runs named in the table's last column. R17 is `.ci/run` on a
+clean clone of commit 9840c97 with an empty HOME, which ran pytest (251 passed) and `signoff run`
+on the four configurations.
 `signoff/schimix.toml` ended SIGNOFF OPEN (spec 30 of 31, goals 3 of 3, planted faults 3 of 3
 caught), its one open row being listed in signoff/pending, and `signoff/mixer_core.toml`,
 `signoff/trim_dac.toml` and `signoff/comparator.toml` ended SIGNOFF PASS. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
 105 C, low). The lock was not compared there, since a clean clone has no lock beside it.
-`signoff lock` in the working checkout reports LOCK PASS. The commits after 9840c97 change
-documents, comments, and the DNL row of the trim DAC over samples, which R17's own figures meet at
-tt.
+`signoff lock` in the working checkout reports LOCK PASS. After 9840c97 the model's RF pair took its
+small-signal cubic and its loads the alpha-power law (doc/failures.rst, "Model's IIP3 at ss_cold").
+Run W3a is the model and model_compression benches of the model at commit f1e25d7 at the three
+corners (`signoff sim signoff/schimix.toml BENCH --corner C --samples 0`), whose circuits are
+those of R17. The other commits after 9840c97 change documents, comments, and the DNL row of the
+trim DAC over samples, which R17's own figures meet at tt.
 
 The mixer core, trim DAC and comparator are simulated from their extracted layouts in every bench
 of the main configuration. The bias, common-mode loop, couplings and the kit's standard cells of
@@ -47,49 +51,50 @@ Source column, "extracted" means that mix, "block" a drawn block alone in its ow
 "model" the Verilog-A model, and "RTL" and "routed" the controller's testbench and its routed
 layout.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
-|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least 8 | 10.75 | 10.02 | 10.30 | extracted | conv |
-| Gain spread over the corners, dB | at most 3 | 0.73 | | | extracted | conv |
-| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.68 | 9.93 | 10.25 | extracted | system |
-| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 2.53 | 2.89 | extracted | system |
-| IF offset before trim, largest of 6 samples, mV | printed | | 6.01 | 6.96 | extracted | system |
-| Input 1 dB compression at the pins, mV peak differential | at least 50 | 116.5 | 89.2 | 159.3 | extracted | compression |
-| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.45 | 5.08 | 6.09 | extracted | noise |
-| Supply current while mixing, mA | at most 7 at tt | 4.91 | 3.16 | 7.76 | extracted | system |
-| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.54 | | | extracted | comparator |
-| Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.57 | 0.63 | schematic | bias_loop |
-| Bias start-up, us | at most 0.4 | 0.13 | 0.16 | 0.10 | schematic | bias_start |
-| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.034 | 0.052 | 0.010 | model and extracted | model |
-| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 399 | 302 | 489 | model | model |
-| Controller testbench failures, of 792 cases | at most 0 | 0 | | | RTL | logic |
-| Controller outputs unknown after reset | at most 0 | 0 | | | RTL | logic |
-| Worst setup slack, slow and fast corners, 5 % derate, ns | at least 0 | 28.45 | | | routed | flow |
-| Worst hold slack, slow and fast corners, 5 % derate, ns | at least 0 | 0.206 | | | routed | flow |
-| Routing DRC and antenna violations | at most 0 | 0 | | | routed | flow |
-| Coupling gates settled, us (project row) | at most 0.4 | 0.22 | 0.30 | 0.17 | schematic | bias_start |
-| Least saturation margin of the stacked devices, mV (project row) | at least 50 | 75.0 | 56.0 | 97.0 | extracted | headroom |
-| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.51 | | | extracted | conv |
-| Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 72.5 | | | extracted | headroom |
-| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 144.1 | | | extracted | compression |
-| Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 9.76 | extracted | conv |
-| Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 66.2 | extracted | headroom |
-| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 86.9 | | extracted | compression |
-| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 25.1 | 52.6 | extracted | trim_range |
-| Untrimmed IF offset sigma, 30 samples, mV | printed | | 3.01 | 3.81 | extracted | trim_range |
-| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 13.02 | 37.35 | extracted | trim_range |
-| Gain over 12 mismatch samples, least, dB (project row) | at least 8 | 10.62 | 9.81 | 10.27 | extracted | conv |
-| Gain sigma over the same 12 samples, dB (project row) | at most 0.15 | 0.071 | 0.110 | 0.021 | extracted | conv |
-| Common-mode loop phase margin, degrees (project row) | at least 45 | 60.4 | 62.9 | 58.0 | extracted | cm_loop |
-| Common-mode loop start-up, us (project row) | at most 0.4 | 0.15 | 0.21 | 0.11 | extracted | cm_loop |
-| Gain change at 350 and 450 mV of LO from 400 mV, dB (project row) | at most 0.5 | 0.25 | 0.17 | **0.60, open** | extracted | lo_drive |
-| Largest terminal voltage of a core device, 450 mV of LO, V (project row) | at most 1.95 | | | 1.107 | extracted | device_voltage |
-| Model 1 dB compression against the transistors', magnitude, dB (project row) | at most 1 | 0.105 | 0.097 | 0.003 | model and extracted | model_compression |
-| Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 10.75 | 10.02 | 10.30 | extracted core | conv |
-| Trim DAC alone, largest DNL, LSB (signoff/trim_dac.toml) | at most 0.5 | 0.0029 | 0.0088 | 0.0006 | block | dac_steps |
-| Trim DAC alone, steps the wrong way, every one of 30 samples | at most 0 | 0 | 0 | 0 | block | dac_steps |
-| Trim DAC alone, largest DNL over 30 samples, LSB | at most 0.5 at tt | 0.482 | **0.548, printed and listed** | 0.430 | block | dac_steps |
-| Comparator alone, offset sigma over 30 samples, mV (signoff/comparator.toml) | at most 2.5 | 1.54 | 1.44 | 1.72 | block | comparator |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench | Run |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, dB | at least 8 | 10.75 | 10.02 | 10.30 | extracted | conv | R17 |
+| Gain spread over the corners, dB | at most 3 | 0.73 | | | extracted | conv | R17 |
+| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.68 | 9.93 | 10.25 | extracted | system | R17 |
+| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 2.53 | 2.89 | extracted | system | R17 |
+| IF offset before trim, largest of 6 samples, mV | printed | | 6.01 | 6.96 | extracted | system | R17 |
+| Input 1 dB compression at the pins, mV peak differential | at least 50 | 116.5 | 89.2 | 159.3 | extracted | compression | R17 |
+| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.45 | 5.08 | 6.09 | extracted | noise | R17 |
+| Supply current while mixing, mA | at most 7 at tt | 4.91 | 3.16 | 7.76 | extracted | system | R17 |
+| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.54 | | | extracted | comparator | R17 |
+| Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.57 | 0.63 | schematic | bias_loop | R17 |
+| Bias start-up, us | at most 0.4 | 0.13 | 0.16 | 0.10 | schematic | bias_start | R17 |
+| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.028 | 0.042 | 0.012 | model and extracted | model | W3a |
+| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 459 | 375 | 522 | model | model | W3a |
+| Controller testbench failures, of 792 cases | at most 0 | 0 | | | RTL | logic | R17 |
+| Controller outputs unknown after reset | at most 0 | 0 | | | RTL | logic | R17 |
+| Worst setup slack, slow and fast corners, 5 % derate, ns | at least 0 | 28.45 | | | routed | flow | R17 |
+| Worst hold slack, slow and fast corners, 5 % derate, ns | at least 0 | 0.206 | | | routed | flow | R17 |
+| Routing DRC and antenna violations | at most 0 | 0 | | | routed | flow | R17 |
+| Coupling gates settled, us (project row) | at most 0.4 | 0.22 | 0.30 | 0.17 | schematic | bias_start | R17 |
+| Least saturation margin of the stacked devices, mV (project row) | at least 50 | 75.0 | 56.0 | 97.0 | extracted | headroom | R17 |
+| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.51 | | | extracted | conv | R17 |
+| Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 72.5 | | | extracted | headroom | R17 |
+| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 144.1 | | | extracted | compression | R17 |
+| Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 9.76 | extracted | conv | R17 |
+| Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 66.2 | extracted | headroom | R17 |
+| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 86.9 | | extracted | compression | R17 |
+| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 25.1 | 52.6 | extracted | trim_range | R17 |
+| Untrimmed IF offset sigma, 30 samples, mV | printed | | 3.01 | 3.81 | extracted | trim_range | R17 |
+| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 13.02 | 37.35 | extracted | trim_range | R17 |
+| Gain over 12 mismatch samples, least, dB (project row) | at least 8 | 10.62 | 9.81 | 10.27 | extracted | conv | R17 |
+| Gain sigma over the same 12 samples, dB (project row) | at most 0.15 | 0.071 | 0.110 | 0.021 | extracted | conv | R17 |
+| Common-mode loop phase margin, degrees (project row) | at least 45 | 60.4 | 62.9 | 58.0 | extracted | cm_loop | R17 |
+| Common-mode loop start-up, us (project row) | at most 0.4 | 0.15 | 0.21 | 0.11 | extracted | cm_loop | R17 |
+| Gain change at 350 and 450 mV of LO from 400 mV, dB (project row) | at most 0.5 | 0.25 | 0.17 | **0.60, open** | extracted | lo_drive | R17 |
+| Largest terminal voltage of a core device, 450 mV of LO, V (project row) | at most 1.95 | | | 1.107 | extracted | device_voltage | R17 |
+| Model 1 dB compression against the transistors', magnitude, dB (project row) | at most 1 | 0.516 | 0.393 | 0.426 | model and extracted | model_compression | W3a |
+| Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 10.75 | 10.02 | 10.30 | extracted core | conv | R17 |
+| Trim DAC alone, largest DNL, LSB (signoff/trim_dac.toml) | at most 0.5 | 0.0029 | 0.0088 | 0.0006 | block | dac_steps | R17 |
+| Trim DAC alone, steps the wrong way, every one of 30 samples | at most 0 | 0 | 0 | 0 | block | dac_steps | R17 |
+| Trim DAC alone, largest DNL over 30 samples, LSB | at most 0.5 at tt | 0.482 | **0.548, printed and listed** | 0.430 | block | dac_steps | R17 |
+| Comparator alone, offset sigma over 30 samples, mV (signoff/comparator.toml) | at most 2.5 | 1.54 | 1.44 | 1.72 | block | comparator | R17 |
+| Transistors' IIP3 at the pins, peak differential per tone, mV | printed | 434 | 427 | 517 | extracted | two_tone (make two-tone) | T3 |
 
 The bias benches run the bias block alone, which is schematic. The supply current at ss_cold and
 ff_hot is printed by the same runs, where no row applies. The noise figure is the three-part
@@ -98,10 +103,10 @@ logic_wrong_sense (logic), rf_coupling_on_lo_bias (model_gain_error) and cascode
 of the drawn core) were all caught in R17. The model's fault left the gain error at 0.79 to 1.53 dB
 over the three corners, and the logic fault failed all 792 cases.
 
-Outside CI, the transistors' two-tone run T2 (`make two-tone` at commit 1f5c426, recorded in
+Outside CI, the transistors' two-tone run T3 (`make two-tone` at commit f1e25d7, recorded in
 doc/data/two_tone.csv) gave an IIP3 of 434, 427 and 517 mV at tt, ss_cold and ff_hot on
-the extracted core and DAC, against the model's 399, 302 and 489 mV in R17. The model lies within
-1 dB at tt and ff_hot and 3.0 dB low at ss_cold, which is listed in signoff/pending. The
+the extracted core and DAC, against the model's 459, 375 and 522 mV in the same run. The model lies
+within 1 dB at tt and ff_hot and 1.13 dB low at ss_cold, which is listed in signoff/pending. The
 DAC's step at DC and with the LO running at every corner comes from run D1 (doc/datasheet.rst,
 "Offset trim"), and the comparator's offset with no mismatch from run K2 (`signoff sim
 signoff/comparator.toml comparator --corner C --samples 0` at commit 1f5c426, 0.4, 0.3 and 0.6 mV
@@ -120,7 +125,7 @@ Open, and listed in signoff/pending:
   attempts (doc/failures.rst, "Gain against LO drive at ff_hot") show that a wider quad does no
   better. The lever left is the quad's current density at ff_hot, held until the quadrature pair
   is built.
-- The model's IIP3 at ss_cold, 3.0 dB below the transistors'.
+- The model's IIP3 at ss_cold, 1.13 dB below the transistors' after two recorded attempts.
 - The trim DAC's DNL over 30 samples at ss_cold, 0.548 LSB in one sample against 0.5, a printed
   row (the gate is at tt).
 - CI's time, 59 minutes against the aim of 30 (see below).
