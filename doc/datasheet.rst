@@ -626,9 +626,8 @@ changes nothing else. It then runs:
        i_half
    * - load
      - fold nodes free, IFP swept from 600 mV below to 80 mV above its operating point
-     - beta, v_t and alpha (through the current, slope and curvature at the operating point),
-       i_branch and i_os
-       from the current balance at the operating point
+     - beta, v_t and alpha (through the current, slope and curvature at the operating point), and
+       i_branch and i_os from the current balance at the operating point
    * - quad
      - RF and LO running as in conv, IF nodes held with a 10 mV differential probe at 20 MHz, and
        a 40 uA differential probe at 30 MHz into the fold nodes
@@ -644,8 +643,8 @@ changes nothing else. It then runs:
 
 While the quad switches, its crossings conduct between the two fold nodes, so the split is lower
 than with the quad held: 0.896 against 0.955 at ss_cold, 0.862 against 0.950 at tt and 0.777
-against 0.937 at ff_hot in run W3a (below). The fold runs give the split's fall with the branch current,
-which the law follows within 0.0064:
+against 0.937 at ff_hot in run W3a (below). The fold runs give the split's fall with the branch
+current, which the law follows within 0.0064:
 
 .. list-table::
    :header-rows: 1
@@ -886,14 +885,15 @@ and 3.00. ``make two-tone`` runs the transistors' two-tone on the extracted core
      - +0.08
 
 The model is within 1 dB at tt and ff_hot and 1.13 dB low at ss_cold, where the gap stays open in
-signoff/pending. At ss_cold the transistors' products grow with a slope of 3.50 between 20 and
-40 mV per tone, so higher orders already add to them there. In run W3b, W3a's two-tone deck of the
-model at the transistors' own amplitudes, the model gives 366 mV there with a slope of 3.33, so
-the comparison does not hinge on the amplitude. The IIP3 is where the RF pair's compressive cubic and the diode loads' expansive one
-nearly cancel, and the loads' cubic scales as 1/i_branch^2, so a small error in either moves the
-intercept far. Two attempts are recorded in doc/failures.rst ("Model's IIP3 at ss_cold"). The
-second, the pair's small-signal cubic and the loads' alpha-power law, moved the model from 3.0 dB
-to 1.13 dB below the transistors at ss_cold and from 0.7 dB below to 0.5 dB above at tt.
+signoff/pending. At ss_cold the transistors' products grow with a slope of 3.50 between 20 and 40 mV
+per tone, so higher orders already add to them there. In run W3b, W3a's two-tone deck of the model
+at the transistors' own amplitudes, the model gives 366 mV there with a slope of 3.33, so the
+comparison does not hinge on the amplitude. The IIP3 is where the RF pair's compressive cubic and
+the diode loads' expansive one nearly cancel, and the loads' cubic scales as 1/i_branch^2, so a
+small error in either moves the intercept far. Two attempts are recorded in doc/failures.rst
+("Model's IIP3 at ss_cold"). The second, the pair's small-signal cubic and the loads' alpha-power
+law, moved the model from 3.0 dB to 1.13 dB below the transistors at ss_cold and from 0.7 dB below
+to 0.5 dB above at tt.
 
 The same cancellation explains why the model's IIP3 at ss_cold fell from 1104 mV in R7 to 421 mV
 in R12. In run Y4a, R12's model (commit b3319bb) with R12's parameters at ss_cold gave 421.0 mV,

@@ -343,9 +343,9 @@ another run.
        transient at code 0 against code 32.
      - trim_range, every corner
      - in R17 the step with the LO running is 2 % above the DC step at ss_cold (0.894 against
-       0.877 mV, means of 30 samples) and 8 % above it at ff_hot (1.927 against 1.779 mV), so the
-       reach, taken at DC, errs low. The headroom bench's readout at tt gives the figures that
-       the core's comments now quote
+       0.877 mV, means of 30 samples) and 8 % above it at ff_hot (1.927 against 1.779 mV), and
+       4 % at tt in run D1 (1.332 against 1.275 mV), so the reach, taken at DC, errs low. The
+       headroom bench's readout at tt gives the figures that the core's comments now quote
    * - Y1
      - lo_drive stays open at ff_hot after three attempts on the quad's width, and the LO can't
        reach the gates much better (at most 0.92 of the EMF through any coupling capacitor).
@@ -374,8 +374,9 @@ another run.
      - tests/test_model.py has known-answer cases for the operating point with op_pbias and for
        its missing line. The IIP3 is a near-cancellation of the RF pair's compressive cubic and
        the diode loads' expansive one, which scales as 1/i_branch^2. With the loop, i_branch at
-       ss_cold rose from 186.8 to 231.6 uA while the other parameters moved little, so the
-       loads' cubic fell to 0.65 of its R7 share and cancelled less of the pair's.
+       ss_cold rose from 186.8 to 231.6 uA, so the loads' cubic fell to 0.65 of its R7 share and
+       cancelled less of the pair's. The wider quad's LO coupling and switching width moved it
+       too.
      - pytest; run Y4a
      - the cases pass in R17. Run Y4a ran R12's model (commit b3319bb) with the parameter tables
        of R7 and R12 at ss_cold and gave 1103.9 and 421.0 mV, the two runs' own figures. R12's
