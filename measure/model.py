@@ -23,6 +23,9 @@ PROBE = 20e6
 FOLD_PROBE = 30e6
 # DC draws from each fold node for the fold law, as fractions of the branch current
 DRAWS = (0.5, 0.85)
+# the pair's two tones at RF, and its window after the couplings have settled
+PAIR_TONES = (1.8e9, 1.81e9)
+PAIR_WINDOW = (120e-9, 220e-9)
 OPERATING_POINT = ["op_ifp", "op_ifn", "op_fp", "op_fn", "op_vrf", "op_vlo", "op_pbias"]
 COUPLINGS = ["rf_gain", "rf_g", "rf_c", "lo_gain", "lo_g", "lo_c"]
 BENCH_LOAD_C = 0.5e-12
@@ -86,6 +89,32 @@ def pair_law(volts, pair_p, pair_n, span=0.06):
     if not cubic < 0:
         raise MeasureError(f"the pair's cubic term {cubic:.4g} A/V^3 does not compress, so no tanh fits it")
     return float(gm), float(gm / math.sqrt(-3 * cubic / gm))
+
+
+def pair_cubic(table, start, stop, tones=PAIR_TONES):
+    """|a3 / a1| in 1/V^2 of the pair's current against its gate voltage, from two tones at RF.
+
+    The third-order products are taken against the gate's fundamentals alone, so the gate's own
+    distortion, which the model's linear coupling leaves out, counts in the pair's cubic. The cubic
+    also compresses each fundamental by a3 (3/4 |v_f|^2 + 3/2 |v_other|^2), which comes off the
+    measured transfer before it is used as a1.
+    """
+    low, high = tones
+    gate = window(table, table.column("gate"), start, stop)
+    pair = window(table, table.column("pair"), start, stop)
+    volts = {f: tone(*gate, f) for f in tones}
+    if not min(abs(v) for v in volts.values()) > 0.5 * max(abs(v) for v in volts.values()):
+        raise MeasureError(f"{table.path}: a gate tone is missing, {abs(volts[low]):.3g} and {abs(volts[high]):.3g} V")
+    cubics = []
+    for first, second in ((low, high), (high, low)):
+        product = tone(*pair, 2 * first - second)
+        a3 = product / (0.75 * volts[first] ** 2 * np.conj(volts[second]))
+        a1 = np.mean([tone(*pair, f) / volts[f] - a3 * (0.75 * abs(volts[f]) ** 2 + 1.5 * abs(volts[g]) ** 2)
+                      for f, g in ((first, second), (second, first))])
+        if not (abs(product) > 0 and abs(a1) > 0):
+            raise MeasureError(f"{table.path}: the pair's product at {2 * first - second:.6g} Hz or its fundamental is missing")
+        cubics.append(abs(a3 / a1))
+    return float(np.mean(cubics))
 
 
 def load_law(volts, current, cascode, v_op, span=0.01, curve_span=0.03):
@@ -303,6 +332,14 @@ class Bench:
         self.parameters["i_os"] = feed - branch_n
         self.parameters["i_branch"] = 0.5 * (feed + branch_n)
 
+    def pair_rf(self, deck, amp):
+        """i_sat from the pair's cubic at RF, in place of the DC sweep's, with gm kept from DC."""
+        folder, _ = self.run("pair_rf", deck, {**self.op, "amp": amp}, "model blocks, RF pair at 1.8 GHz")
+        gm = self.parameters["gm"]
+        self.cubic_dc = gm**2 / (3 * self.parameters["i_sat"] ** 2)
+        self.cubic_rf = pair_cubic(read_table(folder / "pair_rf.dat"), *PAIR_WINDOW)
+        self.parameters["i_sat"] = gm / math.sqrt(3 * self.cubic_rf)
+
     def cascode_probe(self, deck):
         """A deck's body with CASCODE_P as the IFP side's cascode current and CASCODE_SAVES as its
         fingers' saves, found by their nets."""
@@ -422,6 +459,8 @@ def characterisation_arguments(parser):
     parser.add_argument("--probe", type=float, default=10e-3, help="differential IF probe of the quad run, V")
     parser.add_argument("--fold-probe", type=float, default=40e-6,
                         help="differential fold-node probe of the quad run, A")
+    parser.add_argument("--pair-amp", type=float, default=40e-3,
+                        help="RF EMF of each of the pair run's two tones, V")
 
 
 def characterised(arguments):
@@ -429,11 +468,14 @@ def characterised(arguments):
     decks = Path(arguments.decks)
     bench = Bench()
     bench.blocks(decks / "blocks_ac.sp", decks / "fold.sp", decks / "blocks_dc.sp", decks / "load.sp")
+    bench.pair_rf(decks / "pair_rf.sp", arguments.pair_amp)
     bench.quad(decks / "quad.sp", arguments.amp, arguments.alo, arguments.probe, arguments.fold_probe)
     written = bench.write()
     for name, value in sorted(bench.parameters.items()):
         print(f"# {name} = {value:.6g}")
     print_fold_points(bench)
+    print(f"# pair's |a3/a1| {bench.cubic_dc:.4g} /V^2 from the DC sweep, {bench.cubic_rf:.4g} /V^2 at 1.8 GHz",
+          flush=True)
     print(f"# quad fundamental {bench.a1:.4f}; IF admittance of one side at {PROBE / 1e6:g} MHz "
           f"{bench.held_admittance * 1e3:.4g} mS with the quad held, {bench.switching_admittance * 1e3:.4g} mS "
           f"switching; parameters in {written}", flush=True)

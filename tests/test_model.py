@@ -5,9 +5,10 @@ import pytest
 
 from conftest import ROOT, write_table
 from measure.model import (Bench, cascode_gm, cascode_law, fold_law, fold_split, fundamental, load_law,
-                           operating_point, pair_law, probe_core, split_at, switching_split, switching_width)
+                           operating_point, pair_cubic, pair_law, probe_core, split_at, switching_split,
+                           switching_width)
 from measure.model_compression import error_db
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read_table
 
 CORE = """* extracted
 .subckt mixer_core VDD VSS GP GN LP LN IFP IFN NBIAS NCAS PBIAS PCAS
@@ -75,6 +76,40 @@ def test_pair_law_refuses_an_expanding_pair():
     current = 18e-3 * volts + 0.5 * volts**3
     with pytest.raises(MeasureError, match="does not compress"):
         pair_law(volts, -current / 2, current / 2)
+
+
+def pair_rf_table(tmp_path, cubic, gate_distortion=0.0, tones=(1.8e9, 1.81e9)):
+    """A pair run of 220 ns: gate tones of 30 mV, the pair's current 15 mS times v + cubic v^3."""
+    time = np.arange(0, 220e-9 + 1e-15, 2e-12)
+    gate = sum(30e-3 * np.cos(2 * math.pi * f * time + phase) for f, phase in zip(tones, (0.3, 1.1)))
+    gate = gate + gate_distortion * gate**3
+    pair = 15e-3 * (gate + cubic * gate**3)
+    return read_table(write_table(tmp_path / "pair_rf.dat", {"time": time, "pair": pair, "gate": gate}))
+
+
+@pytest.mark.parametrize("cubic", [-20.0, -10.0, -5.0])
+def test_pair_cubic_recovers_the_cubic(tmp_path, cubic):
+    table = pair_rf_table(tmp_path, cubic)
+    assert pair_cubic(table, 120e-9, 220e-9) == pytest.approx(-cubic, rel=0.02)
+
+
+def test_pair_cubic_tells_a_factor_of_two_apart(tmp_path):
+    low = pair_cubic(pair_rf_table(tmp_path, -10.0), 120e-9, 220e-9)
+    high = pair_cubic(pair_rf_table(tmp_path, -20.0), 120e-9, 220e-9)
+    assert high / low == pytest.approx(2, rel=0.03)
+
+
+def test_pair_cubic_counts_the_gates_own_distortion(tmp_path):
+    # the gate's products pass through the pair's slope and add to its own cubic
+    alone = pair_cubic(pair_rf_table(tmp_path, -10.0), 120e-9, 220e-9)
+    with_gate = pair_cubic(pair_rf_table(tmp_path, -10.0, gate_distortion=2.0), 120e-9, 220e-9)
+    assert with_gate == pytest.approx(alone - 2.0, rel=0.05)
+
+
+def test_pair_cubic_needs_both_tones(tmp_path):
+    table = pair_rf_table(tmp_path, -10.0, tones=(1.8e9, 1.83e9))
+    with pytest.raises(MeasureError, match="missing"):
+        pair_cubic(table, 120e-9, 220e-9)
 
 
 def test_load_law_recovers_a_square_law_load_and_its_branch_current():
