@@ -218,22 +218,22 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
      - 0.21
      - 0.15
      - 0.11
-   * - Model gain against the transistors, magnitude, dB (run W3a)
+   * - Model gain against the transistors, magnitude, dB (run T4)
      - at most 0.5
      - 0.042
      - 0.028
      - 0.012
-   * - Model 1 dB compression against the transistors', magnitude, dB (W3a)
+   * - Model 1 dB compression against the transistors', magnitude, dB (run W3c)
      - at most 1
-     - 0.393
-     - 0.516
-     - 0.426
-   * - IIP3 of the model at the pins, peak differential per tone, mV (W3a)
+     - 0.498
+     - 0.574
+     - 0.515
+   * - IIP3 of the model at the pins, peak differential per tone, mV (T4)
      - at least 250 (stretch)
-     - 375
-     - 459
-     - 522
-   * - IIP3 of the transistors at the pins, two-tone run T3, mV
+     - 400
+     - 471
+     - 530
+   * - IIP3 of the transistors at the pins, two-tone run T4, mV
      - printed
      - 427
      - 434
@@ -243,9 +243,9 @@ The supply current at ff_hot is above 7 mA, where the specification sets no limi
 1.65 V the gain is 10.51 dB at tt and 9.76 dB at ff, with least margins of 72.5 and 66.2 mV. The
 gain's change with LO drive at ff_hot is open (see "Gain against LO drive" below). The DAC's DNL
 over 30 samples at ss_cold is printed and listed in signoff/pending. The model's rows come from
-run W3a, with the model of the last commit, and the rest from R17, whose model was the one before
-(see "Behaviour model" below). The model's IIP3 lies 1.13 dB below the transistors' at ss_cold,
-more than 1 dB, and within 1 dB at tt and ff_hot.
+runs T4 and W3c, with the model of the last commit, and the rest from R17, whose model was the one
+before (see "Behaviour model" below). The model's IIP3 lies within 1 dB of the transistors' at
+every corner.
 
 .. image:: img/gain_corners.png
 
@@ -573,8 +573,8 @@ equations, in order from the pins:
   input admittance at 1.8 and 1.79 GHz, so the 50 ohm sources load the model as they load the
   chip.
 - The gates see v_g = a_rf V(RFP, RFN) and v_lo = a_lo V(LOP, LON), the couplings' transfers.
-- The RF pair gives i_pair = i_sat tanh(gm v_g / i_sat). gm and i_sat come from the pair's
-  small-signal slope and cubic, so the tanh's cubic, -gm^3 / (3 i_sat^2), is the pair's own.
+- The RF pair gives i_pair = i_sat tanh(gm v_g / i_sat). gm is the pair's small-signal slope, and
+  i_sat is set so that the tanh's cubic, -gm^3 / (3 i_sat^2), is the pair's own at 1.8 GHz.
 - The quad multiplies it by s = tanh(v_lo / v_sw), so the fold nodes take +-i_pair s / 2.
 - Each fold node is a node of the model. Its voltage y is the PMOS cascode's source voltage
   expressed in amperes of the cascode's g_m at rest. The quad's current there meets three others:
@@ -622,8 +622,12 @@ changes nothing else. It then runs:
        currents. The fit must meet each split within 0.01
    * - blocks_dc
      - fold and IF nodes held, gates swept +-300 mV
-     - gm and i_sat (slope and cubic of an odd fit to the fifth power within +-60 mV), i_lsb,
-       i_half
+     - gm (slope of an odd fit to the fifth power within +-60 mV), i_lsb, i_half
+   * - pair_rf
+     - quad held in one state, fold and IF nodes held, two tones at 1.800 and 1.810 GHz of 40 mV
+       EMF each through the RF coupling, read over 120 to 220 ns
+     - i_sat, from the pair's third-order products against the gate's fundamentals (the
+       fundamentals' own compression taken off)
    * - load
      - fold nodes free, IFP swept from 600 mV below to 80 mV above its operating point
      - beta, v_t and alpha (through the current, slope and curvature at the operating point), and
@@ -643,7 +647,7 @@ changes nothing else. It then runs:
 
 While the quad switches, its crossings conduct between the two fold nodes, so the split is lower
 than with the quad held: 0.896 against 0.955 at ss_cold, 0.862 against 0.950 at tt and 0.777
-against 0.937 at ff_hot in run W3a (below). The fold runs give the split's fall with the branch
+against 0.937 at ff_hot in run T4 (below). The fold runs give the split's fall with the branch
 current, which the law follows within 0.0064:
 
 .. list-table::
@@ -676,8 +680,8 @@ current, which the law follows within 0.0064:
 
 The law holds the fold capacitance fixed, and its pole lies 3 to 22 % above the measured one at
 the lower currents. At 10 MHz that moves the split by under 0.3 %. The parameters at each corner
-come from run W3a (``signoff sim signoff/schimix.toml model --corner C --samples 0`` and the same
-for model_compression, at commit f1e25d7), and each run folder keeps them in
+come from the model bench's runs in T4 (``make two-tone`` at commit 8e7b320, which runs the model
+bench at each corner beside the transistors' two-tone), and each run folder keeps them in
 model_parameters.txt:
 
 .. list-table::
@@ -732,11 +736,11 @@ model_parameters.txt:
      - 17.72
      - 20.9
    * - i_sat
-     - RF pair, tanh limit from its small-signal cubic
+     - RF pair, tanh limit from its cubic at 1.8 GHz
      - mA
-     - 1.918
-     - 3.206
-     - 5.507
+     - 1.993
+     - 3.271
+     - 5.632
    * - v_sw
      - quad, switching width
      - mV
@@ -759,8 +763,8 @@ model_parameters.txt:
      - PMOS cascode, inversion coefficient at i_branch
      -
      - 2.129
+     - 2.129
      - 2.771
-     - 0.7766
    * - i_branch
      - branch current into each load
      - uA
@@ -783,8 +787,8 @@ model_parameters.txt:
      - load, alpha-power law exponent
      -
      - 1.91
+     - 1.91
      - 1.767
-     - 1.656
    * - v_t
      - load, threshold
      - mV
@@ -819,13 +823,14 @@ model_parameters.txt:
 The runs are without mismatch, so i_os is only the residual of the load law fitted on IFP and used
 on IFN, about 0.1 mV at the IF. With mismatch the same readout gives the sample's offset.
 
-The gain error is 0.042, 0.028 and 0.012 dB at ss_cold, tt and ff_hot (W3a, model against the
+The gain error is 0.042, 0.028 and 0.012 dB at ss_cold, tt and ff_hot (T4, model against the
 extracted core), against 0.5.
 
 The model_compression bench characterises the model as the model bench does, then searches the
 1 dB point of the model and of the transistors at the run's corner, each in its own runs. The
 transistors' search starts just below the model's answer to save runs, and still brackets and
-refines its own answer. In W3a:
+refines its own answer. In run W3c (``signoff sim signoff/schimix.toml model_compression --corner C
+--samples 0`` at commit 8e7b320):
 
 .. list-table::
    :header-rows: 1
@@ -835,30 +840,30 @@ refines its own answer. In W3a:
      - tt
      - ff_hot
    * - Model
-     - 93.3
-     - 123.7
-     - 167.3
+     - 94.5
+     - 124.5
+     - 169.1
    * - Transistors
      - 89.2
      - 116.5
      - 159.3
    * - Difference, dB (project row, at most 1)
-     - 0.393
-     - 0.516
-     - 0.426
+     - 0.498
+     - 0.574
+     - 0.515
 
-In R17, before the pair's tanh took its small-signal cubic and the loads the alpha-power law, the
-differences were 0.097, 0.105 and 0.003 dB. The pair's tanh now saturates at a higher current
-(i_sat 1.92 mA against 1.68 at ss_cold), since a tanh fitted over +-200 mV had the right limit
-but 1.37 times the pair's small-signal cubic. The model's compression therefore lies 0.4 to
-0.5 dB high, well within the row, and its IIP3 much nearer the transistors'.
+In R17, before the pair's tanh took its cubic at 1.8 GHz and the loads the alpha-power law, the
+differences were 0.097, 0.105 and 0.003 dB. The tanh fitted over +-200 mV then had the right limit
+but 1.37 times the pair's small-signal cubic. Now the tanh saturates at a higher current (i_sat
+1.99 mA against 1.68 at ss_cold), so the model's compression lies 0.5 to 0.6 dB high, within
+the row, and its IIP3 is near the transistors'.
 
-The model's IIP3 from the two-tone run is 375, 459 and 522 mV at the pins, peak differential per
-tone, at ss_cold, tt and ff_hot in W3a (stretch limit 250), with third-order slopes of 3.01, 3.01
-and 3.00. ``make two-tone`` runs the transistors' two-tone on the extracted core outside CI
+The model's IIP3 from the two-tone run is 400, 471 and 530 mV at the pins, peak differential per
+tone, at ss_cold, tt and ff_hot (stretch limit 250), with third-order slopes of 3.01, 3.01 and
+3.00. ``make two-tone`` runs the transistors' two-tone on the extracted core outside CI
 (doc/two_tone.py, tones at 1.800 and 1.801 GHz of 20 and 40 mV EMF each, a 1 us window after
-20 ns) beside the model bench at each corner, and records both in doc/data/two_tone.csv. In run T3
-(``make two-tone`` at commit f1e25d7):
+20 ns) beside the model bench at each corner, and records both in doc/data/two_tone.csv. In run T4
+(``make two-tone`` at commit 8e7b320):
 
 .. list-table::
    :header-rows: 1
@@ -876,24 +881,23 @@ and 3.00. ``make two-tone`` runs the transistors' two-tone on the extracted core
      - 3.10
      - 3.03
    * - Model
-     - 375
-     - 459
-     - 522
+     - 400
+     - 471
+     - 530
    * - Model less transistors, dB
-     - -1.13
-     - +0.49
-     - +0.08
+     - -0.57
+     - +0.71
+     - +0.22
 
-The model is within 1 dB at tt and ff_hot and 1.13 dB low at ss_cold, where the gap stays open in
-signoff/pending. At ss_cold the transistors' products grow with a slope of 3.50 between 20 and 40 mV
-per tone, so higher orders already add to them there. In run W3b, W3a's two-tone deck of the model
-at the transistors' own amplitudes, the model gives 366 mV there with a slope of 3.33, so the
-comparison does not hinge on the amplitude. The IIP3 is where the RF pair's compressive cubic and
-the diode loads' expansive one nearly cancel, and the loads' cubic scales as 1/i_branch^2, so a
-small error in either moves the intercept far. Two attempts are recorded in doc/failures.rst
-("Model's IIP3 at ss_cold"). The second, the pair's small-signal cubic and the loads' alpha-power
-law, moved the model from 3.0 dB to 1.13 dB below the transistors at ss_cold and from 0.7 dB below
-to 0.5 dB above at tt.
+The model is within 1 dB of the transistors at every corner. At ss_cold the transistors' products
+grow with a slope of 3.50 between 20 and 40 mV per tone, so higher orders already add to them
+there. The IIP3 is where the RF pair's compressive cubic and the diode loads' expansive one nearly
+cancel, and the loads' cubic scales as 1/i_branch^2, so a small error in either moves the
+intercept far. Three attempts are recorded in doc/failures.rst ("Model's IIP3 at ss_cold"). The
+model had been 3.0 dB below the transistors at ss_cold with a tanh fitted over +-200 mV and
+square-law loads. The loads' alpha-power law and the pair's small-signal cubic brought that to
+1.13 dB (run W3a, at commit f1e25d7), and the pair's cubic at 1.8 GHz, 7.4 % below the DC sweep's
+there, to 0.57 dB.
 
 The same cancellation explains why the model's IIP3 at ss_cold fell from 1104 mV in R7 to 421 mV
 in R12. In run Y4a, R12's model (commit b3319bb) with R12's parameters at ss_cold gave 421.0 mV,
@@ -903,7 +907,8 @@ wider quad's LO drive most of the rest. The cascode cut-off is a hard limit that
 quad's current into one fold node nears the branch current, well below any IIP3 figure, so two
 tones whose summed peak nears the single-tone 1 dB point are clipped there.
 
-The plot below is R17's model run at tt, with the model as it was before the second attempt.
+The plot below is R17's model run at tt, with the model as it was before the second and third
+attempts.
 
 .. image:: img/model_two_tone.png
 

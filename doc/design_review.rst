@@ -68,7 +68,7 @@ another run.
      - The model's output is a current into the diode loads' own law beside c_out (V9), and its
        switching width comes from a transient of the quad at each corner.
      - model_gain_error row
-     - 0.042, 0.028 and 0.012 dB at ss_cold, tt and ff_hot in run W3a (the model of W3), against
+     - 0.042, 0.028 and 0.012 dB at ss_cold, tt and ff_hot in run T4 (the model of W3), against
        0.5
    * - R6
      - The whole-circuit run was under-budgeted at 12 to 19 minutes.
@@ -280,14 +280,13 @@ another run.
        model_compression bench searches the model's and the transistors' 1 dB points at each
        corner, and ``make two-tone`` records the transistors' IIP3 at two amplitudes at the three
        corners beside the model's (doc/data/two_tone.csv). The IIP3 first came out 3.0 dB low at
-       ss_cold. The RF pair's tanh now takes the pair's small-signal slope and cubic, and the loads
-       the alpha-power law with alpha from their curvature (doc/failures.rst, "Model's IIP3 at
-       ss_cold", two attempts).
-     - project row model_compression, every corner (runs W3a and R17); make two-tone (run T3)
-     - compression error 0.393, 0.516 and 0.426 dB at ss_cold, tt and ff_hot in W3a, against 1
-       (0.097, 0.105 and 0.003 in R17 with the model before). The model's IIP3 is +0.49 and
-       +0.08 dB from the transistors' at tt and ff_hot, and -1.13 dB at ss_cold, which stays
-       open and listed in signoff/pending
+       ss_cold. The loads now follow the alpha-power law with alpha from their curvature, and the
+       RF pair's tanh takes the pair's slope and its cubic at 1.8 GHz from a two-tone run of the
+       pair (doc/failures.rst, "Model's IIP3 at ss_cold", three attempts).
+     - project row model_compression, every corner (runs W3c and R17); make two-tone (run T4)
+     - compression error 0.498, 0.574 and 0.515 dB at ss_cold, tt and ff_hot in W3c, against 1
+       (0.097, 0.105 and 0.003 in R17 with the model before). The model's IIP3 is -0.57, +0.71
+       and +0.22 dB from the transistors' at ss_cold, tt and ff_hot in T4, within 1 dB
    * - W4
      - CI took 52 minutes against its 30-minute aim, and about 400 CPU minutes, 225 to 250 of them
        in the 15 whole-circuit runs at a 5 ps step over 1.55 us.

@@ -419,7 +419,7 @@ transistors' two-tone at tt and ff_hot but 3.0 dB low at ss_cold (302 against 42
 ``make two-tone`` at commit 1f5c426; the first record, at commit def5bc8 with the DAC as
 schematic, gave 428 mV). The IIP3 is a near-cancellation of the RF pair's compressive cubic and the
 diode loads' expansive one, so a small error in either moves it far. The pair's tanh, fitted over
-+-200 mV, had a small-signal cubic 1.37 times that of the pair's own DC sweep at every corner. Two
++-200 mV, had a small-signal cubic 1.37 times that of the pair's own DC sweep at every corner. Three
 attempts:
 
 1. A cubic term in the tanh's argument, tried in the model alone, brought ss_cold to -1.05 dB but
@@ -429,12 +429,14 @@ attempts:
    (1.91, 1.77 and 1.66 at ss_cold, tt and ff_hot, where the square law has 2). The model's IIP3
    came to 375, 459 and 522 mV (run W3a, ``signoff sim`` of the model bench at commit f1e25d7),
    -1.13, +0.49 and +0.08 dB from the transistors'. The compression error rose to 0.39, 0.52 and
-   0.43 dB (from 0.10, 0.10 and 0.003), within its 1 dB row. It is kept.
-
-ss_cold stays 0.13 dB past the 1 dB and is listed in signoff/pending. The transistors' products
-there grow with a slope of 3.50, so higher orders already take part at 20 mV per tone. The
-pair's law is taken from a DC sweep, while at 1.8 GHz the tail node's capacitance carries part of
-the pair's second-harmonic current, which changes its cubic. That has not been tried.
+   0.43 dB (from 0.10, 0.10 and 0.003), within its 1 dB row. It is kept, and ss_cold stayed
+   0.13 dB past the 1 dB.
+3. The pair's cubic from a two-tone run of the pair at 1.8 GHz, through the RF coupling with the
+   quad and fold nodes held (benches/model/pair_rf.sp), in place of the DC sweep's, with gm kept
+   from DC. The products are taken against the gate's fundamentals, so the gate's own distortion
+   counts. The cubic came out 7.4, 3.9 and 4.4 % (ss_cold, tt, ff_hot) below the DC sweep's, and the model's IIP3 came to
+   400, 471 and 530 mV, -0.57, +0.71 and +0.22 dB from the transistors' (run T4), with
+   compression errors of 0.50, 0.57 and 0.51 dB (run W3c). It is kept.
 
 Whole-circuit run with the DAC and comparator extracted
 -------------------------------------------------------

@@ -37,12 +37,13 @@ caught), its one open row being listed in signoff/pending, and `signoff/mixer_co
 `signoff/trim_dac.toml` and `signoff/comparator.toml` ended SIGNOFF PASS. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
 105 C, low). The lock was not compared there, since a clean clone has no lock beside it.
-`signoff lock` in the working checkout reports LOCK PASS. After 9840c97 the model's RF pair took its
-small-signal cubic and its loads the alpha-power law (doc/failures.rst, "Model's IIP3 at ss_cold").
-Run W3a is the model and model_compression benches of the model at commit f1e25d7 at the three
-corners (`signoff sim signoff/schimix.toml BENCH --corner C --samples 0`), whose circuits are
-those of R17. The other commits after 9840c97 change documents, comments, and the DNL row of the
-trim DAC over samples, which R17's own figures meet at tt.
+`signoff lock` in the working checkout reports LOCK PASS. After 9840c97 the model's loads took the
+alpha-power law and its RF pair its cubic at 1.8 GHz (doc/failures.rst, "Model's IIP3 at
+ss_cold"). Run W3c is the model_compression bench at commit 8e7b320 at the three corners (`signoff
+sim signoff/schimix.toml model_compression --corner C --samples 0`), and run T4 is `make
+two-tone` at the same commit, which runs the model bench at each corner beside the transistors'
+two-tone. Their circuits are those of R17. The other commits after 9840c97 change documents,
+comments, and the DNL row of the trim DAC over samples, which R17's own figures meet at tt.
 
 The mixer core, trim DAC and comparator are simulated from their extracted layouts in every bench
 of the main configuration. The bias, common-mode loop, couplings and the kit's standard cells of
@@ -64,8 +65,8 @@ layout.
 | Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.54 | | | extracted | comparator | R17 |
 | Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.57 | 0.63 | schematic | bias_loop | R17 |
 | Bias start-up, us | at most 0.4 | 0.13 | 0.16 | 0.10 | schematic | bias_start | R17 |
-| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.028 | 0.042 | 0.012 | model and extracted | model | W3a |
-| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 459 | 375 | 522 | model | model | W3a |
+| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.028 | 0.042 | 0.012 | model and extracted | model | T4 |
+| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 471 | 400 | 530 | model | model | T4 |
 | Controller testbench failures, of 792 cases | at most 0 | 0 | | | RTL | logic | R17 |
 | Controller outputs unknown after reset | at most 0 | 0 | | | RTL | logic | R17 |
 | Worst setup slack, slow and fast corners, 5 % derate, ns | at least 0 | 28.45 | | | routed | flow | R17 |
@@ -88,13 +89,13 @@ layout.
 | Common-mode loop start-up, us (project row) | at most 0.4 | 0.15 | 0.21 | 0.11 | extracted | cm_loop | R17 |
 | Gain change at 350 and 450 mV of LO from 400 mV, dB (project row) | at most 0.5 | 0.25 | 0.17 | **0.60, open** | extracted | lo_drive | R17 |
 | Largest terminal voltage of a core device, 450 mV of LO, V (project row) | at most 1.95 | | | 1.107 | extracted | device_voltage | R17 |
-| Model 1 dB compression against the transistors', magnitude, dB (project row) | at most 1 | 0.516 | 0.393 | 0.426 | model and extracted | model_compression | W3a |
+| Model 1 dB compression against the transistors', magnitude, dB (project row) | at most 1 | 0.574 | 0.498 | 0.515 | model and extracted | model_compression | W3c |
 | Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 10.75 | 10.02 | 10.30 | extracted core | conv | R17 |
 | Trim DAC alone, largest DNL, LSB (signoff/trim_dac.toml) | at most 0.5 | 0.0029 | 0.0088 | 0.0006 | block | dac_steps | R17 |
 | Trim DAC alone, steps the wrong way, every one of 30 samples | at most 0 | 0 | 0 | 0 | block | dac_steps | R17 |
 | Trim DAC alone, largest DNL over 30 samples, LSB | at most 0.5 at tt | 0.482 | **0.548, printed and listed** | 0.430 | block | dac_steps | R17 |
 | Comparator alone, offset sigma over 30 samples, mV (signoff/comparator.toml) | at most 2.5 | 1.54 | 1.44 | 1.72 | block | comparator | R17 |
-| Transistors' IIP3 at the pins, peak differential per tone, mV | printed | 434 | 427 | 517 | extracted | two_tone (make two-tone) | T3 |
+| Transistors' IIP3 at the pins, peak differential per tone, mV | printed | 434 | 427 | 517 | extracted | two_tone (make two-tone) | T4 |
 
 The bias benches run the bias block alone, which is schematic. The supply current at ss_cold and
 ff_hot is printed by the same runs, where no row applies. The noise figure is the three-part
@@ -103,20 +104,19 @@ logic_wrong_sense (logic), rf_coupling_on_lo_bias (model_gain_error) and cascode
 of the drawn core) were all caught in R17. The model's fault left the gain error at 0.79 to 1.53 dB
 over the three corners, and the logic fault failed all 792 cases.
 
-Outside CI, the transistors' two-tone run T3 (`make two-tone` at commit f1e25d7, recorded in
-doc/data/two_tone.csv) gave an IIP3 of 434, 427 and 517 mV at tt, ss_cold and ff_hot on
-the extracted core and DAC, against the model's 459, 375 and 522 mV in the same run. The model lies
-within 1 dB at tt and ff_hot and 1.13 dB low at ss_cold, which is listed in signoff/pending. The
-DAC's step at DC and with the LO running at every corner comes from run D1 (doc/datasheet.rst,
-"Offset trim"), and the comparator's offset with no mismatch from run K2 (`signoff sim
-signoff/comparator.toml comparator --corner C --samples 0` at commit 1f5c426, 0.4, 0.3 and 0.6 mV
-at tt, ss_cold and ff_hot). The crossings of doc/crossings.rst come from run X2 (`make crossings`
-at commit 56dd186, with the common-mode loop and the wider quad, the DAC and comparator as
-schematic), where the one crossing that had been open, slow silicon with low resistors at 105 C and
-1.65 V, meets its project row sat_least_ss_hot_low_rc_low at 58.9 mV (at least 50). The gain from
--40 to 105 C at 1.65 and 1.95 V is in doc/data/gain_temperature.csv, from run S2 (`make
-gain-temperature`, 30 runs, none failed, 9.76 to 11.29 dB). The step of conv and system comes from
-the convergence run C1 (`make convergence` at commit 56dd186, doc/data/convergence.csv).
+Outside CI, the transistors' two-tone run T4 (`make two-tone` at commit 8e7b320, recorded in
+doc/data/two_tone.csv) gave an IIP3 of 434, 427 and 517 mV at tt, ss_cold and ff_hot on the
+extracted core and DAC, against the model's 471, 400 and 530 mV in the same run, so the model lies
+within 1 dB at every corner. The DAC's step at DC and with the LO running at every corner comes from
+run D1 (doc/datasheet.rst, "Offset trim"), and the comparator's offset with no mismatch from run K2
+(`signoff sim signoff/comparator.toml comparator --corner C --samples 0` at commit 1f5c426, 0.4, 0.3
+and 0.6 mV at tt, ss_cold and ff_hot). The crossings of doc/crossings.rst come from run X2 (`make
+crossings` at commit 56dd186, with the common-mode loop and the wider quad, the DAC and comparator
+as schematic), where the one crossing that had been open, slow silicon with low resistors at 105 C
+and 1.65 V, meets its project row sat_least_ss_hot_low_rc_low at 58.9 mV (at least 50). The gain
+from -40 to 105 C at 1.65 and 1.95 V is in doc/data/gain_temperature.csv, from run S2 (`make gain-
+temperature`, 30 runs, none failed, 9.76 to 11.29 dB). The step of conv and system comes from the
+convergence run C1 (`make convergence` at commit 56dd186, doc/data/convergence.csv).
 
 Open, and listed in signoff/pending:
 
@@ -125,7 +125,6 @@ Open, and listed in signoff/pending:
   attempts (doc/failures.rst, "Gain against LO drive at ff_hot") show that a wider quad does no
   better. The lever left is the quad's current density at ff_hot, held until the quadrature pair
   is built.
-- The model's IIP3 at ss_cold, 1.13 dB below the transistors' after two recorded attempts.
 - The trim DAC's DNL over 30 samples at ss_cold, 0.548 LSB in one sample against 0.5, a printed
   row (the gate is at tt).
 - CI's time, 59 minutes against the aim of 30 (see below).
