@@ -381,7 +381,8 @@ the untrimmed offset at code 32 with the half-LSB cell on from a short transient
 running and the RF quiet, averaged over ten LO periods. A second transient at code 0 gives the
 step with the LO running, which the table sets beside the DC step. The first five rows are single
 runs without mismatch (run D1, ``signoff sim signoff/schimix.toml trim_range --corner C --samples
-0`` at commit 1f5c426, whose circuits are those of R17), and the last two are from the 30 samples
+0`` on the tree of commit 1f5c426 with two circuit comments since corrected, whose devices are
+those of R17), and the last two are from the 30 samples
 of R17. All are on the extracted core and DAC.
 
 .. list-table::
@@ -853,8 +854,8 @@ refines its own answer. In run W3c (``signoff sim signoff/schimix.toml model_com
      - 0.515
 
 In R17, before the pair's tanh took its cubic at 1.8 GHz and the loads the alpha-power law, the
-differences were 0.097, 0.105 and 0.003 dB. The tanh fitted over +-200 mV then had the right limit
-but 1.37 times the pair's small-signal cubic. Now the tanh saturates at a higher current (i_sat
+differences were 0.097, 0.105 and 0.003 dB. The tanh fitted over +-200 mV then had 1.37 times the
+pair's small-signal cubic. Now the tanh saturates at a higher current (i_sat
 1.99 mA against 1.68 at ss_cold), so the model's compression lies 0.5 to 0.6 dB high, within
 the row, and its IIP3 is near the transistors'.
 
