@@ -8,6 +8,11 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(abspath $(config_dir)/../rtl/sar_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
+
+# one channel, or the pair when run.sh passes SAR_CHANNELS=2
+SAR_CHANNELS ?= 1
+export VERILOG_TOP_PARAMS = CHANNELS $(SAR_CHANNELS)
+
 export SDC_FILE = $(config_dir)/constraint.sdc
 
 # synthesis reads the period in picoseconds

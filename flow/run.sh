@@ -1,9 +1,14 @@
 #!/usr/bin/env bash
-# SAR controller through the stock ORFS flow, judged at the slow and fast corners
+# SAR controller through the stock ORFS flow, judged at the slow and fast corners (argument 2 for the pair)
 set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-run=${SIGNOFF_DIR:-$here/../build/flow}
+channels=${1:-1}
+case $channels in
+  1) run=${SIGNOFF_DIR:-$here/../build/flow} ;;
+  2) run=${SIGNOFF_DIR:-$here/../build/flow_iq} ;;
+  *) echo "channels must be 1 or 2, not '$channels'" >&2; exit 1 ;;
+esac
 cores=${FLOW_CORES:-2}
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -21,7 +26,7 @@ rm -rf logs objects reports results
 # The flow's own make must not inherit flags from a make that started this script.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run" \
-     NUM_CORES="$cores" finish >flow.log 2>&1; then
+     NUM_CORES="$cores" SAR_CHANNELS="$channels" finish >flow.log 2>&1; then
   tail -n 20 flow.log >&2
   echo "flow failed, see $run/flow.log" >&2
   exit 1

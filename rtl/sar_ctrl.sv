@@ -1,20 +1,21 @@
 `timescale 1ns/1ps
 
-// Binary search of the 6-bit offset trim, run once after reset.
-// The code holds at mid-scale for WAIT_CLOCKS falling edges, then each bit from the MSB down is tried
-// and kept while the comparator reports V(IFP) > V(IFN), since a larger code lowers that difference.
-// Every register moves on the falling clock edge, so the DAC settles for half a period before the
-// comparator fires on the rising edge. Once bit 0 is decided, done rises, cmp_en falls and the code
-// stays frozen until the next reset.
+// Binary search of the 6-bit offset trim of CHANNELS mixer channels, run once after reset.
+// The codes hold at mid-scale for WAIT_CLOCKS falling edges, then each bit from the MSB down is tried in every
+// channel at once and kept while that channel's comparator reports V(IFP) > V(IFN), since a larger code lowers
+// that difference. Every register moves on the falling clock edge, so the DACs settle for half a period before
+// the comparators fire on the rising edge. Once bit 0 is decided, done rises, cmp_en falls and the codes stay
+// frozen until the next reset.
 module sar_ctrl #(
+    parameter int CHANNELS    = 1,
     parameter int WAIT_CLOCKS = 4
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cmp,
-    output logic       cmp_en,
-    output logic [5:0] trim,
-    output logic       done
+    input  logic                     clk,
+    input  logic                     rst_n,
+    input  logic [CHANNELS-1:0]      cmp,
+    output logic                     cmp_en,
+    output logic [CHANNELS-1:0][5:0] trim,
+    output logic                     done
 );
 
     localparam int COUNT_BITS = $clog2(WAIT_CLOCKS + 1);
@@ -26,7 +27,7 @@ module sar_ctrl #(
         if (!rst_n) begin
             wait_count <= '0;
             trial      <= 6'b100000;
-            trim       <= 6'd32;
+            trim       <= {CHANNELS{6'd32}};
             cmp_en     <= 1'b0;
             done       <= 1'b0;
         end else if (!done) begin
@@ -36,8 +37,9 @@ module sar_ctrl #(
                 if (wait_count == COUNT_BITS'(WAIT_CLOCKS - 1))
                     cmp_en <= 1'b1;
             end else begin
-                // decide the trial bit, then try the next lower one
-                trim  <= (cmp ? trim : trim & ~trial) | (trial >> 1);
+                // decide the trial bit of each channel, then try the next lower one
+                for (int channel = 0; channel < CHANNELS; channel++)
+                    trim[channel] <= (cmp[channel] ? trim[channel] : trim[channel] & ~trial) | (trial >> 1);
                 trial <= trial >> 1;
                 if (trial[0]) begin
                     cmp_en <= 1'b0;

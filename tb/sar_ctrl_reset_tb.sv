@@ -1,26 +1,29 @@
 `timescale 1ns/1ps
 
 // Reset test of sar_ctrl: unknown outputs after a reset from unknown inputs
-module sar_ctrl_reset_tb;
+module sar_ctrl_reset_tb #(
+    parameter int CHANNELS = 1
+);
 
     localparam int WAIT_CLOCKS = 4;
+    localparam int OUTPUT_BITS = 2 + 6 * CHANNELS;
 
-    logic       clk;
-    logic       rst_n;
-    logic       cmp;
-    logic       cmp_en;
-    logic [5:0] trim;
-    logic       done;
+    logic                     clk;
+    logic                     rst_n;
+    logic [CHANNELS-1:0]      cmp;
+    logic                     cmp_en;
+    logic [CHANNELS-1:0][5:0] trim;
+    logic                     done;
 
     int         unknowns = 0;
     int         samples = 0;
 
-    sar_ctrl #(.WAIT_CLOCKS(WAIT_CLOCKS)) dut (
+    sar_ctrl #(.CHANNELS(CHANNELS), .WAIT_CLOCKS(WAIT_CLOCKS)) dut (
         .clk, .rst_n, .cmp, .cmp_en, .trim, .done
     );
 
     task automatic sample(string when);
-        logic [7:0] outputs = {cmp_en, trim, done};
+        logic [OUTPUT_BITS-1:0] outputs = {cmp_en, trim, done};
         int count = 0;
         foreach (outputs[i])
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
@@ -36,17 +39,25 @@ module sar_ctrl_reset_tb;
         #50 clk = 1'b0;
     endtask
 
+    // decisions, a different pattern in each channel
+    function automatic logic [CHANNELS-1:0] decisions(int cycle);
+        logic [CHANNELS-1:0] pattern;
+        for (int channel = 0; channel < CHANNELS; channel++)
+            pattern[channel] = ((cycle + channel) / (channel + 1)) % 2;
+        return pattern;
+    endfunction
+
     initial begin
         // every input unknown, the clock too
         clk = 1'bx;
         rst_n = 1'bx;
-        cmp = 1'bx;
+        cmp = 'x;
         #200;
 
         // defined inputs, reset not yet asserted
         clk = 1'b0;
         rst_n = 1'b1;
-        cmp = 1'b0;
+        cmp = '0;
         #100;
 
         // asserted between edges, held over two clocks
@@ -65,7 +76,7 @@ module sar_ctrl_reset_tb;
             #1 sample($sformatf("%0d falling edges after release", cycle));
             #49 clk = 1'b1;
             #1 sample($sformatf("%0d rising edges after release", cycle));
-            cmp = cycle % 2;
+            cmp = decisions(cycle);
             #49 clk = 1'b0;
         end
 
@@ -75,7 +86,7 @@ module sar_ctrl_reset_tb;
         if (done === 1'b0)
             $fatal(1, "done still low %0d clocks after release, no end of the search to sample", WAIT_CLOCKS + 8);
 
-        $display("%0d samples of 8 output bits", samples);
+        $display("%0d samples of %0d output bits", samples, OUTPUT_BITS);
         $display("reset_unknowns = %0d", unknowns);
         $finish(0);
     end

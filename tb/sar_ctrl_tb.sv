@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench of sar_ctrl on the behavioural trim loop
-module sar_ctrl_tb;
+// Self-checking testbench of sar_ctrl on one behavioural trim loop per channel
+module sar_ctrl_tb #(
+    parameter int CHANNELS = 1
+);
 
     localparam int  WAIT_CLOCKS = 4;
 
@@ -18,20 +20,26 @@ module sar_ctrl_tb;
     localparam real STEP_MV     = 0.25;
     localparam int  STEPS       = $rtoi(2.0 * SWEEP_MV / STEP_MV + 0.5);
 
+    // Each further channel sits 37 mV (28 codes) above the one before, wrapped into the sweep, so two
+    // channels always differ by 37 or 59 mV, often with opposite signs, and each still crosses both
+    // ends of the reach. A channel that follows the other's comparator or code ends far from its own.
+    localparam real CHANNEL_SHIFT_MV = 37.0;
+
     // The comparator trips at its offset plus a noise clipped at 4 sigma (0.4 mV), so a decision
     // can only go wrong on a trial whose IF lies within 0.4 mV of that offset. The final code must
     // then lie between the ideal codes for the two ends of this band, which is 0.6 LSB wide, so
     // we allow one code, or two near a step. A wrong sense, bit order or edge puts most codes outside.
     localparam real BAND_MV = NOISE_CLIP * NOISE_UV / 1000.0;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
-    logic       cmp;
-    logic       cmp_en;
-    logic [5:0] trim;
-    logic       done;
-    real        offset_mv = 0.0;
-    real        cmp_offset_mv = 0.0;
+    logic                     clk = 1'b0;
+    logic                     rst_n = 1'b1;
+    logic [CHANNELS-1:0]      cmp;
+    logic                     cmp_en;
+    logic [CHANNELS-1:0][5:0] trim;
+    logic                     done;
+    real                      offset_mv [CHANNELS];
+    real                      cmp_offset_mv [CHANNELS];
+    int                       decisions [CHANNELS];
 
     // measured comparator sigma at tt, either sign
     real        cmp_offsets_mv [2] = '{1.14, -1.14};
@@ -41,15 +49,21 @@ module sar_ctrl_tb;
     int         rise_moves = 0;
     string      errors;
 
-    sar_ctrl #(.WAIT_CLOCKS(WAIT_CLOCKS)) dut (
+    sar_ctrl #(.CHANNELS(CHANNELS), .WAIT_CLOCKS(WAIT_CLOCKS)) dut (
         .clk, .rst_n, .cmp, .cmp_en, .trim, .done
     );
 
-    analog_loop #(
-        .LSB_MV(LSB_MV), .HALF_MV(HALF_MV), .NOISE_UV(NOISE_UV), .NOISE_CLIP(NOISE_CLIP), .SEED(11)
-    ) loop (
-        .clk, .cmp_en, .trim, .offset_mv, .cmp_offset_mv, .cmp
-    );
+    // one loop per channel, each with its own noise
+    for (genvar channel = 0; channel < CHANNELS; channel++) begin : channels
+        analog_loop #(
+            .LSB_MV(LSB_MV), .HALF_MV(HALF_MV), .NOISE_UV(NOISE_UV), .NOISE_CLIP(NOISE_CLIP),
+            .SEED(11 + channel)
+        ) loop (
+            .clk, .cmp_en, .trim(trim[channel]), .offset_mv(offset_mv[channel]),
+            .cmp_offset_mv(cmp_offset_mv[channel]), .cmp(cmp[channel])
+        );
+        assign decisions[channel] = loop.decisions;
+    end
 
     // 10 MHz, rising at 50 ns + k * 100 ns
     always #50 clk = ~clk;
@@ -68,13 +82,22 @@ module sar_ctrl_tb;
         return code;
     endfunction
 
+    // offsets of every channel from the first one's
+    function automatic void set_offsets(real first_mv);
+        foreach (offset_mv[channel]) begin
+            offset_mv[channel] = first_mv + channel * CHANNEL_SHIFT_MV;
+            while (offset_mv[channel] > SWEEP_MV)
+                offset_mv[channel] -= 2.0 * SWEEP_MV;
+        end
+    endfunction
+
     function automatic void note(string text);
         errors = {errors, errors.len() == 0 ? "" : "; ", text};
     endfunction
 
     function automatic void check_reset_state();
-        if (trim !== 6'd32 || cmp_en !== 1'b0 || done !== 1'b0)
-            note($sformatf("under reset trim %0d cmp_en %b done %b", trim, cmp_en, done));
+        if (trim !== {CHANNELS{6'd32}} || cmp_en !== 1'b0 || done !== 1'b0)
+            note($sformatf("under reset trim %p cmp_en %b done %b", trim, cmp_en, done));
     endfunction
 
     // reset asserted now, released 20 ns after the next rising edge
@@ -86,15 +109,16 @@ module sar_ctrl_tb;
         rst_n = 1'b1;
     endtask
 
-    // Follows one search from the release of reset, edge by edge, then checks the final code.
+    // Follows one search from the release of reset, edge by edge, then checks every final code.
     // With stop_after set, it returns that many falling edges into the search for a reset.
     task automatic follow_search(int stop_after = 0, bit stop_while_high = 1'b0);
-        int start_decisions = loop.decisions;
+        int start_decisions [CHANNELS];
         int start_rise_moves = rise_moves;
         int last_edge = WAIT_CLOCKS + 6;
-        int lowest;
-        int highest;
-        logic [5:0] final_code;
+        logic [CHANNELS-1:0][5:0] final_codes;
+
+        foreach (start_decisions[channel])
+            start_decisions[channel] = decisions[channel];
 
         for (int edge_index = 1; edge_index <= last_edge + 3; edge_index++) begin
             @(negedge clk);
@@ -102,8 +126,8 @@ module sar_ctrl_tb;
 
             // waiting at mid-scale
             if (edge_index < WAIT_CLOCKS) begin
-                if (trim !== 6'd32 || cmp_en !== 1'b0 || done !== 1'b0)
-                    note($sformatf("edge %0d of the wait: trim %0d cmp_en %b done %b",
+                if (trim !== {CHANNELS{6'd32}} || cmp_en !== 1'b0 || done !== 1'b0)
+                    note($sformatf("edge %0d of the wait: trim %p cmp_en %b done %b",
                                    edge_index, trim, cmp_en, done));
             end
 
@@ -113,25 +137,32 @@ module sar_ctrl_tb;
                 logic [5:0] low_mask = (6'd2 << bit_index) - 6'd1;
                 if (cmp_en !== 1'b1 || done !== 1'b0)
                     note($sformatf("edge %0d: cmp_en %b done %b during the search", edge_index, cmp_en, done));
-                if ((trim & low_mask) !== (6'd1 << bit_index))
-                    note($sformatf("edge %0d: trim %b while trying bit %0d", edge_index, trim, bit_index));
-                if (bit_index < 5 && trim[bit_index + 1] !== cmp)
-                    note($sformatf("edge %0d: bit %0d is %b after a decision of %b",
-                                   edge_index, bit_index + 1, trim[bit_index + 1], cmp));
+                for (int channel = 0; channel < CHANNELS; channel++) begin
+                    logic [5:0] code = trim[channel];
+                    if ((code & low_mask) !== (6'd1 << bit_index))
+                        note($sformatf("edge %0d: channel %0d trim %b while trying bit %0d",
+                                       edge_index, channel, code, bit_index));
+                    if (bit_index < 5 && code[bit_index + 1] !== cmp[channel])
+                        note($sformatf("edge %0d: channel %0d bit %0d is %b after a decision of %b",
+                                       edge_index, channel, bit_index + 1, code[bit_index + 1], cmp[channel]));
+                end
             end
 
             // search ends
             else if (edge_index == last_edge) begin
-                final_code = trim;
+                final_codes = trim;
                 if (cmp_en !== 1'b0 || done !== 1'b1)
                     note($sformatf("edge %0d: cmp_en %b done %b at the end", edge_index, cmp_en, done));
-                if (trim[0] !== cmp)
-                    note($sformatf("bit 0 is %b after a decision of %b", trim[0], cmp));
+                for (int channel = 0; channel < CHANNELS; channel++) begin
+                    logic [5:0] code = trim[channel];
+                    if (code[0] !== cmp[channel])
+                        note($sformatf("channel %0d bit 0 is %b after a decision of %b", channel, code[0], cmp[channel]));
+                end
             end
 
             // frozen
-            else if (trim !== final_code || cmp_en !== 1'b0 || done !== 1'b1)
-                note($sformatf("edge %0d after the end: trim %0d cmp_en %b done %b",
+            else if (trim !== final_codes || cmp_en !== 1'b0 || done !== 1'b1)
+                note($sformatf("edge %0d after the end: trim %p cmp_en %b done %b",
                                edge_index, trim, cmp_en, done));
 
             // leave for a reset 25 ns after this edge, or 25 ns after the next rising one
@@ -142,38 +173,52 @@ module sar_ctrl_tb;
             end
         end
 
-        if (loop.decisions - start_decisions != 6)
-            note($sformatf("%0d comparator decisions", loop.decisions - start_decisions));
         if (rise_moves != start_rise_moves)
             note("an output moved while the clock was high");
 
-        lowest  = ideal_code(offset_mv, cmp_offset_mv + BAND_MV);
-        highest = ideal_code(offset_mv, cmp_offset_mv - BAND_MV);
-        if ($isunknown(final_code) || final_code < lowest || final_code > highest) begin
-            if (lowest == 63)
-                note($sformatf("code %0d past the top of the range, 63 expected", final_code));
-            else if (highest == 0)
-                note($sformatf("code %0d past the bottom of the range, 0 expected", final_code));
-            else
-                note($sformatf("code %0d outside %0d to %0d", final_code, lowest, highest));
+        for (int channel = 0; channel < CHANNELS; channel++) begin
+            int lowest  = ideal_code(offset_mv[channel], cmp_offset_mv[channel] + BAND_MV);
+            int highest = ideal_code(offset_mv[channel], cmp_offset_mv[channel] - BAND_MV);
+            logic [5:0] code = final_codes[channel];
+
+            if (decisions[channel] - start_decisions[channel] != 6)
+                note($sformatf("channel %0d: %0d comparator decisions",
+                               channel, decisions[channel] - start_decisions[channel]));
+
+            if ($isunknown(code) || code < lowest || code > highest) begin
+                if (lowest == 63)
+                    note($sformatf("channel %0d code %0d past the top of the range, 63 expected", channel, code));
+                else if (highest == 0)
+                    note($sformatf("channel %0d code %0d past the bottom of the range, 0 expected", channel, code));
+                else
+                    note($sformatf("channel %0d code %0d outside %0d to %0d", channel, code, lowest, highest));
+            end
         end
     endtask
 
     function automatic void report(string name);
+        string offsets = "";
         cases++;
         if (errors.len() != 0) begin
             failures++;
-            $display("FAIL %s, offset %+.2f mV, comparator %+.2f mV: %s", name, offset_mv, cmp_offset_mv, errors);
+            foreach (offset_mv[channel])
+                offsets = {offsets, $sformatf(", channel %0d offset %+.2f mV comparator %+.2f mV",
+                                              channel, offset_mv[channel], cmp_offset_mv[channel])};
+            $display("FAIL %s%s: %s", name, offsets, errors);
         end
     endfunction
 
     initial begin
-        // offset sweep past both ends, for each sign of the comparator's offset
+        real first_mv;
+
+        // offset sweep past both ends, for each sign of the comparator's offset,
+        // the channels' comparators alternating in sign
         foreach (cmp_offsets_mv[i]) begin
-            cmp_offset_mv = cmp_offsets_mv[i];
+            foreach (cmp_offset_mv[channel])
+                cmp_offset_mv[channel] = cmp_offsets_mv[(i + channel) % 2];
             for (int step = 0; step <= STEPS; step++) begin
                 errors = "";
-                offset_mv = -SWEEP_MV + step * STEP_MV;
+                set_offsets(-SWEEP_MV + step * STEP_MV);
                 reset_pulse();
                 follow_search();
                 report("sweep");
@@ -181,23 +226,25 @@ module sar_ctrl_tb;
         end
 
         // reset during the wait, after each decision and after the end, on either clock phase
-        cmp_offset_mv = cmp_offsets_mv[0];
+        foreach (cmp_offset_mv[channel])
+            cmp_offset_mv[channel] = cmp_offsets_mv[channel % 2];
         for (int stop_after = 1; stop_after <= WAIT_CLOCKS + 7; stop_after++) begin
             for (int phase = 0; phase < 2; phase++) begin
+                first_mv = (stop_after + phase) % 2 ? 23.7 : -19.1;
                 errors = "";
-                offset_mv = (stop_after + phase) % 2 ? 23.7 : -19.1;
+                set_offsets(first_mv);
                 reset_pulse();
                 follow_search(stop_after, phase);
                 rst_n = 1'b0;
                 #1 check_reset_state();
-                offset_mv = -offset_mv + 3.3;
+                set_offsets(-first_mv + 3.3);
                 reset_pulse();
                 follow_search();
                 report($sformatf("reset %0d edges into the search, clock %s", stop_after, phase ? "high" : "low"));
             end
         end
 
-        $display("%0d cases", cases);
+        $display("%0d cases, channels %0d", cases, CHANNELS);
         $display("failures = %0d", failures);
         $finish(0);
     end
