@@ -59,6 +59,7 @@ def main(argv=None):
     parser.add_argument("--span", type=int, help="codes between the two tables, with --reference")
     parser.add_argument("--code", help="bit columns, bit 0 first, comma separated")
     parser.add_argument("--at", type=float, help="time at which the bits are read, s")
+    parser.add_argument("--code-name", default="trim_code", help="the code prints as CODE_NAME")
     parser.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
 
@@ -86,7 +87,7 @@ def main(argv=None):
             print(f"{arguments.name}_signed_mv = {figure(value * 1e3)}")
         else:
             vdd = arguments.vdd if arguments.vdd is not None else supply()
-            print(f"trim_code = {trim_code(table, split_names(arguments.code), arguments.at, vdd)}")
+            print(f"{arguments.code_name} = {trim_code(table, split_names(arguments.code), arguments.at, vdd)}")
     except MeasureError as error:
         return fail(parser.prog, error)
     return 0

@@ -109,6 +109,12 @@ def test_trim_code_bit_zero_first(code_table, at, code):
     assert figures(done.stdout) == {"trim_code": code}
 
 
+def test_trim_code_under_its_own_name(code_table):
+    done = code_cli(code_table, 1.2e-6, "--vdd", 1.65, "--code-name", "trim_code_q")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"trim_code_q": 41}
+
+
 def test_trim_code_takes_the_supply_from_the_corner(code_table):
     done = code_cli(code_table, 1.2e-6, env={"SIGNOFF_VDD": "1.65"})
     assert done.returncode == 0, done.stderr
