@@ -19,6 +19,8 @@ include mk/convergence.mk
 include mk/trim_dac.mk
 include mk/comparator.mk
 include mk/two_tone.mk
+include mk/mixer_iq.mk
+include mk/iq_sweep.mk
 
 # whole-circuit run at the typical corner: start-up, trim, then mixing
 demo: all
