@@ -41,9 +41,9 @@ VREF vdd dref 0
 * The start-up is held released for the reference op, so a start-up that never lets go shows
 * against it. The hold opens to 1e15 ohm for the ramps. A .nodeset is left out because with uic
 * it would preset the core's nodes and shorten the start.
-RHOLD vdd xbias.xcore.sense {rhold}
+RHOLD vdd xbias.xlines.xcore.sense {rhold}
 
-.options method=gear maxord=2 noinit
+.options method=gear maxord=2 noinit klu
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Schimix compression: one amplitude of the input 1 dB compression search
 .include chain.spice
 .param amp=10m alo=0.4
 
-.options method=gear maxord=2
+.options method=gear maxord=2 klu
 * CASCODE_SAVES, CASCODE_P and CASCODE_N are filled in by measure.compression with the cascode
 * fingers that it finds in the netlist by their nets
 .save v(ifp) v(ifn) v(rfp) v(rfn) CASCODE_SAVES

@@ -9,7 +9,7 @@ Schimix conv: 1.8 GHz to 10 MHz conversion gain
 * gain by at most 0.0064 dB against 5 ps at the three corners
 .param max_step=10p
 
-.options method=gear maxord=2
+.options method=gear maxord=2 klu
 .save v(ifp) v(ifn) v(rfp) v(rfn)
 .tran 5p 120n 0 {max_step}
 

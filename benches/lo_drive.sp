@@ -8,7 +8,7 @@ Schimix lo_drive: conversion gain at 350, 400 and 450 mV of LO
 * conv's largest time step (doc/data/convergence.csv)
 .param max_step=10p
 
-.options method=gear maxord=2
+.options method=gear maxord=2 klu
 .save v(ifp) v(ifn) v(rfp) v(rfn)
 .tran 5p 120n 0 {max_step}
 

@@ -38,7 +38,7 @@ RIF ifp ifn 10k
 XIP vdd 0 rfp rfn lop lon ifp ifn clk cmp_en t0 t1 t2 t3 t4 t5 cmp schimix
 XSAR vdd 0 clk rstn cmp t0 t1 t2 t3 t4 t5 cmp_en done sar_logic
 
-.options method=gear maxord=2
+.options method=gear maxord=2 klu
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done) v(cmp_en) i(vdd)
 .tran 5p 1.365u 0 {max_step}
 

@@ -3,7 +3,7 @@ Schimix trim_range: trim DAC range and step at the IF, and the untrimmed offset 
 .include chain.spice
 .param amp=0 alo=0.4
 
-.options method=gear maxord=2
+.options method=gear maxord=2 klu
 .save v(vdd) v(ifp) v(ifn)
 
 .control
