@@ -20,10 +20,13 @@ XMS3 SENSE PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd
 * pull-down of a few uA, so the running mirror lifts SENSE to VDD and XMS1 is fully off.
 * Not W=0.42: at L=20 its ss model has a negative Pclm and can't be solved at zero bias.
 XMS2 SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS1 NB1 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4/0.5 brings the bias up within about 0.1 us at ss_cold, so the pair's replicas, which charge
+* four coupling capacitors each, settle inside the start-up; at 1/1 the pair's gates took 0.44 us
+XMS1 NB1 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bias_core
 
-.subckt bias VDD VSS NBIAS NCAS PBIAS PCAS VLO VRF NDAC
+* reference, mirrors and replica levels shared by every channel
+.subckt bias_lines VDD VSS NBIAS NCAS PCAS VLO VRF NB1
 XCORE VDD VSS PBB NB1 NB1 bias_core
 
 * PB1 for the mirrors, I_REF from NB1 into an undegenerated diode. 4 % wider than XMN1, since its
@@ -39,12 +42,6 @@ XMP3 PB1 PB1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=
 XMPN NBIAS PBB SPN VDD sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 XRPN VDD SPN VSS sky130_fd_pr__res_high_po W=11.28 L=50
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-
-* common-mode loop reference: sinks I_L / 2 (200 uA at tt) from the PMOS sources' gate, which
-* the loop pulls up with a quarter of the load current from each side. Tail density and a cascode
-* on NCAS, so its V_DS is the tail's and I_L stays a fixed fraction of I_RF at every corner
-XMPS PSC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=46 L=0.5 nf=4 ad=6.67 as=10.005 pd=47.16 ps=70.74
-XMPK PBIAS NCAS PSC VSS sky130_fd_pr__nfet_01v8 W=46 L=0.5 nf=4 ad=6.67 as=10.005 pd=47.16 ps=70.74
 
 * tail cascode gate: a tail-density diode on 0.19 V of res_high_po, the bottom device's V_DS at tt.
 * That is 1.6 times the tail's V_dsat, enough for 50 mV of margin at ss_cold
@@ -79,6 +76,30 @@ XMLR PLD PLD VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd
 XMCR PCAS PCAS PMID PMID sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCK PCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+.ends bias_lines
+
+* outputs of one channel
+.subckt bias_channel VSS NBIAS NCAS NB1 PBIAS NDAC
+* common-mode loop reference: sinks I_L / 2 (200 uA at tt) from the PMOS sources' gate, which
+* the loop pulls up with a quarter of the load current from each side. Tail density and a cascode
+* on NCAS, so its V_DS is the tail's and I_L stays a fixed fraction of I_RF at every corner
+XMPS PSC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=46 L=0.5 nf=4 ad=6.67 as=10.005 pd=47.16 ps=70.74
+XMPK PBIAS NCAS PSC VSS sky130_fd_pr__nfet_01v8 W=46 L=0.5 nf=4 ad=6.67 as=10.005 pd=47.16 ps=70.74
+
 * trim DAC reference, 12.5 uA out of the DAC's PMOS diode
 XMND NDAC NB1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends bias_channel
+
+.subckt bias VDD VSS NBIAS NCAS PBIAS PCAS VLO VRF NDAC
+XLINES VDD VSS NBIAS NCAS PCAS VLO VRF NB1 bias_lines
+XCH VSS NBIAS NCAS NB1 PBIAS NDAC bias_channel
 .ends bias
+
+* quadrature pair: each channel needs its own loop reference and its own DAC reference, since
+* two loops on one PBIAS would hold only the pair's mean load current, and two DAC diodes on one
+* NDAC would halve each channel's unit current
+.subckt bias_iq VDD VSS NBIAS NCAS PBIASI PBIASQ PCAS VLO VRF NDACI NDACQ
+XLINES VDD VSS NBIAS NCAS PCAS VLO VRF NB1 bias_lines
+XCHI VSS NBIAS NCAS NB1 PBIASI NDACI bias_channel
+XCHQ VSS NBIAS NCAS NB1 PBIASQ NDACQ bias_channel
+.ends bias_iq

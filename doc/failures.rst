@@ -449,3 +449,17 @@ shorted fingers, each a full transistor in the simulation. The system bench's ti
 20 to 40 minutes, and CI's time grew with it, to 58 min 59 s in the CI run R17 against the aim of
 30 (README, "CI time"). Units of one finger in islands of two, sharing their source, would halve
 the DAC's devices and are the lever left. CI's time is listed in signoff/pending.
+
+The pair's couplings settling late at ss_cold
+---------------------------------------------
+
+In the pair, VRF feeds two RF couplings and VLO two LO couplings, so each replica charges four 8 pF
+capacitors where the single channel's charges two. The first coupling_iq run at ss_cold (``signoff
+sim signoff/schimix_iq.toml coupling_iq --corner ss_cold``) settled 0.441 us after the supply reached
+90 %, against the pair's 0.4 us row. The waveforms showed two parts of about equal weight. The bias
+itself stayed off for about 0.12 us, and then VRF and VLO closed on their levels with time constants
+of 68 and 76 ns, the replicas' 2.1 and 2.4 kohm of output resistance on 32 pF each. Doubling the
+replicas would have cost about 0.9 mA of the pair's 9 mA. The start-up device XMS1 went from 1/1 to
+4/0.5 instead, so the bias comes up sooner and nothing changes once it runs: the same run then gave
+0.350 us at ss_cold, 0.257 us at tt and 0.198 us at ff_hot. 2/0.5 gave 0.376 us and 8/0.5 gave 0.326 us
+at ss_cold; 4/0.5 was kept as the middle of those.
