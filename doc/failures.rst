@@ -463,3 +463,16 @@ replicas would have cost about 0.9 mA of the pair's 9 mA. The start-up device XM
 4/0.5 instead, so the bias comes up sooner and nothing changes once it runs: the same run then gave
 0.350 us at ss_cold, 0.257 us at tt and 0.198 us at ff_hot. 2/0.5 gave 0.376 us and 8/0.5 gave 0.326 us
 at ss_cold; 4/0.5 was kept as the middle of those.
+
+Trim DAC DNL over mismatch at ss_cold, and the DAC's share of CI time
+----------------------------------------------------------------------
+
+The DAC's largest DNL over 30 samples stayed at 0.548 LSB at ss_cold, and its extraction, 248
+devices with every unit as two 1 um fingers, took about 40 % of a whole-circuit transient: one
+system run at tt took 10.0 minutes with the extracted DAC and 5.6 with the schematic one (scratch
+runs on the same deck with the KLU solver). Each unit is now one finger of 2.85/2.85, twice the gate
+area at the same W/L, drawn in islands of two around a shared VDD stripe, so the partner problem
+above does not come back. The extracted DAC has 140 devices, the system run at tt took 6.8 minutes,
+and ``signoff run signoff/trim_dac.toml`` gave a largest DNL over 30 samples of 0.287, 0.321 and
+0.257 LSB at tt, ss_cold and ff_hot, against 0.482, 0.548 and 0.430 before. The DNL over samples now
+gates at every corner.

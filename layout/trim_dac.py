@@ -15,17 +15,15 @@ PORTS = ["VDD", "VSS", "IFP", "IFN", "T0", "T1", "T2", "T3", "T4", "T5", "HALF",
 # Unit sources, point-symmetric about the centre (rows bottom up, columns left to right).
 # Digits are bits, R the reference diode, H the half-LSB cell.
 ARRAY = [
-    "545454545",
-    "5R53535R5",
-    "45R525R54",
-    "345102543",
-    "3452H1543",
-    "45R525R54",
-    "5R53535R5",
-    "545454545",
+    "55R345543R55",
+    "452445544254",
+    "R3555105553R",
+    "R3555H15553R",
+    "452445544254",
+    "55R345543R55",
 ]
 UNIT_NET = {str(bit): f"S{bit}" for bit in range(6)} | {"R": "NDAC", "H": "SH"}
-UNIT_W, UNIT_L = 1.0, 2.0           # per finger, two fingers on one drain
+UNIT_W, UNIT_L = 2.85, 2.85
 SWITCH_W = {0: 0.42, 1: 0.5, 2: 1, 3: 2, 4: 4, 5: 8}
 
 TRACK = 0.32
@@ -35,13 +33,19 @@ TRUNK_WIDTH = 0.6
 TRUNK_PITCH = 1.0
 
 
+# Units are drawn in islands of two with VDD in the middle and a drain at each side, so any two
+# units can share an island. A row therefore needs an even count, dummies included. The point
+# symmetry gives every bit of more than one unit as many units left of their island's VDD stripe
+# as right of it.
 def array_row(units):
-    """Gates and stripes of a row of two-finger units, dummy units (None) on VDD."""
-    gates, stripes = [], ["VDD"]
-    for net in units:
-        gates += ["VDD" if net is None else "NDAC"] * 2
-        stripes += ["VDD" if net is None else net, "VDD"]
-    return gates, stripes
+    """Islands of a row of units, dummy units (None) with gate and drain on VDD."""
+    if len(units) % 2:
+        sys.exit(f"{len(units)} units in a row, not a whole number of islands")
+    islands = []
+    for left, right in zip(units[::2], units[1::2]):
+        islands.append({"cell": "trim_dac_pair", "gates": ["VDD" if net is None else "NDAC" for net in (left, right)],
+                        "nets": [left or "VDD", "VDD", right or "VDD"], "ring": "VDD", "abut": True})
+    return islands
 
 
 def devices():
@@ -67,14 +71,13 @@ def devices():
     array.append([None] * columns)
     rows = [inverters, switches]
     for units in array:
-        gates, stripes = array_row(units)
-        rows.append([{"cell": "trim_dac_row", "gates": gates, "nets": stripes, "ring": "VDD"}])
+        rows.append(array_row(units))
     return rows
 
 
 def generate():
     """One GDS for each device size, from Magic's generators, gate contacts on top only."""
-    sizes = {"trim_dac_row": ("pfet", UNIT_W, UNIT_L, 2 * (len(ARRAY[0]) + 2)),
+    sizes = {"trim_dac_pair": ("pfet", UNIT_W, UNIT_L, 2),
              "trim_dac_inv_p": ("pfet", 0.84, 0.15, 1), "trim_dac_inv_n": ("nfet", 0.42, 0.15, 1)}
     for bit, width in SWITCH_W.items():
         sizes[f"trim_dac_switch{bit}"] = ("pfet", width, 0.15, 1)
@@ -128,11 +131,15 @@ def draw_row(builder, row, bottom, trunks, left_edge, labels):
     height = max(item["bbox"].height() for item in row)
     centre = snap(bottom + PITCH * len(below) + 0.6 + height / 2)
     x = 0.0
-    for item in row:
+    for item, following in zip(row, row[1:] + [None]):
         item["x"] = snap(x - item["bbox"].left)
         builder.top.insert(db.DCellInstArray(builder.layout.cell(item["cell"]).cell_index(),
                                              db.DTrans(db.DVector(item["x"], centre))))
-        x += item["bbox"].width() + GAP
+        # islands in a row overlap so that neighbours share one guard-ring strip
+        if item.get("abut") and following and following.get("abut"):
+            x += item["rings"][1].center().x - item["rings"][0].center().x
+        else:
+            x += item["bbox"].width() + GAP
 
     tracks = {}
     for index, net in enumerate(below):
