@@ -29,13 +29,28 @@ demo: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs even when one fails
-CONFIGURATIONS := signoff/schimix.toml signoff/mixer_core.toml signoff/trim_dac.toml signoff/comparator.toml
+# Every configuration runs even when one fails. The single channel and the pair run side by side,
+# each on its share of the 8 cores, and each lane prints its log when it ends.
+LANE_A := signoff/schimix.toml signoff/mixer_core.toml signoff/trim_dac.toml signoff/comparator.toml
+LANE_B := signoff/schimix_iq.toml signoff/mixer_iq.toml
+CONFIGURATIONS := $(LANE_A) $(LANE_B)
+LANE_A_CORES ?= 5
+LANE_B_CORES ?= 4
 
 signoff: all
+	@rm -rf build/lanes; mkdir -p build/lanes
+	@lane() { \
+	  cores=$$1; name=$$2; shift 2; status=0; \
+	  for configuration in "$$@"; do \
+	    $(SIGNOFF) run $$configuration -j $$cores || status=1; \
+	  done > build/lanes/$$name.log 2>&1; \
+	  echo $$status > build/lanes/$$name.status; \
+	}; \
+	lane $(LANE_A_CORES) a $(LANE_A) & lane $(LANE_B_CORES) b $(LANE_B) & wait; \
 	status=0; \
-	for configuration in $(CONFIGURATIONS); do \
-	  $(SIGNOFF) run $$configuration || status=1; \
+	for name in a b; do \
+	  cat build/lanes/$$name.log; \
+	  [ "$$(cat build/lanes/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 

@@ -24,16 +24,16 @@ FIGURES = {
 }
 
 
-def run(signoff, bench, corner, samples, cores):
-    folder = BUILD / f"{bench}_{corner}"
-    command = [signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(cores), "--out", str(folder)]
+def run(signoff, samples, cores):
+    """Both benches at both corners in one call, so the machine stays full to the end."""
+    command = [signoff, "sim", CONFIG, *ROWS, "--corner", ",".join(CORNERS), "--samples", str(samples),
+               "-j", str(cores), "--out", str(BUILD)]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
-    (BUILD / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
+    Path(f"{BUILD}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise SystemExit(f"iq_sweep: {' '.join(command)} failed with {done.returncode}\n{done.stderr[-2000:]}")
-    return folder / "spec" / "values.csv"
+    return BUILD / "spec" / "values.csv"
 
 
 def samples_of(values, rows, corner, count):
@@ -44,9 +44,12 @@ def samples_of(values, rows, corner, count):
             if record["row"] not in rows:
                 continue
             where = record["where"].split()
-            if len(where) != 3 or where[0] != corner or where[1] != "sample":
+            nominal = len(where) == 1
+            sampled = len(where) == 3 and where[1] == "sample" and where[2].isdigit()
+            if not (nominal or sampled) or where[0] not in CORNERS:
                 raise SystemExit(f"iq_sweep: {values}: row {record['row']} at an unexpected place {record['where']!r}")
-            found[(record["row"], int(where[2]))] = float(record["value"])
+            if sampled and where[0] == corner:
+                found[(record["row"], int(where[2]))] = float(record["value"])
     for row in rows:
         missing = [sample for sample in range(1, count + 1) if (row, sample) not in found]
         if missing:
@@ -62,11 +65,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
 
-    BUILD.mkdir(parents=True, exist_ok=True)
+    BUILD.parent.mkdir(parents=True, exist_ok=True)
+    values = run(arguments.signoff, arguments.samples, arguments.cores)
     records = []
-    for bench, rows in ROWS.items():
+    for rows in ROWS.values():
         for corner in CORNERS:
-            values = run(arguments.signoff, bench, corner, arguments.samples, arguments.cores)
             found = samples_of(values, rows, corner, arguments.samples)
             for sample in range(1, arguments.samples + 1):
                 for row in rows:

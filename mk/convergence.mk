@@ -11,7 +11,8 @@ convergence: all
 	  --steps $(CONVERGENCE_STEPS) --out $(CONVERGENCE_CSV)
 
 # minutes of each bench from the last sign-off runs, for the README's table
-RUN_FOLDERS ?= build/signoff/schimix build/signoff/mixer_core build/signoff/trim_dac build/signoff/comparator
+RUN_FOLDERS ?= build/signoff/schimix build/signoff/mixer_core build/signoff/trim_dac build/signoff/comparator \
+  build/signoff/schimix_iq build/signoff/mixer_iq
 
 run-times:
 	$(PYTHON) doc/run_times.py $(RUN_FOLDERS)
