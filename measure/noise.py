@@ -12,16 +12,35 @@ from measure.netlist import devices, nodes
 from measure.rawfile import read_raw
 from measure.waveform import MeasureError, fail, figure
 
-# nets of mixer_core that the classification rests on
-SOURCES = ("dp", "dn")
-FOLDS = ("fp", "fn")
-LO_GATES = ("lp", "ln")
 RAILS = ("vss", "vdd")
 
 # relative slack of the checks on the bench's own files
 SUM_TOLERANCE = 1e-4
 FREQUENCY_TOLERANCE = 1e-6
 PERIOD_TOLERANCE = 2e-3
+
+
+class Nets(NamedTuple):
+    sources: tuple
+    folds: tuple
+    gates: tuple
+    output: tuple
+
+
+def channel_nets(instance, gates, output):
+    """The nets of a mixer_core instance inside the top instance, as devices() names them."""
+    return Nets((f"{instance}_dp", f"{instance}_dn"), (f"{instance}_fp", f"{instance}_fn"), gates, output)
+
+
+# nets of mixer_core that the classification rests on, and its IF
+SINGLE = Nets(("dp", "dn"), ("fp", "fn"), ("lp", "ln"), ("ifp", "ifn"))
+
+# the pair's channels in mixer_iq
+PAIR = {
+    "i": channel_nets("xi", ("lip", "lin"), ("ifip", "ifin")),
+    "q": channel_nets("xq", ("lqp", "lqn"), ("ifqp", "ifqn")),
+}
+PAIR_COUPLINGS = ("xcrf1", "xcrf2")
 
 
 class Core(NamedTuple):
@@ -117,7 +136,7 @@ def gain_squared(plot, frequency):
 
 # the core's devices, by the nets on their terminals
 
-def classify(core):
+def classify(core, nets=SINGLE):
     """Core(ahead, quad): the quad as {(source net, gate net): [devices]}."""
     channels = {}
     for name, device in core.items():
@@ -130,19 +149,19 @@ def classify(core):
 
     quad = {}
     for name, (ends, gate) in channels.items():
-        if ends & set(SOURCES) and ends & set(FOLDS):
-            if gate not in LO_GATES:
+        if ends & set(nets.sources) and ends & set(nets.folds):
+            if gate not in nets.gates:
                 raise MeasureError(f"{name} joins a common source to a fold node, but its gate is on {gate}")
-            source = next(iter(ends & set(SOURCES)))
+            source = next(iter(ends & set(nets.sources)))
             quad.setdefault((source, gate), []).append(name)
-    expected = {(source, gate) for source in SOURCES for gate in LO_GATES}
+    expected = {(source, gate) for source in nets.sources for gate in nets.gates}
     if set(quad) != expected:
         raise MeasureError(f"the quad's devices sit on {sorted(quad)}, not on every pair of "
-                           f"{SOURCES} and {LO_GATES}")
+                           f"{nets.sources} and {nets.gates}")
 
     # ahead of the quad: every channel reached from the common sources without crossing the quad
     switches = {name for names in quad.values() for name in names}
-    ahead, reached, frontier = set(), set(SOURCES), list(SOURCES)
+    ahead, reached, frontier = set(), set(nets.sources), list(nets.sources)
     while frontier:
         net = frontier.pop()
         for name, (ends, _) in channels.items():
@@ -154,7 +173,7 @@ def classify(core):
                     reached.add(other)
                     frontier.append(other)
     if not ahead:
-        raise MeasureError(f"no device hangs below the common sources {SOURCES}")
+        raise MeasureError(f"no device hangs below the common sources {nets.sources}")
     return Core(frozenset(ahead), quad)
 
 
@@ -166,9 +185,9 @@ def _channel_current(plot, name):
     return abs(plot.value(f"i(@{name}[id])").real)
 
 
-def pair_current(op, quad, source_net):
+def pair_current(op, quad, source_net, gates):
     current = 0.0
-    for gate in LO_GATES:
+    for gate in gates:
         for name in quad[(source_net, gate)]:
             current += _channel_current(op, name)
     if not current > 0:
@@ -192,11 +211,11 @@ def transconductance(plus, minus, quad, node_names, source_net, gate):
     return gm
 
 
-def source_capacitance(plot, node_names, frequency):
+def source_capacitance(plot, node_names, frequency, sources):
     """{common source: its capacitance in F}, with 1 A drawn out of DP and 1 A driven into DN."""
     check_frequency(plot, frequency)
     capacitance = {}
-    for net, current in zip(SOURCES, (-1.0, 1.0)):
+    for net, current in zip(sources, (-1.0, 1.0)):
         voltage = plot.value(f"v({node_names[net]})")
         if voltage == 0:
             raise MeasureError(f"{plot.path}: no response at {net}")
@@ -207,10 +226,10 @@ def source_capacitance(plot, node_names, frequency):
     return capacitance
 
 
-def fold_transimpedance(plot, frequency):
+def fold_transimpedance(plot, frequency, output):
     """|V(IFP) - V(IFN)| for 1 A out of one fold node and into the other."""
     check_frequency(plot, frequency)
-    value = abs(plot.value("v(ifp)") - plot.value("v(ifn)"))
+    value = abs(plot.value(f"v({output[0]})") - plot.value(f"v({output[1]})"))
     if not value > 0:
         raise MeasureError(f"{plot.path}: no IF response to the fold-node current")
     return value
@@ -259,20 +278,20 @@ def lo_at_gates(plot, positive, negative, frequency):
     return Lo(amplitude, float(np.mean(np.abs(slopes))), time, difference, times[0], times[2 * periods])
 
 
-def steering(sweep, quad, node_names, source_net, lo):
+def steering(sweep, quad, node_names, source_net, gates, lo):
     """The pair's differential transconductance averaged over whole periods of the LO at the gates.
 
     The sweep holds the balanced quad with the gate difference stepped over the LO swing, so the
     pair's output (one gate's devices less the other's) and its slope are known at every LO level.
     """
-    swing = (sweep.vector(f"v({node_names[LO_GATES[0]]})") - sweep.vector(f"v({node_names[LO_GATES[1]]})")).real
+    swing = (sweep.vector(f"v({node_names[gates[0]]})") - sweep.vector(f"v({node_names[gates[1]]})")).real
     if swing.size < 5 or (np.diff(swing) <= 0).any():
         raise MeasureError(f"{sweep.path}: the LO difference does not rise through the sweep")
     if swing[0] > lo.difference.min() or swing[-1] < lo.difference.max():
         raise MeasureError(f"{sweep.path}: the sweep covers {swing[0]:.3g} to {swing[-1]:.3g} V, the LO at the "
                            f"gates {lo.difference.min():.3g} to {lo.difference.max():.3g} V")
     output = np.zeros(swing.size)
-    for gate, sign in zip(LO_GATES, (1, -1)):
+    for gate, sign in zip(gates, (1, -1)):
         for name in quad[(source_net, gate)]:
             current = np.abs(sweep.vector(f"i(@{name}[id])").real)
             if not np.isfinite(current).all():
@@ -286,7 +305,7 @@ def steering(sweep, quad, node_names, source_net, lo):
     return float(np.trapezoid(np.interp(level, swing, slope), time) / (lo.stop - lo.start))
 
 
-def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_ratio):
+def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_ratio, nets=SINGLE, channel=""):
     """Switch(white, flicker, cap, ...) with the three terms in V^2/Hz at the IF output.
 
     The terms follow Darabi and Abidi, "Noise in RF-CMOS Mixers: A Simple Physical Model". The
@@ -295,34 +314,35 @@ def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_r
     scale, where the gain that refers it to the pins was taken.
     """
     node_names = nodes(folder, core_name)
-    op = read_raw(folder / "op_balanced.raw")
-    plus = read_raw(folder / "op_plus.raw")
-    minus = read_raw(folder / "op_minus.raw")
-    gates = [op.value(f"v({node_names[gate]})").real for gate in LO_GATES]
-    if abs(gates[0] - gates[1]) > 1e-6:
-        raise MeasureError(f"{op.path}: the LO gates differ by {gates[0] - gates[1]:.3g} V, "
+    op = read_raw(_raw(folder, "op_balanced", channel))
+    plus = read_raw(_raw(folder, "op_plus", channel))
+    minus = read_raw(_raw(folder, "op_minus", channel))
+    levels = [op.value(f"v({node_names[gate]})").real for gate in nets.gates]
+    if abs(levels[0] - levels[1]) > 1e-6:
+        raise MeasureError(f"{op.path}: the LO gates differ by {levels[0] - levels[1]:.3g} V, "
                            "so the quad is not balanced")
 
-    capacitance = source_capacitance(read_raw(folder / "source_admittance.raw"), node_names, f_lo)
+    capacitance = source_capacitance(read_raw(_raw(folder, "source_admittance", channel)), node_names, f_lo,
+                                     nets.sources)
     copy_nodes = nodes(folder, copy_name)
-    lo = lo_at_gates(read_raw(folder / "lo_gates.raw"), copy_nodes[LO_GATES[0]], copy_nodes[LO_GATES[1]], f_lo)
-    sweep = read_raw(folder / "quad_sweep.raw")
+    lo = lo_at_gates(read_raw(folder / "lo_gates.raw"), copy_nodes[nets.gates[0]], copy_nodes[nets.gates[1]], f_lo)
+    sweep = read_raw(_raw(folder, "quad_sweep", channel))
 
     white = flicker = cap = 0.0
     currents, steerings, gms = [], [], []
-    for source in SOURCES:
-        current = pair_current(op, groups.quad, source)
+    for source in nets.sources:
+        current = pair_current(op, groups.quad, source, nets.gates)
 
         # For a short crossing this is 4 I f_LO over the slope, the pair current over the LO slope
         # at each of two crossings a period; the sweep also counts the time spent near them.
-        average = steering(sweep, groups.quad, node_names, source, lo)
+        average = steering(sweep, groups.quad, node_names, source, nets.gates, lo)
 
         # The common source steps by the gate noise at each crossing. We take all of that charge as
         # passing through the device that turns on, which bounds the term from above.
         charge = 2 * f_lo * capacitance[source]
         # drain noise over g_m for the white part, and gate-referred flicker
         thermal_sum = flicker_sum = 0.0
-        for gate in LO_GATES:
+        for gate in nets.gates:
             gm = transconductance(plus, minus, groups.quad, node_names, source, gate)
             gms.append(gm)
             for name in groups.quad[(source, gate)]:
@@ -342,17 +362,23 @@ def switching(folder, core_name, f_lo, copy_name, noise_balanced, groups, fold_r
 
 # the estimate
 
-def estimate(folder, core_name="xcore", coupling_name="xcrf", copy_name="xcopy",
-             f_if=10e6, f_rf=1.8e9, f_lo=1.79e9):
-    """{figure name: value} of every printed part, in nV/rtHz at the pins unless named otherwise."""
+def estimate(folder, core_name="xcore", coupling_names=("xcrf",), copy_name="xcopy",
+             f_if=10e6, f_rf=1.8e9, f_lo=1.79e9, nets=SINGLE, channel=""):
+    """{figure name: value} of every printed part, in nV/rtHz at the pins unless named otherwise.
+
+    A channel of the pair reads the files that the bench wrote for it (noise_held_i.raw for "i"),
+    and shares the couplings' and the LO's files with the other channel.
+    """
     folder = Path(folder)
     everything = devices(folder)
     core = devices(folder, core_name)
-    coupling = devices(folder, coupling_name)
-    groups = classify(core)
+    coupling = {}
+    for name in coupling_names:
+        coupling.update(devices(folder, name))
+    groups = classify(core, nets)
 
-    held = read_raw(folder / "noise_held.raw")
-    balanced = read_raw(folder / "noise_balanced.raw")
+    held = read_raw(_raw(folder, "noise_held", channel))
+    balanced = read_raw(_raw(folder, "noise_balanced", channel))
     pins = read_raw(folder / "noise_coupling.raw")
     held_gain = gain_squared(held, f_if)
     coupling_gain = gain_squared(pins, f_rf)
@@ -368,16 +394,16 @@ def estimate(folder, core_name="xcore", coupling_name="xcrf", copy_name="xcopy",
                 if name not in groups.ahead and name not in switch_devices)
     own = sum(total for name, (total, _) in coupling_parts.items() if name in coupling)
     if not own > 0:
-        raise MeasureError(f"{pins.path}: the coupling {coupling_name} adds no noise")
+        raise MeasureError(f"{pins.path}: the coupling {', '.join(coupling_names)} adds no noise")
 
     to_pins = 1 / (held_gain * coupling_gain)
     bracket = {"ahead": ahead * to_pins, "after": after * to_pins, "coupling": own / coupling_gain}
     static = sum(bracket.values())
 
-    fold_held = fold_transimpedance(read_raw(folder / "fold_held.raw"), f_if)
-    fold_balanced = fold_transimpedance(read_raw(folder / "fold_balanced.raw"), f_if)
+    fold_held = fold_transimpedance(read_raw(_raw(folder, "fold_held", channel)), f_if, nets.output)
+    fold_balanced = fold_transimpedance(read_raw(_raw(folder, "fold_balanced", channel)), f_if, nets.output)
     fold_ratio = (fold_held / fold_balanced)**2
-    switch, lo = switching(folder, core_name, f_lo, copy_name, balanced_parts, groups, fold_ratio)
+    switch, lo = switching(folder, core_name, f_lo, copy_name, balanced_parts, groups, fold_ratio, nets, channel)
     conversion = (math.pi / 2)**2 * to_pins
     switched = {"white": switch.white * conversion, "flicker": switch.flicker * conversion,
                 "cap": switch.cap * conversion}
@@ -415,6 +441,22 @@ def estimate(folder, core_name="xcore", coupling_name="xcrf", copy_name="xcopy",
     return figures
 
 
+def _raw(folder, name, channel):
+    return folder / (f"{name}_{channel}.raw" if channel else f"{name}.raw")
+
+
+# units that end the printed names, the longest first
+UNITS = ("_mv_ps", "_nv", "_db", "_mv", "_ma", "_ms", "_ff")
+
+
+def tagged(name, channel):
+    """name with the channel's letter before its unit: input_nv becomes input_i_nv."""
+    unit = next((unit for unit in UNITS if name.endswith(unit)), None)
+    if unit is None:
+        raise MeasureError(f"{name} ends in no known unit")
+    return f"{name[:-len(unit)]}_{channel}{unit}"
+
+
 def _nv(density):
     if not density >= 0:
         raise MeasureError(f"a noise density of {density:.4g} V^2/Hz")
@@ -424,17 +466,32 @@ def _nv(density):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.noise", description=__doc__.splitlines()[0])
     parser.add_argument("folder", help="run folder of the noise bench")
-    parser.add_argument("--core", default="xcore", help="instance of mixer_core with the quad held and balanced")
-    parser.add_argument("--coupling", default="xcrf", help="instance of the RF coupling")
-    parser.add_argument("--copy", default="xcopy", help="instance of mixer_core behind the LO coupling")
+    parser.add_argument("--core", default="xcore",
+                        help="instance of mixer_core (mixer_iq with --pair) with the quad held and balanced")
+    parser.add_argument("--coupling", action="append",
+                        help="instance of the RF coupling, once for each (default xcrf, or xcrf1 and xcrf2 "
+                             "with --pair)")
+    parser.add_argument("--copy", default="xcopy",
+                        help="instance of mixer_core (mixer_iq with --pair) behind the LO coupling")
     parser.add_argument("--f-if", type=float, default=10e6, help="IF, Hz")
     parser.add_argument("--f-rf", type=float, default=1.8e9, help="RF, Hz")
     parser.add_argument("--f-lo", type=float, default=1.79e9, help="LO, Hz")
+    parser.add_argument("--pair", action="store_true",
+                        help="the quadrature pair's bench: mixer_iq with channels i and q, each figure "
+                             "printed with its channel's letter")
     arguments = parser.parse_args(argv)
+    couplings = tuple(arguments.coupling or (PAIR_COUPLINGS if arguments.pair else ("xcrf",)))
 
     try:
-        found = estimate(arguments.folder, arguments.core, arguments.coupling, arguments.copy,
-                         arguments.f_if, arguments.f_rf, arguments.f_lo)
+        if arguments.pair:
+            found = {}
+            for channel, nets in PAIR.items():
+                parts = estimate(arguments.folder, arguments.core, couplings, arguments.copy,
+                                 arguments.f_if, arguments.f_rf, arguments.f_lo, nets, channel)
+                found.update({tagged(name, channel): value for name, value in parts.items()})
+        else:
+            found = estimate(arguments.folder, arguments.core, couplings, arguments.copy,
+                             arguments.f_if, arguments.f_rf, arguments.f_lo)
     except MeasureError as error:
         return fail(parser.prog, error)
     for name, value in found.items():

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT, figures, run_module
 from measure.netlist import devices
-from measure.noise import lo_at_gates
+from measure.noise import PAIR, classify, lo_at_gates, tagged
 from measure.rawfile import read_raw
 from measure.waveform import MeasureError
 
@@ -424,3 +424,319 @@ def test_quad_group_missing_voids(tmp_path):
         text = text.replace(line + "\n", "")
     (folder / "run.sp").write_text(text)
     assert_void(estimate_cli(folder), "quad's devices sit on")
+
+
+# the quadrature pair: mixer_iq's two cores on one RF gate pair, read with --pair
+
+PAIR_CASES = ["noise_iq_schematic", "noise_iq_flat"]
+
+# each channel's instance in mixer_iq, its LO gates and its IF
+PAIR_NETS = {"i": ("xi", "lip", "lin", "ifip", "ifin"), "q": ("xq", "lqp", "lqn", "ifqp", "ifqn")}
+
+# fingers of each core device in the flat case, and the dummy on each tail
+PAIR_FINGERS = {
+    "xi": {"xmp": ["x1", "x30"], "xmn": ["x5", "x22"], "xmc": ["x9", "x41"], "xmt": ["x14"],
+           "xm1": ["x3", "x17", "x35"], "xm2": ["x7", "x26"], "xm3": ["x11", "x38"], "xm4": ["x19", "x44"],
+           "xmsp": ["x24"], "xmsn": ["x28"], "xmcp": ["x32"], "xmcn": ["x13"], "xmlp": ["x46"], "xmln": ["x50"]},
+    "xq": {"xmp": ["x2", "x31"], "xmn": ["x6", "x21"], "xmc": ["x10", "x42"], "xmt": ["x15"],
+           "xm1": ["x4", "x18", "x36"], "xm2": ["x8", "x27"], "xm3": ["x12", "x37"], "xm4": ["x20", "x43"],
+           "xmsp": ["x23"], "xmsn": ["x29"], "xmcp": ["x33"], "xmcn": ["x16"], "xmlp": ["x45"], "xmln": ["x49"]},
+}
+PAIR_DUMMIES = {"xi": ["x52"], "xq": ["x53"]}
+AHEAD = ("xmp", "xmn", "xmc", "xmt")
+AFTER = ("xmsp", "xmsn", "xmcp", "xmcn", "xmlp", "xmln")
+
+PAIR_COUPLING_OWN = {f"r.{coupling}.{side}.{part}": scale * value
+                     for coupling, scale in (("xcrf1", 1.0), ("xcrf2", 1.2))
+                     for (side, part), value in (((("xrp", "rbody")), 3e-21), (("xrp", "rhead"), 1e-21),
+                                                 (("xrn", "rbody"), 2e-21), (("xrn", "rhead"), 0.5e-21))}
+
+
+def pair_tables(channel):
+    """One channel's values. Q's are scaled quantity by quantity, so that reading a part from the
+    wrong channel moves the figures."""
+    if channel == "i":
+        return {"held": HELD, "gain": HELD_GAIN, "pairs": PAIRS, "share": SHARE, "gm": GM, "balanced": BALANCED,
+                "fold_held": FOLD_HELD, "fold_balanced": FOLD_BALANCED, "lo": LO_AMPLITUDE}
+    return {"held": {name: (1.7 * total, 1.7 * flicker) for name, (total, flicker) in HELD.items()},
+            "gain": 0.6 * HELD_GAIN,
+            "pairs": {source: dict(pair, current=1.3 * pair["current"], charge=1.1 * pair["charge"])
+                      for source, pair in PAIRS.items()},
+            "share": SHARE, "gm": {name: 0.8 * value for name, value in GM.items()},
+            "balanced": {name: (1.5 * total, 1.5 * flicker) for name, (total, flicker) in BALANCED.items()},
+            "fold_held": 1.2 * FOLD_HELD, "fold_balanced": FOLD_BALANCED, "lo": 0.26}
+
+
+def pair_keys(folder, case, instance):
+    """{device: [(ngspice name, share)]} of one channel's fourteen devices, and its dummies."""
+    found = devices(folder, "xcore")
+    keys = {}
+    for device in HELD:
+        if case == "noise_iq_flat":
+            names = [next(name for name in found if name.startswith(f"m.xcore.{finger}."))
+                     for finger in PAIR_FINGERS[instance][device]]
+        else:
+            names = [next(name for name in found if name.startswith(f"m.xcore.{instance}.") and f".{device}." in name)]
+        keys[device] = list(zip(names, SHARES[len(names)]))
+    dummies = []
+    if case == "noise_iq_flat":
+        dummies = [next(name for name in found if name.startswith(f"m.xcore.{finger}."))
+                   for finger in PAIR_DUMMIES[instance]]
+    return keys, dummies
+
+
+def pair_source_nodes(case, instance):
+    joint = "_" if case == "noise_iq_flat" else "."
+    return {source: f"xcore.{instance}{joint}{source}" for source in ("dp", "dn")}
+
+
+def noisy_count(case):
+    return len([name for name in devices(CASES / case) if _noisy(name)])
+
+
+def pair_expected(case, tables, instance):
+    pins = 1 / (tables["gain"] * COUPLING_GAIN)
+    conversion = (math.pi / 2)**2 * pins
+    fold = abs(tables["fold_held"] / tables["fold_balanced"])**2
+    held = tables["held"]
+
+    # every noisy device but the channel's own fingers and dummies shows OUTSIDE in its held file
+    own = sum(len(fingers) for fingers in PAIR_FINGERS[instance].values()) if case == "noise_iq_flat" else len(HELD)
+    own += len(PAIR_DUMMIES[instance]) if case == "noise_iq_flat" else 0
+    others = noisy_count(case) - own
+    ahead = sum(held[name][0] - held[name][1] for name in AHEAD) * pins
+    after = (sum(held[name][0] for name in AFTER) + OUTSIDE * others) * pins
+    coupling = sum(PAIR_COUPLING_OWN.values()) / COUPLING_GAIN
+    static = ahead + after + coupling
+
+    white = flicker = cap = 0.0
+    lo = tables["lo"]
+    steerings = []
+    for source, pair in tables["pairs"].items():
+        steering = pair["current"] * math.tanh(lo / SPREAD) / lo
+        steerings.append(steering)
+        devices_here = [name for name in QUAD if QUAD[name][0] == source]
+        thermal = sum((tables["balanced"][name][0] - tables["balanced"][name][1]) / tables["gm"][name]
+                      for name in devices_here)
+        gate = sum(tables["balanced"][name][1] / tables["gm"][name]**2 for name in devices_here)
+        white += steering * thermal
+        flicker += steering**2 * gate
+        cap += ((steering + pair["charge"])**2 - steering**2) * gate
+    white, flicker, cap = (fold * conversion * value for value in (white, flicker, cap))
+
+    held_total = sum(total for total, _ in held.values()) + OUTSIDE * others
+    coupling_others = len([name for name in devices(CASES / case) if _noisy(name)
+                           and name not in PAIR_COUPLING_OWN and not name.startswith("m.xcore.")])
+    coupling_total = sum(PAIR_COUPLING_OWN.values()) + COUPLING_OTHER * coupling_others
+    old = held_total / tables["gain"] / COUPLING_GAIN + coupling_total / COUPLING_GAIN
+
+    def nv(value):
+        return 1e9 * math.sqrt(value)
+    currents = [pair["current"] for pair in tables["pairs"].values()]
+    charges = [pair["charge"] for pair in tables["pairs"].values()]
+    return {
+        "noise_ahead_nv": nv(ahead), "noise_after_nv": nv(after), "noise_coupling_nv": nv(coupling),
+        "noise_static_nv": nv(static), "switch_white_nv": nv(white), "switch_flicker_nv": nv(flicker),
+        "switch_cap_nv": nv(cap), "noise_switch_nv": nv(white + flicker + cap),
+        "input_nv": nv((math.pi / 2)**2 * static + white + flicker + cap),
+        "input_old_nv": nv(old) * math.pi / 2 * 10**(3 / 20),
+        "coupling_loss_db": -10 * math.log10(COUPLING_GAIN),
+        "fold_balanced_db": -10 * math.log10(fold),
+        "lo_slope_mv_ps": 4 * lo * F_LO * 1e-9,
+        "quad_pair_ma": 1e3 * np.mean(currents), "quad_gm_ms": 1e3 * np.mean(list(tables["gm"].values())),
+        "quad_steering_ms": 1e3 * np.mean(steerings),
+        "quad_source_ff": 1e15 * np.mean(charges) / (2 * F_LO),
+    }
+
+
+def pair_op_plot(path, core, keys, tables, gates, sources, step):
+    levels = {gates[0]: GATE_LEVEL + step, gates[1]: GATE_LEVEL - step}
+    vectors = {f"v({gate})": [level] for gate, level in levels.items()}
+    vectors.update({f"v({sources[source]})": [tables["pairs"][source]["level"] + abs(step) * 0.04]
+                    for source in sources})
+    for name in core:
+        if name.startswith("m."):
+            vectors[f"i(@{name}[id])"] = [1e-6]
+    for device, (source, gate) in QUAD.items():
+        moved = levels[gates[0] if gate == "lp" else gates[1]] - GATE_LEVEL - abs(step) * 0.04
+        current = tables["pairs"][source]["current"] * tables["share"][device] + tables["gm"][device] * moved
+        for name, part in keys[device]:
+            sign = -1 if core[name].nets[0].endswith(source) else 1
+            vectors[f"i(@{name}[id])"] = [sign * part * current]
+    write_raw(path, vectors)
+
+
+def pair_sweep_plot(path, core, keys, tables, gates):
+    vectors = {"time": np.linspace(0, 0.9, SWEEP.size), f"v({gates[0]})": GATE_LEVEL + SWEEP / 2,
+               f"v({gates[1]})": GATE_LEVEL - SWEEP / 2}
+    for name in core:
+        if name.startswith("m."):
+            vectors[f"i(@{name}[id])"] = np.full(SWEEP.size, 1e-6)
+    for device, (source, gate) in QUAD.items():
+        side = 1 if gate == "lp" else -1
+        current = tables["pairs"][source]["current"] * (1 + side * np.tanh(SWEEP / SPREAD)) / 2
+        for name, part in keys[device]:
+            sign = -1 if core[name].nets[0].endswith(source) else 1
+            vectors[f"i(@{name}[id])"] = sign * part * current
+    write_raw(path, vectors)
+
+
+def build_pair(tmp_path, case="noise_iq_flat", exchange=False):
+    """The pair bench's files, each channel's own from its tables; exchange gives I the Q tables
+    and Q the I tables."""
+    shutil.copy(CASES / "noise_kit.spice", tmp_path / "noise_kit.spice")
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / case, folder)
+    found = devices(folder)
+    core = devices(folder, "xcore")
+    tables_of = {"i": pair_tables("q" if exchange else "i"), "q": pair_tables("i" if exchange else "q")}
+
+    lo_time = np.arange(4.47e-9, 6.7e-9, 1e-12)
+    lo = {"time": lo_time}
+    for channel, (instance, gate_p, gate_n, if_p, if_n) in PAIR_NETS.items():
+        tables = tables_of[channel]
+        keys, dummies = pair_keys(folder, case, instance)
+
+        def spread(table):
+            return {name: (part * total, part * flicker) for device, (total, flicker) in table.items()
+                    for name, part in keys[device]}
+        held = spread(tables["held"])
+        held.update({name: (0.0, 0.0) for name in dummies})
+        noise_plot(folder / f"noise_held_{channel}.raw", found, held, tables["gain"], F_IF, OUTSIDE)
+        noise_plot(folder / f"noise_balanced_{channel}.raw", found, spread(tables["balanced"]), 1e-12, F_IF, 1e-19)
+
+        gates = (gate_p, gate_n)
+        sources = pair_source_nodes(case, instance)
+        pair_op_plot(folder / f"op_balanced_{channel}.raw", core, keys, tables, gates, sources, 0.0)
+        pair_op_plot(folder / f"op_plus_{channel}.raw", core, keys, tables, gates, sources, STEP)
+        pair_op_plot(folder / f"op_minus_{channel}.raw", core, keys, tables, gates, sources, -STEP)
+        pair_sweep_plot(folder / f"quad_sweep_{channel}.raw", core, keys, tables, gates)
+
+        admittance = {}
+        for source, sign in (("dp", -1), ("dn", 1)):
+            capacitance = tables["pairs"][source]["charge"] / (2 * F_LO)
+            admittance[f"v({sources[source]})"] = [sign / (0.02 + 2j * math.pi * F_LO * capacitance)]
+        write_raw(folder / f"source_admittance_{channel}.raw", {"frequency": [F_LO + 0j], **admittance},
+                  complex_values=True)
+        for name, value in (("fold_held", tables["fold_held"]), ("fold_balanced", tables["fold_balanced"])):
+            write_raw(folder / f"{name}_{channel}.raw",
+                      {"frequency": [F_IF + 0j], f"v({if_p})": [value / 2 + 0j], f"v({if_n})": [-value / 2 + 0j]},
+                      complex_values=True)
+
+        # Q lags I by a quarter period
+        lag = 0.25 / F_LO if channel == "q" else 0.0
+        triangle = tables["lo"] * 2 / math.pi * np.arcsin(np.sin(2 * math.pi * F_LO * (lo_time - lag)))
+        lo[f"v({gate_p}2)"] = 1.4 + triangle / 2
+        lo[f"v({gate_n}2)"] = 1.4 - triangle / 2
+    write_raw(folder / "lo_gates.raw", lo)
+
+    coupling = {name: (0.0, 0.0) for name in found if name.startswith("m.xcore.")}
+    coupling.update({name: (value, 0.0) for name, value in PAIR_COUPLING_OWN.items()})
+    noise_plot(folder / "noise_coupling.raw", found, coupling, COUPLING_GAIN, F_RF, COUPLING_OTHER)
+    return folder
+
+
+def pair_cli(folder):
+    return run_module("measure.noise", folder, "--pair")
+
+
+@pytest.mark.parametrize("case", PAIR_CASES)
+@pytest.mark.parametrize("channel", ["i", "q"])
+def test_pair_classification(case, channel):
+    instance = PAIR_NETS[channel][0]
+    keys, dummies = pair_keys(CASES / case, case, instance)
+    groups = classify(devices(CASES / case, "xcore"), PAIR[channel])
+    ahead = {name for device in AHEAD for name, _ in keys[device]} | set(dummies)
+    assert groups.ahead == ahead
+    gates = {"lp": PAIR_NETS[channel][1], "ln": PAIR_NETS[channel][2]}
+    quad = {(f"{instance}_{source}", gates[gate]): sorted(name for name, _ in keys[device])
+            for device, (source, gate) in QUAD.items()}
+    assert {group: sorted(names) for group, names in groups.quad.items()} == quad
+
+
+@pytest.mark.parametrize("case", PAIR_CASES)
+@pytest.mark.parametrize("exchange", [False, True])
+def test_pair_known_parts(tmp_path, case, exchange):
+    done = pair_cli(build_pair(tmp_path, case, exchange))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    for channel, (instance, *_) in PAIR_NETS.items():
+        tables = pair_tables(("q" if channel == "i" else "i") if exchange else channel)
+        for name, value in pair_expected(case, tables, instance).items():
+            assert found[tagged(name, channel)] == pytest.approx(value, rel=1e-5), (channel, name)
+        assert found[tagged("lo_gate_mv", channel)] == pytest.approx(1e3 * tables["lo"], rel=5e-3)
+
+
+def test_pair_channels_differ_and_names_do_not_collide(tmp_path):
+    done = pair_cli(build_pair(tmp_path))
+    assert done.returncode == 0, done.stderr
+    names = [line.split("=")[0].strip() for line in done.stdout.splitlines()]
+    assert len(names) == len(set(names)) == 36
+    assert {"input_i_nv", "input_q_nv"} <= set(names)
+    found = figures(done.stdout)
+    assert abs(found["input_q_nv"] / found["input_i_nv"] - 1) > 0.05
+
+
+def test_tagged_names():
+    assert tagged("input_nv", "i") == "input_i_nv"
+    assert tagged("lo_slope_mv_ps", "q") == "lo_slope_q_mv_ps"
+    assert tagged("quad_source_ff", "q") == "quad_source_q_ff"
+    with pytest.raises(MeasureError, match="no known unit"):
+        tagged("quad_source", "i")
+
+
+# inputs that must void both channels' figures
+
+PAIR_FILES = [f"{name}_{channel}.raw" for channel in ("i", "q")
+              for name in ("noise_held", "noise_balanced", "op_balanced", "op_plus", "op_minus", "quad_sweep",
+                           "source_admittance", "fold_held", "fold_balanced")]
+PAIR_FILES += ["noise_coupling.raw", "lo_gates.raw", "run.sp", "cells.spice"]
+
+
+@pytest.mark.parametrize("name", PAIR_FILES)
+def test_pair_missing_file_voids(tmp_path, name):
+    folder = build_pair(tmp_path)
+    (folder / name).unlink()
+    done = pair_cli(folder)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_pair_garbled_sweep_voids(tmp_path):
+    folder = build_pair(tmp_path)
+    path = folder / "quad_sweep_q.raw"
+    text = path.read_text()
+    head, values = text.split("Values:\n", 1)
+    lines = values.splitlines()
+    lines[3] = lines[3].split("\t")[0] + "\t1.4e-0x"
+    path.write_text(head + "Values:\n" + "\n".join(lines) + "\n")
+    assert_void(pair_cli(folder), "not a number")
+
+
+def test_pair_q_lo_missing_voids(tmp_path):
+    folder = build_pair(tmp_path)
+    plot = read_raw(folder / "lo_gates.raw")
+    write_raw(folder / "lo_gates.raw", {name: values.real for name, values in plot.vectors.items()
+                                        if name != "v(lqn2)"})
+    assert_void(pair_cli(folder), "no vector 'v(lqn2)'")
+
+
+def test_pair_second_coupling_missing_voids(tmp_path):
+    folder = build_pair(tmp_path)
+    text = (folder / "run.sp").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XCRF2 "))
+    (folder / "run.sp").write_text(text.replace(line + "\n", ""))
+    assert_void(pair_cli(folder), "no instance xcrf2")
+
+
+def test_pair_finger_on_the_other_lo_voids(tmp_path):
+    # a Q quad finger gated by the I channel's LO must not pass as either channel's quad
+    folder = build_pair(tmp_path)
+    replace(folder / "cells.spice", "X37 xq_fn LQP xq_dn", "X37 xq_fn LIP xq_dn")
+    assert_void(pair_cli(folder), "its gate is on lip")
+
+
+def test_pair_unbalanced_q_voids(tmp_path):
+    folder = build_pair(tmp_path)
+    set_value(folder / "op_balanced_q.raw", "v(lqp)", "1.5001")
+    assert_void(pair_cli(folder), "not balanced")
