@@ -1,6 +1,6 @@
 * Quadrature pair's chain as in its top level, fed from 50 ohm sources, both trims at mid code
 * The deck sets amp (RF peak differential EMF), alo (LO peak differential EMF per channel), frf,
-* and skew, degrees of Q LO phase past its 90 degree lag, which only the image check sets.
+* and skew, degrees of Q LO lag past 90, which only the image check sets.
 
 * supply and IF loads
 VDD vdd 0 {vdd}
@@ -11,7 +11,9 @@ CLQP ifqp 0 0.5p
 CLQN ifqn 0 0.5p
 RIFQ ifqp ifqn 10k
 
-* RF, and the LO at 1.79 GHz with Q lagging I by 90 degrees
+* RF, and the LO at 1.79 GHz with Q lagging I by 90 degrees. Q starts a quarter period late rather
+* than at -90 degrees of phase, so both sources sit at zero at the operating point and no step
+* reaches the Q gates at the start.
 VRFP rfs_p 0 dc 0 sin(0 {amp/2} {frf})
 VRFN rfs_n 0 dc 0 sin(0 {-amp/2} {frf})
 RRFP rfs_p rfp 50
@@ -20,8 +22,8 @@ VLOIP loi_p 0 dc 0 sin(0 {alo/2} 1.79e9)
 VLOIN loi_n 0 dc 0 sin(0 {-alo/2} 1.79e9)
 RLOIP loi_p loip 50
 RLOIN loi_n loin 50
-VLOQP loq_p 0 dc 0 sin(0 {alo/2} 1.79e9 0 0 {-90 - skew})
-VLOQN loq_n 0 dc 0 sin(0 {-alo/2} 1.79e9 0 0 {-90 - skew})
+VLOQP loq_p 0 dc 0 sin(0 {alo/2} 1.79e9 {(0.25 + skew/360)/1.79e9})
+VLOQN loq_n 0 dc 0 sin(0 {-alo/2} 1.79e9 {(0.25 + skew/360)/1.79e9})
 RLOQP loq_p loqp 50
 RLOQN loq_n loqn 50
 

@@ -10,13 +10,14 @@ Schimix system_iq: the quadrature pair's power-up, shared SAR trim with the LO r
 * supply ramps from 0 over 0.1 us; the LO and the clock run from the start
 VDD vdd 0 pwl(0 0 0.1u {vdd})
 
-* LO at 1.79 GHz, 400 mV peak differential EMF per channel, Q lagging I by 90 degrees, 50 ohm per side
+* LO at 1.79 GHz, 400 mV peak differential EMF per channel, 50 ohm per side, Q lagging I by 90
+* degrees; Q starts a quarter period late, so it starts at zero
 VLOIP loi_p 0 dc 0 sin(0 {alo/2} 1.79e9)
 VLOIN loi_n 0 dc 0 sin(0 {-alo/2} 1.79e9)
 RLOIP loi_p loip 50
 RLOIN loi_n loin 50
-VLOQP loq_p 0 dc 0 sin(0 {alo/2} 1.79e9 0 0 -90)
-VLOQN loq_n 0 dc 0 sin(0 {-alo/2} 1.79e9 0 0 -90)
+VLOQP loq_p 0 dc 0 sin(0 {alo/2} 1.79e9 {0.25/1.79e9})
+VLOQN loq_n 0 dc 0 sin(0 {-alo/2} 1.79e9 {0.25/1.79e9})
 RLOQP loq_p loqp 50
 RLOQN loq_n loqn 50
 

@@ -11,13 +11,13 @@ VEN cmp_en 0 {vdd}
 VT0 t0 0 0
 VT5 t5 0 {vdd}
 
-* LO at 1.79 GHz with Q lagging I by 90 degrees, 50 ohm per side; RF pins quiet
+* LO at 1.79 GHz, Q a quarter period late, 50 ohm per side; RF pins quiet
 VLOIP loi_p 0 dc 0 sin(0 0.2 1.79e9)
 VLOIN loi_n 0 dc 0 sin(0 -0.2 1.79e9)
 RLOIP loi_p loip 50
 RLOIN loi_n loin 50
-VLOQP loq_p 0 dc 0 sin(0 0.2 1.79e9 0 0 -90)
-VLOQN loq_n 0 dc 0 sin(0 -0.2 1.79e9 0 0 -90)
+VLOQP loq_p 0 dc 0 sin(0 0.2 1.79e9 {0.25/1.79e9})
+VLOQN loq_n 0 dc 0 sin(0 -0.2 1.79e9 {0.25/1.79e9})
 RLOQP loq_p loqp 50
 RLOQN loq_n loqn 50
 RRFP rfp 0 50
