@@ -29,13 +29,14 @@ demo: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one fails. The single channel and the pair run side by side,
-# each on its share of the 8 cores, and each lane prints its log when it ends.
-LANE_A := signoff/schimix.toml signoff/mixer_core.toml signoff/trim_dac.toml signoff/comparator.toml
-LANE_B := signoff/schimix_iq.toml signoff/mixer_iq.toml
+# Every configuration runs even when one fails. The single channel's configuration runs beside the
+# pair's and the drawn blocks' ones, each lane on all 8 cores, so the one that ends first leaves its
+# cores to the other; each lane prints its log when it ends.
+LANE_A := signoff/schimix.toml
+LANE_B := signoff/schimix_iq.toml signoff/mixer_iq.toml signoff/mixer_core.toml signoff/trim_dac.toml signoff/comparator.toml
 CONFIGURATIONS := $(LANE_A) $(LANE_B)
-LANE_A_CORES ?= 5
-LANE_B_CORES ?= 4
+LANE_A_CORES ?= 8
+LANE_B_CORES ?= 8
 
 signoff: all
 	@rm -rf build/lanes; mkdir -p build/lanes

@@ -36,7 +36,7 @@ At start-up the bias settles, the LO runs with the RF quiet, and a SAR controlle
 outputs. A half-LSB cell is on during the search, so the residual lies within half an LSB of the
 comparator's own offset. The comparator's clock stops when the search ends.
 
-All figures below come from the CI run R17 named in the README, with the core, trim DAC and
+All figures below come from the CI run R20 named in the README, with the core, trim DAC and
 comparator extracted from their layouts and the bias, common-mode loop, couplings and clock gate as
 schematic, unless a line says otherwise.
 
@@ -101,7 +101,7 @@ and ff_hot (ff, 1.95 V, 105 C, resistors and capacitors low).
 Characteristics
 ---------------
 
-All figures are from the CI run R17 named in the README, with the core, trim DAC and comparator
+All figures are from the CI run R20 named in the README, with the core, trim DAC and comparator
 extracted and the other blocks as schematic. The model rows compare the Verilog-A model with that
 circuit, and the DAC and comparator rows come from their own configurations, on each block alone.
 
@@ -120,14 +120,14 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
      - 10.30
    * - Gain over 12 mismatch samples, least, dB
      - at least 8
-     - 9.81
-     - 10.62
-     - 10.27
+     - 9.90
+     - 10.69
+     - 10.28
    * - Gain sigma over the same samples, dB
      - at most 0.15
-     - 0.110
-     - 0.071
-     - 0.021
+     - 0.070
+     - 0.047
+     - 0.015
    * - Gain change at 350 and 450 mV of LO from 400 mV, dB
      - at most 0.5
      - 0.17
@@ -140,24 +140,24 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
      - 10.25
    * - Input 1 dB compression at the pins, mV peak differential
      - at least 50
-     - 89.2
-     - 116.5
-     - 159.3
+     - 89.3
+     - 116.6
+     - 159.4
    * - Compression, worst of 6 mismatch samples, mV
      - at least 50
-     - 86.9
+     - 86.1
      -
      -
    * - Residual IF offset after trim, worst of 6 samples, mV
      - at most 10
-     - 2.53
+     - 2.31
      -
-     - 2.89
+     - 2.16
    * - IF offset before trim, largest of 6 samples, mV
      - printed
-     - 6.01
+     - 5.88
      -
-     - 6.96
+     - 6.84
    * - Input-referred noise at 10 MHz, nV/rtHz
      - at most 7
      - 5.08
@@ -171,7 +171,7 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
    * - Comparator offset sigma at the IF level, 30 samples, mV
      - at most 2.5
      -
-     - 1.54
+     - 1.55
      -
    * - Comparator alone, offset sigma, 30 samples, mV
      - at most 2.5
@@ -180,8 +180,8 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
      - 1.72
    * - Trim DAC alone, largest DNL, LSB
      - at most 0.5
-     - 0.0088
-     - 0.0029
+     - 0.0079
+     - 0.0026
      - 0.0006
    * - Trim DAC alone, steps the wrong way in 30 samples
      - at most 0
@@ -189,10 +189,10 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
      - 0
      - 0
    * - Trim DAC alone, largest DNL over 30 samples, LSB
-     - at most 0.5 at tt
-     - 0.548 (listed)
-     - 0.482
-     - 0.430
+     - at most 0.5
+     - 0.321
+     - 0.287
+     - 0.257
    * - Least saturation margin of the stacked devices, mV
      - at least 50
      - 56.0
@@ -205,35 +205,35 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
      - 1.107
    * - Bias start-up after the supply reaches 90 %, us
      - at most 0.4
-     - 0.16
-     - 0.13
-     - 0.10
+     - 0.063
+     - 0.076
+     - 0.058
    * - Common-mode loop phase margin, degrees
      - at least 45
      - 62.9
-     - 60.4
-     - 58.0
+     - 60.2
+     - 57.7
    * - Common-mode loop start-up after the supply reaches 90 %, us
      - at most 0.4
-     - 0.21
-     - 0.15
      - 0.11
-   * - Model gain against the transistors, magnitude, dB (run T4)
+     - 0.10
+     - 0.10
+   * - Model gain against the transistors, magnitude, dB
      - at most 0.5
      - 0.042
-     - 0.028
-     - 0.012
-   * - Model 1 dB compression against the transistors', magnitude, dB (run W3c)
+     - 0.027
+     - 0.033
+   * - Model 1 dB compression against the transistors', magnitude, dB
      - at most 1
-     - 0.498
+     - 0.497
      - 0.574
      - 0.515
-   * - IIP3 of the model at the pins, peak differential per tone, mV (T4)
+   * - IIP3 of the model at the pins, peak differential per tone, mV
      - at least 250 (stretch)
      - 400
      - 471
      - 530
-   * - IIP3 of the transistors at the pins, two-tone run T4, mV
+   * - IIP3 of the transistors at the pins, two-tone run T4 (DAC before its redraw), mV
      - printed
      - 427
      - 434
@@ -241,10 +241,9 @@ circuit, and the DAC and comparator rows come from their own configurations, on 
 
 The supply current at ff_hot is above 7 mA, where the specification sets no limit. At 105 C and
 1.65 V the gain is 10.51 dB at tt and 9.76 dB at ff, with least margins of 72.5 and 66.2 mV. The
-gain's change with LO drive at ff_hot is open (see "Gain against LO drive" below). The DAC's DNL
-over 30 samples at ss_cold is printed and listed in signoff/pending. The model's rows come from
-runs T4 and W3c, with the model of the last commit, and the rest from R17, whose model was the one
-before (see "Behaviour model" below). The model's IIP3 lies within 1 dB of the transistors' at
+gain's change with LO drive at ff_hot is open (see "Gain against LO drive" below). The
+transistors' IIP3 comes from run T4, before the DAC's units were redrawn, and the model's IIP3 in
+R20 equals T4's to the printed digit. The model's IIP3 lies within 1 dB of the transistors' at
 every corner.
 
 .. image:: img/gain_corners.png
@@ -280,22 +279,22 @@ fast and slow, for the start-up.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (cm_loop bench, R17)
+   * - Figure (cm_loop bench, R20)
      - ss_cold
      - tt
      - ff_hot
    * - Unity-gain frequency, MHz
      - 42.8
-     - 53.2
-     - 65.5
+     - 53.3
+     - 65.7
    * - Phase margin, degrees (at least 45)
      - 62.9
-     - 60.4
-     - 58.0
+     - 60.2
+     - 57.7
    * - Start-up from the supply at 90 %, us (at most 0.4)
-     - 0.21
-     - 0.15
      - 0.11
+     - 0.10
+     - 0.10
    * - IF common mode, V
      - 0.910
      - 0.966
@@ -307,9 +306,10 @@ fast and slow, for the start-up.
 
 Before the loop the load current was the small difference of the PMOS source current and the RF
 current, and conv's gain over 12 mismatch samples at ss_cold spread from 9.84 to 11.62 dB (sigma
-0.515 dB, run M1, commit a400ec2). With the loop and the degenerated reference, the same 12 seeds
-give 9.81 to 10.17 dB at ss_cold (sigma 0.110 dB), 10.62 to 10.86 dB at tt (0.071) and 10.27 to
-10.34 dB at ff_hot (0.021), all in R17. The largest contributions left, read from per-device
+0.515 dB, run M1, commit a400ec2). With the loop and the degenerated reference, 12 seeds give
+9.90 to 10.13 dB at ss_cold (sigma 0.070 dB), 10.69 to 10.82 dB at tt (0.047) and 10.28 to 10.33
+dB at ff_hot (0.015), all in R20. R17 gave sigmas of 0.110, 0.071 and 0.021 dB on the same seeds,
+which drew other devices before the bias was split into shared and per-channel parts. The largest contributions left, read from per-device
 sensitivities on the schematic before the quad was widened (doc/failures.rst), are the beta
 multiplier's NMOS pair and the loop's reference sink.
 
@@ -318,7 +318,7 @@ Gain against LO drive
 
 The lo_drive bench runs conv's chain at 350, 400 and 450 mV of LO (peak differential EMF from
 50 ohm) and prints the largest change from the 400 mV gain. The quad is 4 x 240/0.15, twice the
-first cut's width. In R17:
+first cut's width. In R20:
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +363,7 @@ Compression
 The compression bench measures the gain at 5 mV EMF, then steps up from 50 mV, each step going to
 where a power law through the two highest runs' gain drops puts the 1 dB crossing, but at least
 1.5 and at most 2.25 times up. It then refines the bracket, in at most nine runs, and prints the least PMOS
-cascode current of the run nearest the answer. In R17 it took six runs at tt and ss_cold and seven
+cascode current of the run nearest the answer. In R20 it took six runs at tt and ss_cold and seven
 at ff_hot. The least cascode current falls from 274 to 4.9 uA at tt and from 169 to 0.7 uA at
 ss_cold, so there the gain drops where the cascode cuts off on the peaks of the IF current. At
 ff_hot 54 uA of 472 uA is left, so the fast corner compresses before cut-off.
@@ -381,9 +381,11 @@ the untrimmed offset at code 32 with the half-LSB cell on from a short transient
 running and the RF quiet, averaged over ten LO periods. A second transient at code 0 gives the
 step with the LO running, which the table sets beside the DC step. The first five rows are single
 runs without mismatch (run D1, ``signoff sim signoff/schimix.toml trim_range --corner C --samples
-0`` on the tree of commit 1f5c426 with two circuit comments since corrected, whose devices are
-those of R17), and the last two are from the 30 samples
-of R17. All are on the extracted core and DAC.
+0`` on the tree of commit 1f5c426, with the DAC's units as two 1 um fingers before their
+redraw), and the last two are from the 30 samples of R20. All are on the extracted core and DAC.
+The redraw lowered the reach and the DC step at ss_cold by 0.45 % (27.04 against 27.17 mV of reach
+in a run at ss_cold without mismatch), since the new unit's larger source-gate voltage leaves the
+bias's DAC sink 50 mV less.
 
 .. list-table::
    :header-rows: 1
@@ -413,25 +415,25 @@ of R17. All are on the extracted core and DAC.
      - 39.5 and 40.8
      - 55.1 and 56.9
    * - Reach in the weaker direction, least of 30 samples
-     - 25.1
+     - 24.7
      -
-     - 52.6
+     - 52.1
    * - Untrimmed offset sigma, 30 samples
-     - 3.01
+     - 2.97
      -
-     - 3.81
+     - 3.77
 
 With the LO running, the step is 2 % larger at ss_cold, 4 % at tt and 8 % at ff_hot, the same in
-every one of R17's samples to within 0.4 %. The reach is taken at DC, so it errs low. The reach
+every one of R20's samples to within 0.4 %. The reach is taken at DC, so it errs low. The reach
 must be at least four times the untrimmed sigma at both corners. It is 8.3 times at ss_cold and
 13.8 times at ff_hot.
 
 The DAC alone (signoff/trim_dac.toml, both IF nodes held at 0.97 V, a 12.5 uA reference) has a
-largest DNL of 0.0029, 0.0088 and 0.0006 LSB at tt, ss_cold and ff_hot in R17. Over 30 mismatch
-samples at each corner no step goes the wrong way, and the largest DNL is 0.482 LSB at tt, 0.548 at
-ss_cold and 0.430 at ff_hot. The row holds 0.5 LSB at tt. The figure at
-ss_cold is listed in signoff/pending, and units of twice the area would bring the DNL's sigma from
-about 0.2 to about 0.14 LSB.
+largest DNL of 0.0026, 0.0079 and 0.0006 LSB at tt, ss_cold and ff_hot in R20. Over 30 mismatch
+samples at each corner no step goes the wrong way, and the largest DNL is 0.287 LSB at tt, 0.321 at
+ss_cold and 0.257 at ff_hot, each held to 0.5 LSB. Units of 2.85/2.85, twice the earlier area,
+brought the DNL's sigma at the major carry from about 0.2 to about 0.14 LSB (0.482, 0.548 and
+0.430 LSB in R17).
 
 Noise estimate
 --------------
@@ -477,7 +479,7 @@ balanced,
   by the gate noise, and the bench takes the whole charge through the device turning on, so this
   term is an upper bound.
 
-In R17 the parts were, in nV/rtHz at the pins:
+In R20 the parts were, in nV/rtHz at the pins:
 
 .. list-table::
    :header-rows: 1
@@ -545,11 +547,12 @@ Start-up and trim
    * - 1.265 to 1.365
      - gain window, supply current averaged
 
-The bias settles in 0.10 to 0.16 us after the supply reaches 90 %, the coupling gates in 0.17 to
-0.30 us (bias_start bench) and the common-mode loop in 0.11 to 0.21 us (cm_loop bench, both R17).
-The latest, the coupling gates at ss_cold, falls about 0.39 us after the supply starts in the
-system run, whose supply reaches 90 % at 0.09 us, so the first decision at 0.65 us comes 0.26 us
-after it, and the untrimmed read at 0.5 us 0.11 us after it.
+The bias settles in 0.058 to 0.076 us after the supply reaches 90 %, the coupling gates in 0.12 to
+0.21 us (bias_start bench) and the common-mode loop in 0.10 to 0.11 us (cm_loop bench, both R20).
+The latest, the coupling gates at ss_cold, falls about 0.30 us after the supply starts in the
+system run, whose supply reaches 90 % at 0.09 us, so the first decision at 0.65 us comes 0.35 us
+after it, and the untrimmed read at 0.5 us 0.20 us after it. In the pair the couplings settle
+later, 0.44 us after the supply starts at ss_cold (see "Quadrature pair").
 The run ends at 1.365 us, 0.185 us shorter than the first cut's, with the gaps before the residual
 read and the gain window cut. The largest time step is 10 ps, from the convergence run C1
 (``make convergence``, doc/data/convergence.csv): at every corner the gain at 10 ps is within
@@ -559,8 +562,8 @@ reversal in the co-simulation (doc/failures.rst).
 .. image:: img/system_tt.png
 
 The gain, compression, noise, two-tone and whole-circuit plots are drawn by doc/plots.py from
-R17's own files (``make plots RUN=R17`` on that run's folder), and the temperature plot from S2's
-CSV.
+R20's own files (doc/plots.py on that run's folder with RUN=R20, as ``make plots`` does on
+build/signoff/schimix), and the temperature plot from S2's CSV.
 
 Behaviour model
 ---------------
@@ -908,8 +911,7 @@ wider quad's LO drive most of the rest. The cascode cut-off is a hard limit that
 quad's current into one fold node nears the branch current, well below any IIP3 figure, so two
 tones whose summed peak nears the single-tone 1 dB point are clipped there.
 
-The plot below is R17's model run at tt, with the model as it was before the second and third
-attempts.
+The plot below is R20's model run at tt, with the model of the third attempt.
 
 .. image:: img/model_two_tone.png
 
@@ -928,51 +930,69 @@ It sweeps the IF offset from -48 to +48 mV in 0.25 mV steps for both comparator 
 Each case's wait, trial bits, done and CMP_EN are checked edge by edge, and the final code must lie
 between the ideal codes for the comparator's offset +-0.4 mV, or at code 0 or 63 on the right side
 past the range. A reset test starts from unknown inputs and clock and counts unknown or floating
-output bits over twelve clocks after release and at the end of the search. In R17 the testbench
-reported 0 failures of 792 cases and the reset test 0 unknown bits.
+output bits over twelve clocks after release and at the end of the search. In R20 the testbench
+reported 0 failures of 792 cases and the reset test 0 unknown bits, at both widths.
 
 The controller goes through the kit's stock OpenROAD flow (flow/, platform sky130hd) in a
 60 x 60 um die. In R12 it placed 64 standard cells, 17 of them flip-flops, and 30 taps, 37 % of the
 core. The flow repairs at the slow and fast corners and the script times the routed design at each with its
-extracted parasitics and a 5 % derate at 10 MHz. In R17 the worst setup slack was 28.45 ns (slow
+extracted parasitics and a 5 % derate at 10 MHz. In R20 the worst setup slack was 28.45 ns (slow
 corner), the worst hold slack 0.206 ns (fast corner), with no routing DRC or antenna violations.
+The pair's two-channel controller, through the same flow in the same die, gave 28.38 and 0.209 ns
+and no violation.
 
 Layout
 ------
 
 The core is drawn by layout/mixer_core.py (``make layout``) and passes Magic's and KLayout's DRC and
-netgen's LVS in R17. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
+netgen's LVS in R20. The PMOS sources and the fold-node capacitors are at the top, then the PMOS
 cascodes, the RF pair beside the quad, the tail pair, and the loads at the bottom.
 
 .. image:: img/mixer_core_layout.png
 
+The pair's two cores are drawn as one block by layout/mixer_iq.py from the core's GDS: the Q core
+is the I core mirrored about the vertical axis on which the RF gates arrive, with both cores' port
+sides facing an 8.4 um gap. GP runs up the axis on met3 and lands on a met2 bar that reaches both
+cores' GP tracks, and GN comes as two mirrored met3 branches onto its own bar, so each RF gate net
+reaches both cores with the same length, layers and vias. Each core's LO trunks run straight up to
+the top edge, away from the RF feed, so LIP and LQP (and LIN and LQN) have the same length and the
+same neighbours. The extraction bears this out: every I and Q counterpart capacitance is the same,
+for example 2.288 fF from GP to LIP and to LQP. The pair is 194.9 by 158.0 um (30791 um2), its
+extraction holds 360 devices, and signoff/mixer_iq.toml holds it to DRC, LVS and both channels'
+gain on the extracted pair.
+
+.. image:: img/mixer_iq_layout.png
+
 The trim DAC is drawn by layout/trim_dac.py and the comparator by layout/comparator.py, each on
 Magic's generators in the same way, and each has a sign-off configuration of its own
 (signoff/trim_dac.toml and signoff/comparator.toml, kind analog) with its DRC, LVS and its rows on
-the block alone at the three corners. Both passed DRC and LVS and ended SIGNOFF PASS in R17. The
+the block alone at the three corners. Both passed DRC and LVS and ended SIGNOFF PASS in R20. The
 main configuration lists both with their layouts beside the core, so every bench there simulates the
 three blocks extracted.
 
 The DAC's 63 unit sources, the reference diode's eight and the half-LSB cell's unit fill an array of
-8 rows by 9 places. Each unit is two 1 um fingers (W = 2, L = 2) on one drain, so any unit can
-take any place. Every bit's units are point-symmetric about the array's centre (rows from the
-bottom, digits are bits, R the reference, H the half-LSB cell):
+6 rows by 12 places. Each unit is one finger of W = L = 2.85 um, and two units share an island with
+VDD in the middle and a drain at each side, so any two units can share one and neighbouring islands
+share a guard-ring strip. Every bit's units are point-symmetric about the array's centre (top row
+first, digits are bits, R the reference, H the half-LSB cell):
 
 .. code-block:: text
 
-   5 4 5 4 5 4 5 4 5
-   5 R 5 3 5 3 5 R 5
-   4 5 R 5 2 5 R 5 4
-   3 4 5 1 0 2 5 4 3
-   3 4 5 2 H 1 5 4 3
-   4 5 R 5 2 5 R 5 4
-   5 R 5 3 5 3 5 R 5
-   5 4 5 4 5 4 5 4 5
+   5 5 R 3 4 5 5 4 3 R 5 5
+   4 5 2 4 4 5 5 4 4 2 5 4
+   R 3 5 5 5 H 1 5 5 5 3 R
+   R 3 5 5 5 1 0 5 5 5 3 R
+   4 5 2 4 4 5 5 4 4 2 5 4
+   5 5 R 3 4 5 5 4 3 R 5 5
 
-Bit 0 and H sit just below and above the centre, half a row off it, and every other bit is centred
-exactly. A full row of dummy units runs above and below the array and a dummy unit ends every row,
-all on VDD. The steering switches and the inverters sit in two rows below the array, and the shared
-nets run on met3 trunks at the left. The DAC is 78.8 by 115.9 um (9124 um2).
+The two units of bit 1 straddle the centre, bit 0 and H sit half a row and half a place either side
+of it, and every other bit is centred exactly. The symmetry also gives every bit of more than one
+unit as many units left of their island's VDD stripe as right of it. A full row of dummy units runs
+above and below the array and a dummy unit ends every row, all on VDD. The steering switches and the
+inverters sit in two rows below the array, and the shared nets run on met3 trunks at the left. The
+DAC is 79.2 by 114.6 um (9071 um2), and its extraction holds 140 devices, against 248 when each unit
+was two 1 um fingers (doc/failures.rst, "Trim DAC DNL over mismatch at ss_cold, and the DAC's share
+of CI time").
 
 .. image:: img/trim_dac_layout.png
 
@@ -986,3 +1006,235 @@ and the pair member nearer its row alternates from channel to channel. The compa
 134.8 um (7836 um2).
 
 .. image:: img/comparator_layout.png
+
+Quadrature pair
+---------------
+
+schimix_iq puts an I and a Q channel on one RF input, one bias and one calibration controller, for
+a receiver whose 10 MHz IF leaves the image only 20 MHz from the wanted channel, where no RF filter
+can reach it. The image is rejected by matching, when the two IF outputs are combined with a 90
+degree shift after the mixer. Each channel is a whole Schimix signal path (LO coupling, mixer core,
+common-mode loop, trim DAC and comparator), and the two cores are drawn as one block, mixer_iq.
+
+::
+
+                       +-> RF pair I -> quad I -> loads I -> IFIP, IFIN -> comparator I -> CMPI
+   RFP, RFN -> two RF couplings        ^ LOIP, LOIN -> LO coupling I     ^ trim DAC I <- TI0..TI5
+                       +-> RF pair Q -> quad Q -> loads Q -> IFQP, IFQN -> comparator Q -> CMPQ
+                                       ^ LOQP, LOQN -> LO coupling Q     ^ trim DAC Q <- TQ0..TQ5
+   bias_iq: one reference, shared levels, a loop sink and a DAC reference per channel
+   sar_ctrl with CHANNELS = 2: both searches on the same clock edges
+
+What the channels share and what they don't follows from what each block sets:
+
+- Two RF pairs on one pair of gates double the gate load, from about 0.85 to 1.7 pF per side. Two
+  coupling instances in parallel (16 pF and 500 ohm per side) keep the single channel's divider,
+  so the gain and the noise of each channel stay those of the single channel.
+- Each common-mode loop holds its own channel's load current, so each needs its own reference sink
+  on its own PMOS sources' gate. On one PBIAS the two loops would hold only the mean of the two
+  load currents, and each gain would again rest on the small difference of two mirrored currents.
+- Each trim DAC's eight-unit reference diode needs its own 12.5 uA. Two diodes on one NDAC would
+  halve each unit's current and each channel's reach.
+- One clock buffer and one AND gate clock both comparators, so both decide on the same edge and
+  both DACs move on the same falling edges. The controller trims both offsets in the single
+  channel's seven clocks.
+
+The bias (circuits/bias.spice) is split for this into bias_lines, the reference and the levels
+that every channel shares, and bias_channel, the loop sink and the DAC reference of one channel.
+The single channel's bias is one of each, and bias_iq is bias_lines with two bias_channel
+instances.
+
+Pins of the pair
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.65 to 1.95 V
+   * - RFP, RFN
+     - input
+     - RF, 1.8 GHz, AC-coupled on chip through two 8 pF couplings in parallel, biased through 500 ohm
+   * - LOIP, LOIN
+     - input
+     - I channel's LO, 1.79 GHz, 400 mV peak differential from 50 ohm per side
+   * - LOQP, LOQN
+     - input
+     - Q channel's LO, the same, lagging LOIP by 90 degrees
+   * - IFIP, IFIN, IFQP, IFQN
+     - output
+     - I and Q IF, 10 MHz, each for a 0.5 pF and 10 kohm next stage
+   * - CLK
+     - input
+     - 10 MHz calibration clock, 0 to VDD
+   * - CMP_EN
+     - input
+     - from the controller: runs both comparators' clock and both half-LSB cells
+   * - TI0 to TI5, TQ0 to TQ5
+     - input
+     - the two trim codes from the controller, trim[0] and trim[1] of its packed port
+   * - CMPI, CMPQ
+     - output
+     - the two comparator decisions, cmp[0] and cmp[1] of the controller
+
+The operating conditions are those of the single channel, with two LO sines of 400 mV peak
+differential each, Q lagging I by 90 degrees, and a load on each IF pair.
+
+Results of the pair
+~~~~~~~~~~~~~~~~~~~
+
+All figures of this section come from run R20, the CI run named in the README, in its own
+configuration signoff/schimix_iq.toml, with mixer_iq, both trim DACs and both comparators
+extracted from their layouts and bias_iq, the couplings, the common-mode loops and the clock gate
+as schematic, unless a line says otherwise. The rows are the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Conversion gain, I and Q, dB
+     - at least 8
+     - 10.64, 10.64
+     - 9.86, 9.86
+     - 10.29, 10.29
+   * - Gain imbalance, dB
+     - at most 0.3
+     - 0.0001
+     - 0.0001
+     - 0.0000
+   * - Phase error from 90 degrees, degrees
+     - at most 1
+     - 0.000
+     - 0.001
+     - 0.001
+   * - Image rejection from those two, dB (100 is measure.iq's cap)
+     - at least 35
+     - 100.0
+     - 100.0
+     - 100.0
+   * - Gain imbalance, worst of 6 samples, dB
+     - at most 0.3
+     -
+     - 0.194
+     -
+   * - Phase error, worst of 6 samples, degrees
+     - at most 1
+     -
+     - 0.308
+     -
+   * - Image rejection, least of 6 samples, dB
+     - at least 35
+     -
+     - 38.9
+     -
+   * - Image rejection measured at 1.78 GHz, dB (at the cap)
+     - at least 35
+     - 100.0
+     -
+     -
+   * - Formula against the image run, Q LO 1 degree late, dB
+     - at most 0.5
+     - 0.015
+     -
+     -
+   * - Gain after power-up and the shared trim, I and Q, dB
+     - at least 8
+     - 10.57, 10.57
+     - 9.77, 9.76
+     - 10.24, 10.24
+   * - Residual IF offset, I and Q, mV
+     - at most 10
+     - 0.68, 0.67
+     - 0.37, 0.35
+     - 1.15, 1.16
+   * - Residual offset, worst of 2 samples, I and Q, mV
+     - at most 10
+     -
+     - 0.33, 1.93
+     - 0.80, 1.78
+   * - Supply current of the pair while mixing, mA
+     - at most 9
+     - 8.63
+     -
+     -
+   * - Trim reach at code 32, weaker direction, I and Q, mV
+     - at least 24
+     -
+     - 27.0, 27.0
+     - 55.0, 55.0
+   * - Least reach of 10 samples less 4 sigma of their untrimmed offset, I and Q, mV
+     - at least 0
+     -
+     - 12.1, 15.7
+     - 39.1, 40.0
+   * - Couplings settled, both RF and both LO gates, us
+     - at most 0.4
+     - 0.257
+     - 0.350
+     - 0.198
+   * - Input-referred noise at 10 MHz, I and Q, nV/rtHz
+     - at most 7
+     - 5.43, 5.43
+     - 5.06, 5.06
+     - 6.07, 6.07
+   * - Controller with two channels: failures, unknowns after reset, d_cosim check
+     - 0
+     - 0, 0, 0
+     -
+     -
+   * - Routed two-channel controller: setup slack, hold slack (ns), violations
+     - at least 0, at least 0, 0
+     - 28.38, 0.209, 0
+     -
+     -
+
+With no mismatch the two channels are the same circuit drawn as mirror images, so their gains agree
+to about 1e-4 dB and their IF tones lie within a thousandth of a degree of 90 degrees, and the
+rejection prints at measure.iq's 100 dB cap at every corner. That says only that the drawing is
+symmetric. What sets the rejection is mismatch. At ss_cold the imbalance over the 6 samples in CI
+reaches 0.194 dB, which leaves 38.9 dB of rejection against the 35 dB row. The phase error over the
+same samples stays under 0.31 degree and costs little beside it, since the rejection goes as
+4 / (delta^2 + phi^2) for a small gain error delta and phase error phi in radians. The common-mode
+loop of each channel holds that channel's load current, so what remains is the matching of the RF
+pairs, quads and loads themselves.
+
+The rejection is computed from each channel's gain and phase in one FFT window (measure/iq.py),
+as IRR = (1 + 2 e cos(phi) + e^2) / (1 - 2 e cos(phi) + e^2) with e the ratio of the two IF
+amplitudes. The image_iq bench checks that formula: it runs the pair with the RF at 1.8 GHz and
+then at the image, 1.78 GHz, combines the two IF outputs with the Q tone turned back by 90 degrees
+(the quarter-period shift of a single tone), and takes the ratio of the two combined outputs. With
+the pair as drawn the image lies more than 100 dB down, past the cap, where the transient's own
+accuracy would set the reading, so the bench repeats the pair of runs with its Q LO one degree
+late. There the formula and the measured rejection of 40.7 dB differ by 0.015 dB.
+
+The supply current of the whole pair while mixing is 8.63 mA at tt, against the single channel's
+4.91 mA: two cores, loops and DACs with one bias. The comparators draw nothing once their clock
+stops. At ss_cold and ff_hot, where no row applies, the same runs print 5.53 and 13.76 mA.
+
+The pair's couplings settle later than the single channel's, since VRF and VLO each charge four
+8 pF capacitors. The first run settled 0.441 us after the supply reached 90 % at ss_cold, and the
+bias's start-up device went from 1/1 to 4/0.5 (doc/failures.rst). In system_iq the couplings are
+settled about 0.44 us after the supply starts at ss_cold, 0.21 us before the first decision at
+0.65 us.
+
+The noise estimate of each channel follows the single channel's method (benches/noise_iq.sp and
+``measure.noise --pair``): each channel's .noise with its own quad held and the other channel's
+held too, and both couplings counted. The steering of each quad over the LO swing comes from a
+slow ramp of the LO difference rather than a DC sweep, which took 4 s a point here since every
+point needed gmin stepping. At tt the ramp moved the figure by 0.004 % against the sweep. Each
+channel's figure lies about 0.02 nV/rtHz below the single channel's, almost all of it in the
+common-source capacitance term.
+
+Over mismatch
+~~~~~~~~~~~~~
+
+``make iq-sweep`` runs conv_iq and system_iq over 10 fixed-seed mismatch samples at ss_cold and at
+ff_hot and writes doc/data/iq_sweep.csv (generated by doc/iq_sweep.py). In run P2, @SWEEP

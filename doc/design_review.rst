@@ -9,8 +9,9 @@ S rows give the figures of the first cut's schematic, in sign-off run R1 at comm
 rows give figures of the extracted core in run R5, the CI run named in the README, unless a row
 names another run. Every row may name another run, as R8 does. The W rows come from the review of
 the signed-off circuit (run R10, commit a400ec2), and the Y rows from the review of the common-mode
-loop and the wider quad. Where the R, W and Y rows give today's result, it comes from run R17, the
-CI run named in the README, with the core, trim DAC and comparator extracted, unless a row names
+loop and the wider quad. The Q rows come from the review of the quadrature pair's plan. Where the
+R, W, Y and Q rows give today's result, it comes from run R20, the CI run named in the README, with
+the core (the core pair for the Q rows), trim DAC and comparator extracted, unless a row names
 another run.
 
 .. list-table::
@@ -31,7 +32,7 @@ another run.
        LO gates held at VLO +- 200 mV. A second .noise of the coupling alone at 1.8 GHz refers the
        figure to the pins. The bench prints each part.
      - noise row, every corner
-     - in R17 5.45, 5.08 and 6.09 nV/rtHz at tt, ss_cold and ff_hot, against 7, from the estimate of
+     - in R20 5.45, 5.08 and 6.09 nV/rtHz at tt, ss_cold and ff_hot, against 7, from the estimate of
        V1
    * - R2
      - Compression was budgeted against the load swing only. The cascode cuts off when the IF
@@ -42,8 +43,8 @@ another run.
        current. In the runs the diode loads' square law expands the gain while the cascode cuts
        off, so the 1 dB point lies well above the cut-off amplitude.
      - compression row, every corner
-     - in R17 89.2 mV at ss_cold, 116.5 at tt and 159.3 at ff_hot, against 50, with the least
-       cascode current near the answer 0.69, 4.96 and 53.7 uA
+     - in R20 89.3 mV at ss_cold, 116.6 at tt and 159.4 at ff_hot, against 50, with the least
+       cascode current near the answer 0.69, 4.97 and 53.8 uA
    * - R3
      - Square-law g_m overstated the gain by about 2 dB, and the coupling divider, fold-node split and
        IF load were missing from the budget.
@@ -51,7 +52,7 @@ another run.
      - Sized from the kit's g_m/I_D. The RF pair (240/0.5) sits in moderate inversion at
        6.25 uA/um. Gain is measured, not budgeted.
      - gain and system_gain rows
-     - in R17 conv 10.02 to 10.75 dB and system 9.93 to 10.68 dB, a spread of 0.73 dB
+     - in R20 conv 10.02 to 10.75 dB and system 9.93 to 10.68 dB, a spread of 0.73 dB
    * - R4
      - A long-L PMOS cascode needs its gate below VSS at ss_cold, and the NMOS stack's VLO does not
        fit at the fast, hot, low-supply crossing.
@@ -59,7 +60,7 @@ another run.
      - Short-L PMOS cascodes in their own n-wells tied to the fold nodes. PCAS, VLO and VRF come from
        replicas on res_high_po. conv prints the least V_DS - V_dsat of every stacked device.
      - conv at every corner, and the rows gain_tt_hot_low and compression_tt_hot_low
-     - in R17 the least margin is 56.0 mV at ss_cold, 75.0 at tt and 97.0 at ff_hot, and 72.5 and
+     - in R20 the least margin is 56.0 mV at ss_cold, 75.0 at tt and 97.0 at ff_hot, and 72.5 and
        66.2 mV at tt and ff at 105 C and 1.65 V (V2)
    * - R5
      - A model with an ideal voltage output and one fixed switching constant can't follow the
@@ -76,8 +77,8 @@ another run.
      - The run is 1.55 us with 100 ns windows. One run took 7.8 to 8.7 minutes of wall time in
        R1 with every core busy, and the bench sets minutes = 20. Faults are to go on short benches.
      - CI wall time in the README
-     - in R17 each system run took 12.2 to 14.3 minutes with 8 cores busy, and CI 59 minutes
-       (W4)
+     - in R20 each system run took 7.0 to 7.6 minutes with 8 cores busy, and CI 57 minutes
+       (W4, Q3)
    * - R7
      - The DAC range and step scale with the load overdrive while the untrimmed offset does not,
        a SAR leaves up to one LSB, and the comparator samples one LO phase every time.
@@ -85,7 +86,7 @@ another run.
      - The DAC has a half-LSB cell on during the search only. The comparator has a 3 ns RC filter
        at its inputs, which leaves under 0.1 mV of a 10 mV LO ripple.
      - offset_residual at ss_cold and ff_hot, 6 samples each
-     - in R17 the residual is at most 2.89 mV over 12 samples, against 10
+     - in R20 the residual is at most 2.31 mV over 12 samples, against 10
    * - R8
      - Both bias rows passed on a dead bias.
      - moderate
@@ -94,7 +95,7 @@ another run.
        the bias under test. bias_start runs a fast and a slow ramp and also needs each run to end
        settled. The planted fault startup_never_fires ties the start-up's sense gate to NB1.
      - bias_start and bias_loop_gain rows, the fault startup_never_fires
-     - in R17 settling 0.10 to 0.16 us and loop gain 0.57 to 0.63, and the fault printed no
+     - in R20 settling 0.06 to 0.08 us and loop gain 0.57 to 0.63, and the fault printed no
        settling at any of the three corners
    * - R9
      - The DAC's complement inputs had no source.
@@ -233,9 +234,10 @@ another run.
        start-up from zero at every corner.
      - project rows gain_mismatch and gain_mismatch_sigma (conv, 12 samples, every corner),
        cm_loop_phase_margin and cm_loop_start
-     - in R17 the least sample gives 9.81, 10.62 and 10.27 dB at ss_cold, tt and ff_hot, with a
-       sigma of 0.110, 0.071 and 0.021 dB, phase margin 62.9, 60.4 and 58.0 degrees and start-up
-       in 0.21, 0.15 and 0.11 us, all met. R12, with the DAC and comparator as schematic, gave a
+     - in R20 the least sample gives 9.90, 10.69 and 10.28 dB at ss_cold, tt and ff_hot, with a
+       sigma of 0.070, 0.047 and 0.015 dB, phase margin 62.9, 60.2 and 57.7 degrees and start-up
+       in 0.11, 0.10 and 0.10 us, all met (R17 gave a sigma of 0.110, 0.071 and 0.021 dB on the
+       same seeds, which drew other devices before the bias was split). R12, with the DAC and comparator as schematic, gave a
        sigma of 0.134, 0.085 and 0.027 dB on the same seeds
    * - W1
      - The gain depends on the LO amplitude where the quad carries most current. At ff_hot conv gave
@@ -248,7 +250,7 @@ another run.
        480 um its gate load and common-source capacitance cost more than the sharper steering
        gains.
      - project row lo_drive, every corner
-     - in R17 0.17, 0.25 and 0.60 dB at ss_cold, tt and ff_hot. It is open at ff_hot and listed in
+     - in R20 0.17, 0.25 and 0.60 dB at ss_cold, tt and ff_hot. It is open at ff_hot and listed in
        signoff/pending with its figure and three attempts
    * - W2
      - The crossing of slow silicon with low resistors at 105 C and 1.65 V left the RF pair 23.1 mV
@@ -265,7 +267,7 @@ another run.
      - crossings row sat_least_ss_hot_low_rc_low (crossings/schimix_crossings.toml) and project
        row device_voltage
      - 58.9 mV at that crossing in run X2 (``make crossings`` at commit 56dd186), met. The largest
-       device voltage is 1.107 V at ff_hot in R17, met
+       device voltage is 1.107 V at ff_hot in R20, met
    * - W3
      - The model's large-signal side was never compared with the transistors. It left out the fold
        split's fall as the branch current falls, where the transistors compress, and a two-tone
@@ -283,10 +285,11 @@ another run.
        ss_cold. The loads now follow the alpha-power law with alpha from their curvature, and the
        RF pair's tanh takes the pair's slope and its cubic at 1.8 GHz from a two-tone run of the
        pair (doc/failures.rst, "Model's IIP3 at ss_cold", three attempts).
-     - project row model_compression, every corner (runs W3c and R17); make two-tone (run T4)
-     - compression error 0.498, 0.574 and 0.515 dB at ss_cold, tt and ff_hot in W3c, against 1
-       (0.097, 0.105 and 0.003 in R17 with the model before). The model's IIP3 is -0.57, +0.71
-       and +0.22 dB from the transistors' at ss_cold, tt and ff_hot in T4, within 1 dB
+     - project row model_compression, every corner (runs R20, W3c and R17); make two-tone (run T4)
+     - compression error 0.497, 0.574 and 0.515 dB at ss_cold, tt and ff_hot in R20 (0.498,
+       0.574 and 0.515 in W3c), against 1 (0.097, 0.105 and 0.003 in R17 with the model before).
+       The model's IIP3 is -0.57, +0.71 and +0.22 dB from the transistors' at ss_cold, tt and
+       ff_hot in T4, within 1 dB
    * - W4
      - CI took 52 minutes against its 30-minute aim, and about 400 CPU minutes, 225 to 250 of them
        in the 15 whole-circuit runs at a 5 ps step over 1.55 us.
@@ -308,9 +311,10 @@ another run.
        29 s and 231 CPU minutes, and one whole-circuit run alone at tt between them 7 min 37 s,
        against the aim of 6, so the 30-minute aim was met in R13 within the machine's own
        variation. With the trim DAC and comparator extracted (W5), R17 took 58 min 59 s and 397.8
-       CPU minutes, 199 of them in the 15 whole-circuit runs at 12.2 to 14.3 minutes each. The aim
-       is missed again and listed in signoff/pending (ci_time), and the README's "CI time" says
-       where the time goes
+       CPU minutes, 199 of them in the 15 whole-circuit runs at 12.2 to 14.3 minutes each. With
+       the pair added, one-finger DAC units and the KLU solver, R20 took 57 min 26 s and 357.8 CPU
+       minutes (Q3). The aim is missed and listed in signoff/pending (ci_time), and the README's
+       "CI time" says where the time goes
    * - W5
      - Only the core was drawn. Unequal wiring on a StrongARM's output and internal nodes gives a
        systematic offset, and a current DAC's gradients set its DNL, yet neither block's layout
@@ -321,28 +325,30 @@ another run.
        the comparator is mirrored about one axis with an ABBA input pair and shielded crossings
        (doc/datasheet.rst, "Layout"). Each has a configuration of its own, and the main
        configuration lists both with their layouts. The DNL over 30 samples at tt had been made a
-       printed row once ss_cold missed, which eased its gate. It gates again at tt, and ss_cold
-       and ff_hot are printed, with the miss at ss_cold listed in signoff/pending.
+       printed row once ss_cold missed, which eased its gate. It gated again at tt, with ss_cold
+       and ff_hot printed and the miss at ss_cold listed, until the units of twice the area
+       brought every corner under 0.5 LSB and the row gated at all three.
      - signoff/trim_dac.toml (dnl, monotonic_mismatch, dnl_mismatch), signoff/comparator.toml
        (offset sigma over 30 samples at every corner), and every bench of signoff/schimix.toml
-     - in R17 both configurations end SIGNOFF PASS with DRC and LVS clean. The DAC's DNL is at
-       most 0.0088 LSB, no step goes the wrong way in any of 90 samples, and the DNL over 30
-       samples is at most 0.482 LSB at tt (0.548 at ss_cold, listed, and 0.430 at ff_hot). The
+     - in R20 both configurations end SIGNOFF PASS with DRC and LVS clean. The DAC's DNL is at
+       most 0.0079 LSB, no step goes the wrong way in any of 90 samples, and the DNL over 30
+       samples is at most 0.287, 0.321 and 0.257 LSB at tt, ss_cold and ff_hot, all gating, with
+       the units of twice the area (0.482, 0.548 and 0.430 in R17). The
        comparator's sigma is 1.435, 1.539 and 1.716 mV at ss_cold, tt and ff_hot, and its offset
        with no mismatch 0.3, 0.4 and 0.6 mV (run K2). In the main configuration its sigma at the
-       chain's IF level is 1.54 mV at tt, against 1.13 mV in R12 with the comparator as schematic
+       chain's IF level is 1.55 mV at tt, against 1.13 mV in R12 with the comparator as schematic
    * - W6
      - The "Result now" column of R1 to R8 gave the first cut's figures, the circuit comments'
        operating-point figures predated the layout's finger counts, and trim_range's DAC step with
        the LO running was never compared with its DC step.
      - minor
-     - The column gives each row's figure in R17. The comments' figures were read again from the
-       headroom bench's operating point on the extracted core at tt. trim_range prints the step
+     - The column gives each row's figure in the CI run named above. The comments' figures were
+       read again from the headroom bench's operating point on the extracted core at tt. trim_range prints the step
        at DC (lsb_dc_mv) and with the LO running (lsb_lo_mv), the latter from a second 15.7 ns
        transient at code 0 against code 32.
      - trim_range, every corner
-     - in R17 the step with the LO running is 2 % above the DC step at ss_cold (0.894 against
-       0.877 mV, means of 30 samples) and 8 % above it at ff_hot (1.927 against 1.779 mV), and
+     - in R20 the step with the LO running is 2 % above the DC step at ss_cold (0.889 against
+       0.871 mV, means of 30 samples) and 8 % above it at ff_hot (1.920 against 1.773 mV), and
        4 % at tt in run D1 (1.332 against 1.275 mV), so the reach, taken at DC, errs low. The
        headroom bench's readout at tt gives the figures that the core's comments now quote
    * - Y1
@@ -350,16 +356,17 @@ another run.
        reach the gates much better (at most 0.92 of the EMF through any coupling capacitor).
      - moderate
      - The lever left is the quad's current density, a PMOS bleed of part of the RF pair's current
-       around the quad. It is held until the quadrature pair is built, as the three-attempt rule
-       allows.
+       around the quad. It was held until the quadrature pair was built, as the three-attempt rule
+       allows, and is the next work.
      - project row lo_drive, every corner
-     - in R17 0.60 dB at ff_hot, open and listed (W1)
+     - in R20 0.60 dB at ff_hot, open and listed (W1)
    * - Y2
      - The quadrature pair's supply budget predates the common-mode loop.
      - moderate
-     - Held for the pair, which is not built yet (signoff/pending, quadrature_pair).
-     - the pair's supply row
-     - not built yet
+     - The pair's budget was recounted with the loop (two cores, loops and DACs with one bias, about
+       8.6 mA before the comparators), and the pair has a supply row of its own at tt.
+     - supply row of signoff/schimix_iq.toml
+     - 8.63 mA at tt in R20, against 9
    * - Y3
      - The loop's 14.5 pF dominant-pole MIM is half the drawn core's area, and the pair needs two.
      - minor
@@ -377,8 +384,66 @@ another run.
        cancelled less of the pair's. The wider quad's LO coupling and switching width moved it
        too.
      - pytest; run Y4a
-     - the cases pass in R17. Run Y4a ran R12's model (commit b3319bb) with the parameter tables
+     - the cases pass in R20. Run Y4a ran R12's model (commit b3319bb) with the parameter tables
        of R7 and R12 at ss_cold and gave 1103.9 and 421.0 mV, the two runs' own figures. R12's
        parameters with R7's i_branch give 833.1 mV, and with R7's LO coupling and v_sw as well
        1056.9 mV, so the loop's larger branch current moved 5.9 dB of the 8.4 dB and the wider
        quad's LO drive most of the rest
+   * - Q1
+     - Each load current is the small difference of two mirrored currents, so without the
+       common-mode loop the core devices' mismatch gives about 0.11 dB of gain imbalance sigma at
+       ss_cold, and a 0.2 dB row would pass ten samples about half the time.
+     - serious
+     - Each channel has its own common-mode loop and its own reference sink on its own PBIAS
+       (bias_channel in circuits/bias.spice), so each loop sets its own channel's I_L. The
+       imbalance limit comes from the rejection: 35 dB allows 0.3 dB with 0.2 degree.
+     - gain_imbalance, phase_error and image_rejection at every corner and over 6 samples at
+       ss_cold (signoff/schimix_iq.toml); make iq-sweep, 10 samples at each extreme
+     - @Q1
+   * - Q2
+     - The bias has one DAC reference, and each DAC has its own eight-unit diode on it. Two DACs on
+       one NDAC would halve each unit's current and each channel's reach, and the least reach of
+       30 samples would fall below four sigma of the untrimmed offset.
+     - serious
+     - bias_iq has a DAC reference for each channel (NDACI and NDACQ). Each channel has a reach
+       row at ss_cold and ff_hot against four times the offset budget's 6 mV sigma (24 mV), and a
+       goal on its least reach over 10 samples against four times the sigma that those samples
+       show. The slip is planted as dac_q_on_i_reference.
+     - reach_i, reach_q and the four reach goals; planted fault dac_q_on_i_reference
+     - in R20 the reach is 27.0 mV at ss_cold and 55.0 mV at ff_hot in both channels, and the
+       goals' margins are 12.1 and 15.7 mV at ss_cold and 39.1 and 40.0 mV at ff_hot (I, Q). The
+       fault left the Q channel's reach at 13.6 mV at ss_cold, and the row failed
+   * - Q3
+     - The pair's runs add about 220 core-minutes to CI, which would take it near 100 minutes.
+     - serious
+     - One extracted conv_iq and one system_iq run were timed first: one conv_iq run at tt took 1.1 CPU minutes, and one system_iq run at tt
+       20.5, with the DAC's units still two fingers each. The DAC's units
+       became one finger each (140 extracted devices against 248), the transient benches moved to
+       the KLU solver, and the single channel's configuration runs beside the others in two lanes
+       of make signoff (on 5 and 4 cores in R20, each on all 8 since). CI keeps the nominal
+       corners and the samples of the rows above; make iq-sweep runs the larger sweep.
+     - CI's wall time and the README's table of CPU minutes by bench
+     - R20 took 57 min 26 s and 357.8 CPU minutes; the pair's configuration was 152 of the 399
+       run-minutes in the README's table, its 7 system_iq runs 119
+   * - Q4
+     - VRF and VLO each charge four 8 pF capacitors at start-up instead of two, about 75 to 90 ns
+       more at ss_cold, where the couplings settled 0.40 us after the supply starts.
+     - moderate
+     - The first pair run settled in 0.441 us at ss_cold, late against the pair's 0.4 us row
+       (doc/failures.rst). Doubling the replicas would cost about 0.9 mA, so the bias's start-up
+       device went from 1/1 to 4/0.5 instead, which brings the bias up sooner and changes nothing
+       once it runs. The first decision stays at 0.65 us in system_iq.
+     - coupling_settle of the pair, both RF and both LO gates, every corner
+     - in R20 0.257, 0.350 and 0.198 us at tt, ss_cold and ff_hot, against 0.4. The single
+       channel's couplings settle in 0.16, 0.21 and 0.12 us and its bias in 0.08, 0.06 and 0.06 us
+   * - Q5
+     - Unpacked port arrays on the controller (cmp[2], trim[2][6]) pass Icarus and the flow but
+       reach d_cosim as constant zeros with no warning.
+     - moderate
+     - sar_ctrl has packed ports, logic [CHANNELS-1:0] cmp and logic [CHANNELS-1:0][5:0] trim. The
+       pair's logic bench runs a short d_cosim deck (tb/sar_ctrl_cosim.spice) that drives both
+       comparator inputs with different patterns and checks all twelve trim bits, done and CMP_EN.
+       A scratch image with unpacked ports gave cosim_failures = 10 there.
+     - logic_cosim_failures (bash tb/run_logic.sh 2); planted fault logic_iq_crossed
+     - in R20 no failure in the 792 cases, no unknown after reset and cosim_failures = 0; the
+       planted fault logic_iq_crossed failed all 792 cases

@@ -29,21 +29,28 @@ with the LO running.
 Results
 -------
 
-The figures below come from the runs named in the table's last column. R17 is `.ci/run` on a
-clean clone of commit 9840c97 with an empty HOME, which ran pytest (251 passed) and `signoff run`
-on the four configurations.
-`signoff/schimix.toml` ended SIGNOFF OPEN (spec 30 of 31, goals 3 of 3, planted faults 3 of 3
-caught), its one open row being listed in signoff/pending, and `signoff/mixer_core.toml`,
+The figures below come from the runs named in the table's last column. R20 is `.ci/run` on a
+clean clone of commit a42ff6a with an empty HOME, which ran pytest (359 passed) and `signoff run`
+on the six configurations. `signoff/schimix.toml` ended SIGNOFF OPEN (spec 30 of 31, goals 3 of 3,
+planted faults 3 of 3 caught), its one open row being listed in signoff/pending, and
+`signoff/schimix_iq.toml`, `signoff/mixer_iq.toml`, `signoff/mixer_core.toml`,
 `signoff/trim_dac.toml` and `signoff/comparator.toml` ended SIGNOFF PASS. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
 105 C, low). The lock was not compared there, since a clean clone has no lock beside it.
-`signoff lock` in the working checkout reports LOCK PASS. After 9840c97 the model's loads took the
-alpha-power law and its RF pair its cubic at 1.8 GHz (doc/failures.rst, "Model's IIP3 at
-ss_cold"). Run W3c is the model_compression bench at commit 8e7b320 at the three corners (`signoff
-sim signoff/schimix.toml model_compression --corner C --samples 0`), and run T4 is `make
-two-tone` at the same commit, which runs the model bench at each corner beside the transistors'
-two-tone. Their circuits are those of R17. The other commits after 9840c97 change documents,
-comments, and the DNL row of the trim DAC over samples, which R17's own figures meet at tt.
+`signoff lock` in the working checkout reports LOCK PASS. The commits after a42ff6a change
+documents, the recorded sweep of the pair and the Makefile's split of the cores between the two
+lanes of `make signoff`.
+
+Since R17, the CI run named here before, three changes moved the single channel's figures. The
+trim DAC's units became one finger of twice the area (doc/failures.rst, "Trim DAC DNL over mismatch
+at ss_cold, and the DAC's share of CI time"). The bias's start-up device went from 1/1 to 4/0.5 for
+the pair (doc/failures.rst, "The pair's couplings settling late at ss_cold"), which brings the bias,
+the couplings and the common-mode loop up sooner. The bias was split into shared lines and a
+per-channel output, which draws the same devices' mismatch in another order, so every figure over
+mismatch samples moved, within its spread. Nominal figures away from start-up agree with R17's to
+the printed digits, or within 0.1 % where the table gives R20's. The transistors' IIP3 comes from
+run T4 (`make two-tone` at commit 8e7b320), with the DAC before its redraw; the model's IIP3 in R20
+is T4's to the printed digit.
 
 The mixer core, trim DAC and comparator are simulated from their extracted layouts in every bench
 of the main configuration. The bias, common-mode loop, couplings and the kit's standard cells of
@@ -54,63 +61,63 @@ layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least 8 | 10.75 | 10.02 | 10.30 | extracted | conv | R17 |
-| Gain spread over the corners, dB | at most 3 | 0.73 | | | extracted | conv | R17 |
-| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.68 | 9.93 | 10.25 | extracted | system | R17 |
-| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 2.53 | 2.89 | extracted | system | R17 |
-| IF offset before trim, largest of 6 samples, mV | printed | | 6.01 | 6.96 | extracted | system | R17 |
-| Input 1 dB compression at the pins, mV peak differential | at least 50 | 116.5 | 89.2 | 159.3 | extracted | compression | R17 |
-| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.45 | 5.08 | 6.09 | extracted | noise | R17 |
-| Supply current while mixing, mA | at most 7 at tt | 4.91 | 3.16 | 7.76 | extracted | system | R17 |
-| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.54 | | | extracted | comparator | R17 |
-| Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.57 | 0.63 | schematic | bias_loop | R17 |
-| Bias start-up, us | at most 0.4 | 0.13 | 0.16 | 0.10 | schematic | bias_start | R17 |
-| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.028 | 0.042 | 0.012 | model and extracted | model | T4 |
-| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 471 | 400 | 530 | model | model | T4 |
-| Controller testbench failures, of 792 cases | at most 0 | 0 | | | RTL | logic | R17 |
-| Controller outputs unknown after reset | at most 0 | 0 | | | RTL | logic | R17 |
-| Worst setup slack, slow and fast corners, 5 % derate, ns | at least 0 | 28.45 | | | routed | flow | R17 |
-| Worst hold slack, slow and fast corners, 5 % derate, ns | at least 0 | 0.206 | | | routed | flow | R17 |
-| Routing DRC and antenna violations | at most 0 | 0 | | | routed | flow | R17 |
-| Coupling gates settled, us (project row) | at most 0.4 | 0.22 | 0.30 | 0.17 | schematic | bias_start | R17 |
-| Least saturation margin of the stacked devices, mV (project row) | at least 50 | 75.0 | 56.0 | 97.0 | extracted | headroom | R17 |
-| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.51 | | | extracted | conv | R17 |
-| Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 72.5 | | | extracted | headroom | R17 |
-| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 144.1 | | | extracted | compression | R17 |
-| Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 9.76 | extracted | conv | R17 |
-| Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 66.2 | extracted | headroom | R17 |
-| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 86.9 | | extracted | compression | R17 |
-| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 25.1 | 52.6 | extracted | trim_range | R17 |
-| Untrimmed IF offset sigma, 30 samples, mV | printed | | 3.01 | 3.81 | extracted | trim_range | R17 |
-| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 13.02 | 37.35 | extracted | trim_range | R17 |
-| Gain over 12 mismatch samples, least, dB (project row) | at least 8 | 10.62 | 9.81 | 10.27 | extracted | conv | R17 |
-| Gain sigma over the same 12 samples, dB (project row) | at most 0.15 | 0.071 | 0.110 | 0.021 | extracted | conv | R17 |
-| Common-mode loop phase margin, degrees (project row) | at least 45 | 60.4 | 62.9 | 58.0 | extracted | cm_loop | R17 |
-| Common-mode loop start-up, us (project row) | at most 0.4 | 0.15 | 0.21 | 0.11 | extracted | cm_loop | R17 |
-| Gain change at 350 and 450 mV of LO from 400 mV, dB (project row) | at most 0.5 | 0.25 | 0.17 | **0.60, open** | extracted | lo_drive | R17 |
-| Largest terminal voltage of a core device, 450 mV of LO, V (project row) | at most 1.95 | | | 1.107 | extracted | device_voltage | R17 |
-| Model 1 dB compression against the transistors', magnitude, dB (project row) | at most 1 | 0.574 | 0.498 | 0.515 | model and extracted | model_compression | W3c |
-| Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 10.75 | 10.02 | 10.30 | extracted core | conv | R17 |
-| Trim DAC alone, largest DNL, LSB (signoff/trim_dac.toml) | at most 0.5 | 0.0029 | 0.0088 | 0.0006 | block | dac_steps | R17 |
-| Trim DAC alone, steps the wrong way, every one of 30 samples | at most 0 | 0 | 0 | 0 | block | dac_steps | R17 |
-| Trim DAC alone, largest DNL over 30 samples, LSB | at most 0.5 at tt | 0.482 | **0.548, printed and listed** | 0.430 | block | dac_steps | R17 |
-| Comparator alone, offset sigma over 30 samples, mV (signoff/comparator.toml) | at most 2.5 | 1.54 | 1.44 | 1.72 | block | comparator | R17 |
-| Transistors' IIP3 at the pins, peak differential per tone, mV | printed | 434 | 427 | 517 | extracted | two_tone (make two-tone) | T4 |
+| Conversion gain, dB | at least 8 | 10.75 | 10.02 | 10.30 | extracted | conv | R20 |
+| Gain spread over the corners, dB | at most 3 | 0.73 | | | extracted | conv | R20 |
+| Whole-circuit gain after start-up and trim, dB | at least 8 | 10.68 | 9.93 | 10.25 | extracted | system | R20 |
+| Residual IF offset, worst of 6 mismatch samples, mV | at most 10 | | 2.31 | 2.16 | extracted | system | R20 |
+| IF offset before trim, largest of 6 samples, mV | printed | | 5.88 | 6.84 | extracted | system | R20 |
+| Input 1 dB compression at the pins, mV peak differential | at least 50 | 116.6 | 89.3 | 159.4 | extracted | compression | R20 |
+| Input-referred noise at 10 MHz, nV/rtHz | at most 7 | 5.45 | 5.08 | 6.09 | extracted | noise | R20 |
+| Supply current while mixing, mA | at most 7 at tt | 4.91 | 3.16 | 7.76 | extracted | system | R20 |
+| Comparator offset sigma at the IF level, 30 samples, mV | at most 2.5 | 1.55 | | | extracted | comparator | R20 |
+| Bias loop gain, peak, V/V | at most 0.8 | 0.60 | 0.57 | 0.63 | schematic | bias_loop | R20 |
+| Bias start-up, us | at most 0.4 | 0.076 | 0.063 | 0.058 | schematic | bias_start | R20 |
+| Model gain against the transistors, magnitude, dB | at most 0.5 | 0.027 | 0.042 | 0.033 | model and extracted | model | R20 |
+| IIP3 at the pins, peak differential per tone, mV (stretch) | at least 250 | 471 | 400 | 530 | model | model | R20 |
+| Controller testbench failures, of 792 cases | at most 0 | 0 | | | RTL | logic | R20 |
+| Controller outputs unknown after reset | at most 0 | 0 | | | RTL | logic | R20 |
+| Worst setup slack, slow and fast corners, 5 % derate, ns | at least 0 | 28.45 | | | routed | flow | R20 |
+| Worst hold slack, slow and fast corners, 5 % derate, ns | at least 0 | 0.206 | | | routed | flow | R20 |
+| Routing DRC and antenna violations | at most 0 | 0 | | | routed | flow | R20 |
+| Coupling gates settled, us (project row) | at most 0.4 | 0.16 | 0.21 | 0.12 | schematic | bias_start | R20 |
+| Least saturation margin of the stacked devices, mV (project row) | at least 50 | 75.0 | 56.0 | 97.0 | extracted | headroom | R20 |
+| Gain at tt, 105 C, 1.65 V, dB (project row) | at least 8 | 10.51 | | | extracted | conv | R20 |
+| Least margin at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 72.5 | | | extracted | headroom | R20 |
+| Compression at tt, 105 C, 1.65 V, mV (project row) | at least 50 | 144.2 | | | extracted | compression | R20 |
+| Gain at ff, 105 C, 1.65 V, dB (project row) | at least 8 | | | 9.76 | extracted | conv | R20 |
+| Least margin at ff, 105 C, 1.65 V, mV (project row) | at least 50 | | | 66.2 | extracted | headroom | R20 |
+| Compression over 6 mismatch samples at ss_cold, worst, mV (project row) | at least 50 | | 86.1 | | extracted | compression | R20 |
+| Trim reach from code 32 in the weaker direction, least of 30 samples, mV | printed | | 24.7 | 52.1 | extracted | trim_range | R20 |
+| Untrimmed IF offset sigma, 30 samples, mV | printed | | 2.97 | 3.77 | extracted | trim_range | R20 |
+| Reach less four times the untrimmed sigma, mV (project goal) | at least 0 | | 12.77 | 37.06 | extracted | trim_range | R20 |
+| Gain over 12 mismatch samples, least, dB (project row) | at least 8 | 10.69 | 9.90 | 10.28 | extracted | conv | R20 |
+| Gain sigma over the same 12 samples, dB (project row) | at most 0.15 | 0.047 | 0.070 | 0.015 | extracted | conv | R20 |
+| Common-mode loop phase margin, degrees (project row) | at least 45 | 60.2 | 62.9 | 57.7 | extracted | cm_loop | R20 |
+| Common-mode loop start-up, us (project row) | at most 0.4 | 0.10 | 0.11 | 0.10 | extracted | cm_loop | R20 |
+| Gain change at 350 and 450 mV of LO from 400 mV, dB (project row) | at most 0.5 | 0.25 | 0.17 | **0.60, open** | extracted | lo_drive | R20 |
+| Largest terminal voltage of a core device, 450 mV of LO, V (project row) | at most 1.95 | | | 1.107 | extracted | device_voltage | R20 |
+| Model 1 dB compression against the transistors', magnitude, dB (project row) | at most 1 | 0.574 | 0.497 | 0.515 | model and extracted | model_compression | R20 |
+| Conversion gain of the core alone, dB (signoff/mixer_core.toml) | at least 8 | 10.75 | 10.02 | 10.30 | extracted core | conv | R20 |
+| Trim DAC alone, largest DNL, LSB (signoff/trim_dac.toml) | at most 0.5 | 0.0026 | 0.0079 | 0.0006 | block | dac_steps | R20 |
+| Trim DAC alone, steps the wrong way, every one of 30 samples | at most 0 | 0 | 0 | 0 | block | dac_steps | R20 |
+| Trim DAC alone, largest DNL over 30 samples, LSB | at most 0.5 | 0.287 | 0.321 | 0.257 | block | dac_steps | R20 |
+| Comparator alone, offset sigma over 30 samples, mV (signoff/comparator.toml) | at most 2.5 | 1.54 | 1.44 | 1.72 | block | comparator | R20 |
+| Transistors' IIP3 at the pins, peak differential per tone, mV | printed | 434 | 427 | 517 | extracted, DAC before its redraw | two_tone (make two-tone) | T4 |
 
 The bias benches run the bias block alone, which is schematic. The supply current at ss_cold and
 ff_hot is printed by the same runs, where no row applies. The noise figure is the three-part
 estimate of doc/datasheet.rst. The planted faults startup_never_fires (bias_start),
 logic_wrong_sense (logic), rf_coupling_on_lo_bias (model_gain_error) and cascode_well_on_vdd (LVS
-of the drawn core) were all caught in R17. The model's fault left the gain error at 0.79 to 1.53 dB
+of the drawn core) were all caught in R20. The model's fault left the gain error at 0.80 to 1.49 dB
 over the three corners, and the logic fault failed all 792 cases.
 
 Outside CI, the transistors' two-tone run T4 (`make two-tone` at commit 8e7b320, recorded in
 doc/data/two_tone.csv) gave an IIP3 of 434, 427 and 517 mV at tt, ss_cold and ff_hot on the
 extracted core and DAC, against the model's 471, 400 and 530 mV in the same run, so the model lies
 within 1 dB at every corner. The DAC's step at DC and with the LO running at every corner comes from
-run D1 (doc/datasheet.rst, "Offset trim"), and the comparator's offset with no mismatch from run K2
-(`signoff sim signoff/comparator.toml comparator --corner C --samples 0` at commit 1f5c426, 0.4, 0.3
-and 0.6 mV at tt, ss_cold and ff_hot). The crossings of doc/crossings.rst come from run X2 (`make
+run D1 (doc/datasheet.rst, "Offset trim"), with the DAC before its redraw, and the comparator's
+offset with no mismatch from run K2 (`signoff sim signoff/comparator.toml comparator --corner C
+--samples 0` at commit 1f5c426, 0.4, 0.3 and 0.6 mV at tt, ss_cold and ff_hot). The crossings of doc/crossings.rst come from run X2 (`make
 crossings` at commit 56dd186, with the common-mode loop and the wider quad, the DAC and comparator
 as schematic), where the one crossing that had been open, slow silicon with low resistors at 105 C
 and 1.65 V, meets its project row sat_least_ss_hot_low_rc_low at 58.9 mV (at least 50). The gain
@@ -123,85 +130,144 @@ Open, and listed in signoff/pending:
 - The gain's change with LO drive at ff_hot, 0.60 dB against 0.5 when the LO falls from 400 to
   350 mV. The quad at 4 x 240/0.15 halved the first cut's 1.2 dB over 100 mV, and three recorded
   attempts (doc/failures.rst, "Gain against LO drive at ff_hot") show that a wider quad does no
-  better. The lever left is the quad's current density at ff_hot, held until the quadrature pair
-  is built.
-- The trim DAC's DNL over 30 samples at ss_cold, 0.548 LSB in one sample against 0.5, a printed
-  row (the gate is at tt).
-- CI's time, 59 minutes against the aim of 30 (see below).
-- The quadrature pair, which is not built yet.
+  better. The lever left is the quad's current density at ff_hot, held while the quadrature pair
+  was built and taken up next.
+- CI's time, 57 minutes against the aim of 30, within the pair's budget of 60 (see below).
+
+Quadrature pair
+---------------
+
+`signoff/schimix_iq.toml` builds Schimix as an I and Q pair for the receiver's 10 MHz IF, whose
+image lies 20 MHz from the wanted channel and is rejected by matching. The two channels share the
+RF input, the bias and one SAR controller, and each has its own LO coupling, mixer core,
+common-mode loop, trim DAC and comparator. The two cores are drawn as one block, mixer_iq.
+
+```
+                     +-> RF pair I -> quad I -> loads I -> IFIP,IFIN -> comparator I -> CMPI --+
+ RFP,RFN -50R- two RF couplings     ^ LOIP,LOIN -50R- LO coupling I    ^ trim DAC I <- TI[5:0]  |
+                     +-> RF pair Q -> quad Q -> loads Q -> IFQP,IFQN -> comparator Q -> CMPQ --+
+                                    ^ LOQP,LOQN -50R- LO coupling Q    ^ trim DAC Q <- TQ[5:0]  |
+ bias_iq: shared reference and levels, a loop sink and a DAC reference per channel             |
+ CLK -50R- clock buffer -- AND CMP_EN --> both comparators      sar_ctrl #(.CHANNELS(2)) <-----+
+```
+
+| Block | File | Notes |
+|---|---|---|
+| Pair's top level | circuits/schimix_iq.spice | ports VDD VSS RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN CLK CMP_EN TI0..TI5 TQ0..TQ5 CMPI CMPQ |
+| Core pair | circuits/mixer_iq.spice, layout/mixer_iq.py | two mixer_core cells mirrored about the RF feed |
+| Bias | circuits/bias.spice, subckt bias_iq | shared lines with two per-channel outputs (PBIAS sink, NDAC) |
+| Controller | rtl/sar_ctrl.sv, CHANNELS = 2 | packed ports cmp[1:0] and trim[1:0][5:0], both searches on the same edges |
+
+The LO comes as two 1.79 GHz sines of 400 mV peak differential, Q lagging I by 90 degrees, each
+through 50 ohm per side. The other operating conditions are the single channel's. The figures
+below come from run R20 (see Results), with mixer_iq, both trim DACs and both comparators
+extracted and the rest schematic, except the sweep, which is run P2.
+
+| Row (project's own) | Limit | tt | ss_cold | ff_hot | Bench | Run |
+|---|---|---|---|---|---|---|
+| Gain, I and Q, dB | at least 8 | 10.64, 10.64 | 9.86, 9.86 | 10.29, 10.29 | conv_iq | R20 |
+| Gain imbalance, dB | at most 0.3 | 0.0001 | 0.0001 | 0.0000 | conv_iq | R20 |
+| Phase error from 90 degrees, degrees | at most 1 | 0.000 | 0.001 | 0.001 | conv_iq | R20 |
+| Image rejection, dB (100 is measure.iq's cap) | at least 35 | 100.0 | 100.0 | 100.0 | conv_iq | R20 |
+| Gain imbalance, worst of 6 samples, dB | at most 0.3 | | 0.194 | | conv_iq | R20 |
+| Phase error, worst of 6 samples, degrees | at most 1 | | 0.308 | | conv_iq | R20 |
+| Image rejection, least of 6 samples, dB | at least 35 | | 38.9 | | conv_iq | R20 |
+| Image rejection measured with the RF at 1.78 GHz, dB (at the cap) | at least 35 | 100.0 | | | image_iq | R20 |
+| Formula against the image run, Q LO 1 degree late, dB | at most 0.5 | 0.015 | | | image_iq | R20 |
+| Gain after power-up and the shared trim, I and Q, dB | at least 8 | 10.57, 10.57 | 9.77, 9.76 | 10.24, 10.24 | system_iq | R20 |
+| Residual offset after the shared trim, I and Q, mV | at most 10 | 0.68, 0.67 | 0.37, 0.35 | 1.15, 1.16 | system_iq | R20 |
+| Residual offset, worst of 2 samples, I and Q, mV | at most 10 | | 0.33, 1.93 | 0.80, 1.78 | system_iq | R20 |
+| Supply current of the pair while mixing, mA | at most 9 | 8.63 | | | system_iq | R20 |
+| Trim reach, weaker direction, I and Q, mV | at least 24 | | 27.0, 27.0 | 55.0, 55.0 | trim_range_iq | R20 |
+| Least reach of 10 samples less 4 sigma of their offset, I and Q, mV (goal) | at least 0 | | 12.1, 15.7 | 39.1, 40.0 | trim_range_iq | R20 |
+| Couplings settled, both RF and both LO, us | at most 0.4 | 0.257 | 0.350 | 0.198 | coupling_iq | R20 |
+| Input-referred noise, I and Q, nV/rtHz | at most 7 | 5.43, 5.43 | 5.06, 5.06 | 6.07, 6.07 | noise_iq | R20 |
+| Two-channel controller: failures, unknowns after reset, d_cosim check | 0 | 0, 0, 0 | | | logic | R20 |
+| Routed two-channel controller: setup, hold slack (ns), violations | at least 0, 0 | 28.38, 0.209, 0 | | | flow | R20 |
+
+Each channel's residual offset is judged in the pair's own run, never in a single-channel run,
+since both comparators decide on the same clock edge and both DACs move on the same falling edges,
+on shared supply and bias lines. Image rejection prints at measure.iq's 100 dB cap with no mismatch,
+where the two channels are the same circuit drawn as mirror images, and image_iq's second pair of
+runs, with the bench's Q LO one degree late, checks the rejection formula at about 41 dB. Both
+planted faults of the pair were caught in R20: with the Q channel's DAC on the I channel's
+reference (dac_q_on_i_reference, design review Q2) the Q channel's reach fell to 13.6 mV at
+ss_cold against 24, and with one channel's comparator steering the other's code
+(logic_iq_crossed) the two-channel testbench failed all 792 cases. `signoff/mixer_iq.toml` ended
+SIGNOFF PASS in R20 with DRC and LVS clean (30791 um2) and the extracted pair's gains at 10.65,
+9.86 and 10.29 dB in both channels at tt, ss_cold and ff_hot. @SWEEPREADME The datasheet's
+"Quadrature pair" gives the design and these figures in full.
 
 CI time
 -------
 
-R17 took 58 min 59 s of wall time on 8 cores, with the package installs, and 397.8 CPU minutes
-(from bash's `time` around `.ci/run`, which counts every child process). That is twice the
-30-minute aim, which R13 had met at 28 min 14 s and 199.5 CPU minutes before the trim DAC and
-comparator were extracted in every bench, so CI's time is listed in signoff/pending. The table
-gives the minutes of each bench's runs in R17, from the birth and last write of each run's log
-(doc/run_times.py, which `make run-times` runs, on R17's four folders). Each run is one ngspice
-thread, so the minutes are close to its CPU time on a loaded machine.
+R20 took 57 min 26 s of wall time on 8 cores, with the package installs, and 357.8 CPU minutes
+(from `time` around `.ci/run`, which counts every child process). That meets the 60-minute budget
+of the two configurations together but not the specification's 30-minute aim, so CI's time stays
+listed in signoff/pending. In R20 `make signoff` ran the single channel's configuration and then the
+three drawn blocks' on 5 cores, beside the pair's and its core pair's on 4: the second lane ended
+after 40.3 minutes and the first after 56.7. The Makefile now runs the single channel alone in the
+first lane and every other configuration in the second, each lane on all 8 cores, so the lane that
+ends first leaves its cores to the other. During R20, `make iq-sweep` (run P2) ran beside it at the
+lowest priority, `nice -n 19`, and took the cores only where R20 left them idle.
+
+The table gives the minutes of each bench's runs in R20, from the birth and last write of each
+run's log (doc/run_times.py, which `make run-times` runs, on R20's six folders). Each run is one
+ngspice thread, and R20 ran 9 of them on 8 cores, so the minutes are about a tenth above each run's
+CPU time. Rows under 0.1 minutes are left out.
 
 | Folder | Bench or check | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|---|
-| schimix | system | 15 | 199.1 | 14.3 |
-| schimix | compression | 10 | 50.8 | 5.5 |
-| schimix | conv | 41 | 33.9 | 1.2 |
-| schimix | model_compression | 3 | 16.0 | 5.9 |
-| schimix | noise | 3 | 14.4 | 7.4 |
-| schimix | trim_range | 60 | 14.2 | 0.5 |
-| schimix | fault startup_never_fires bias_start | 3 | 9.5 | 6.3 |
-| schimix | bias_start | 3 | 9.0 | 6.3 |
-| schimix | model | 3 | 8.8 | 3.2 |
-| schimix | fault rf_coupling_on_lo_bias model | 3 | 8.4 | 2.9 |
-| schimix | lo_drive | 3 | 6.2 | 2.2 |
-| schimix | cm_loop | 3 | 4.8 | 2.5 |
-| schimix | comparator | 30 | 4.3 | 0.2 |
-| schimix | flow | 1 | 1.1 | 1.1 |
+| schimix | system | 15 | 108.7 | 7.6 |
+| schimix | compression | 10 | 29.8 | 3.4 |
+| schimix | conv | 41 | 18.4 | 0.6 |
+| schimix | noise | 3 | 12.7 | 7.3 |
+| schimix | model_compression | 3 | 12.4 | 4.3 |
+| schimix | model | 3 | 10.2 | 3.6 |
+| schimix | trim_range | 60 | 8.5 | 0.3 |
+| schimix | fault rf_coupling_on_lo_bias model | 3 | 8.2 | 2.9 |
+| schimix | bias_start | 3 | 5.8 | 4.3 |
+| schimix | fault startup_never_fires bias_start | 3 | 4.8 | 3.4 |
+| schimix | comparator | 30 | 4.2 | 0.2 |
+| schimix | lo_drive | 3 | 3.5 | 1.2 |
+| schimix | cm_loop | 3 | 2.9 | 1.3 |
+| schimix | flow | 1 | 1.5 | 1.5 |
 | schimix | device_voltage | 1 | 0.3 | 0.3 |
-| schimix | headroom | 5 | 0.2 | 0.1 |
-| schimix | cells/mixer_core | 2 | 0.0 | 0.0 |
-| schimix | fault rf_coupling_on_lo_bias cells/mixer_core | 2 | 0.0 | 0.0 |
-| schimix | fault startup_never_fires cells/mixer_core | 2 | 0.0 | 0.0 |
-| schimix | cells/trim_dac | 2 | 0.0 | 0.0 |
-| schimix | fault startup_never_fires cells/trim_dac | 2 | 0.0 | 0.0 |
-| schimix | bias_loop | 3 | 0.0 | 0.0 |
-| schimix | fault rf_coupling_on_lo_bias cells/trim_dac | 2 | 0.0 | 0.0 |
-| schimix | cells/comparator | 2 | 0.0 | 0.0 |
-| schimix | fault logic_wrong_sense logic | 1 | 0.0 | 0.0 |
-| schimix | logic | 1 | 0.0 | 0.0 |
-| schimix | fault startup_never_fires patch | 1 | 0.0 | 0.0 |
-| schimix | fault logic_wrong_sense patch | 1 | 0.0 | 0.0 |
-| schimix | fault rf_coupling_on_lo_bias patch | 1 | 0.0 | 0.0 |
-| mixer_core | conv | 3 | 1.4 | 0.5 |
+| schimix | headroom | 5 | 0.2 | 0.0 |
+| mixer_core | conv | 3 | 1.1 | 0.4 |
 | mixer_core | drc | 2 | 0.2 | 0.1 |
 | mixer_core | fault cascode_well_on_vdd build | 1 | 0.1 | 0.1 |
-| mixer_core | cells/mixer_core | 2 | 0.1 | 0.1 |
-| mixer_core | fault cascode_well_on_vdd cells/mixer_core | 1 | 0.0 | 0.0 |
-| mixer_core | fault cascode_well_on_vdd patch | 1 | 0.0 | 0.0 |
-| trim_dac | dac_steps | 93 | 2.5 | 0.0 |
+| trim_dac | dac_steps | 93 | 1.6 | 0.0 |
 | trim_dac | drc | 2 | 0.1 | 0.1 |
-| trim_dac | cells/trim_dac | 2 | 0.0 | 0.0 |
-| comparator | comparator | 90 | 11.5 | 0.2 |
+| comparator | comparator | 90 | 9.2 | 0.2 |
 | comparator | drc | 2 | 0.1 | 0.1 |
-| comparator | cells/comparator | 2 | 0.0 | 0.0 |
-| comparator | cells/sky130_fd_sc_hd__buf_2 | 2 | 0.0 | 0.0 |
-| comparator | cells/sky130_fd_sc_hd__and2_1 | 2 | 0.0 | 0.0 |
-| schimix | total | | 381.4 | |
-| mixer_core | total | | 1.8 | |
-| trim_dac | total | | 2.7 | |
-| comparator | total | | 11.6 | |
-| all | total | | 397.4 | |
+| schimix_iq | system_iq | 7 | 119.0 | 17.6 |
+| schimix_iq | noise_iq | 3 | 12.3 | 4.9 |
+| schimix_iq | conv_iq | 9 | 9.8 | 1.2 |
+| schimix_iq | trim_range_iq | 22 | 4.9 | 0.4 |
+| schimix_iq | image_iq | 1 | 3.7 | 3.7 |
+| schimix_iq | flow | 1 | 1.1 | 1.1 |
+| schimix_iq | coupling_iq | 3 | 0.6 | 0.2 |
+| schimix_iq | fault dac_q_on_i_reference trim_range_iq | 2 | 0.3 | 0.2 |
+| schimix_iq | cells/mixer_iq | 2 | 0.1 | 0.1 |
+| schimix_iq | fault dac_q_on_i_reference cells/mixer_iq | 2 | 0.1 | 0.1 |
+| mixer_iq | conv_iq | 3 | 2.3 | 0.8 |
+| mixer_iq | drc | 2 | 0.3 | 0.2 |
+| mixer_iq | cells/mixer_iq | 2 | 0.1 | 0.1 |
+| schimix | total | | 232.3 | |
+| mixer_core | total | | 1.4 | |
+| trim_dac | total | | 1.7 | |
+| comparator | total | | 9.3 | |
+| schimix_iq | total | | 152.0 | |
+| mixer_iq | total | | 2.7 | |
+| all | total | | 399.4 | |
 
-In R17 signoff's spec stage of schimix took 49.3 minutes and its planted faults 6.4 minutes after
-it. The installs, pytest, the builds and the other three configurations took the remaining 3.3
-minutes. The 15
-whole-circuit runs are 199 of the 397 CPU minutes. They start with the spec stage, in two waves of
-8 and 7, and took 12.2 to 14.3 minutes each with all 8 cores busy, against 6.7 to 7.4 in R13. The
-extracted DAC has 248 devices against the schematic's 100 (two fingers a unit and a ring of 76
-dummy fingers, each a full transistor in the simulation), and every transient that holds it runs
-slower: compression took 50.8 minutes against 29.7 and conv 33.9 against 18.4. Units of one finger
-in islands of two that share their source would halve the DAC's devices, and the whole-circuit run
-(1.365 us at a 10 ps largest step with the controller co-simulated) is still where most time lies.
+The 15 whole-circuit runs of the single channel and the pair's 7 are 228 of the 399 minutes. The
+single channel's took 7.0 to 7.6 minutes each, against 12.2 to 14.3 in R17: the DAC's units are one
+finger each (140 extracted devices against 248), and the transient benches use the KLU solver,
+which gave the same figures to the last printed digit at tt and took about a sixth less time. The
+pair's whole-circuit runs took 16.2 to 17.6 minutes each, and the one that starts last sets the end
+of the second lane.
 
 Drawn blocks
 ------------
@@ -221,13 +287,21 @@ The picture is drawn from the GDS by layout/plot_layout.py (`make layout-image`)
 
 `layout/trim_dac.py` and `layout/comparator.py` draw the other two blocks whose matching sets a row,
 on the same generators through the shared module `layout/drawing.py`. The DAC's 63 unit sources,
-its reference diode's eight units and the half-LSB cell sit in one array, each bit's units
-point-symmetric about the array's centre, inside a ring of dummy units, with the switches and
-inverters in two rows below. The comparator is mirrored about one vertical axis: its input pair is
+its reference diode's eight units and the half-LSB cell sit in one array, each unit one finger of
+2.85/2.85 and two units to an island around a shared VDD stripe, each bit's units point-symmetric
+about the array's centre, inside a ring of dummy units, with the switches and inverters in two rows
+below. The comparator is mirrored about one vertical axis: its input pair is
 ABBA with a dummy finger at each end, its latch pairs and its filter's resistors and capacitors
 mirror each other, and the tracks that cross the axis run in pairs between VSS shields.
 
 ![Trim DAC layout](doc/img/trim_dac_layout.png) ![Comparator layout](doc/img/comparator_layout.png)
+
+`layout/mixer_iq.py` draws the quadrature pair's two cores as one block from the core's GDS, the Q
+core mirrored about the axis on which the RF gates arrive, so each RF gate net reaches both cores
+along equal paths and the two channels' LO lines match in length and neighbours.
+`signoff/mixer_iq.toml` holds the pair to DRC, LVS and both channels' gain on its extraction.
+
+![Core pair layout](doc/img/mixer_iq_layout.png)
 
 `signoff/trim_dac.toml` holds the drawn DAC alone to its DRC, LVS and the dac_steps bench (the
 differential output current at every code into both IF nodes held at 0.97 V): DNL at most 0.5 LSB at
@@ -240,7 +314,7 @@ drawings is in doc/datasheet.rst, "Layout".
 the conversion gain of the extracted core with the bias, common-mode loop, couplings and trim DAC
 as schematic
 (benches/conv.sp). Its planted fault ties the well of the cascode XMCP to VDD, and LVS catches it.
-In R17 it ended SIGNOFF PASS (area 14359 um2). The main configuration lists mixer_core with the
+In R20 it ended SIGNOFF PASS (area 14359 um2). The main configuration lists mixer_core with the
 same layout in place of its three children, and the trim DAC and comparator with theirs, so every
 bench there simulates the three blocks extracted.
 Benches read only labelled nets of the core. The model bench also uses the fold nets fp and fn,
@@ -263,8 +337,8 @@ are copied unchanged into `signoff/schimix.limits.toml`. Its last line is the ve
 ```
 make setup      # installs the Python packages (numpy, scipy, pytest, matplotlib)
 make demo       # builds the controller's d_cosim image, then the whole-circuit run at tt
-make layout     # draws the core, trim DAC and comparator into build/layout/ (needs $PYTHON_EXE with klayout, and magic)
-make test       # pytest, then signoff run on the four configurations, then the open items
+make layout     # draws the core, the core pair, trim DAC and comparator into build/layout/ (needs $PYTHON_EXE with klayout, and magic)
+make test       # pytest, then signoff run on the six configurations in two lanes side by side, then the open items
 make crossings  # each block's shortest bench at the crossings of doc/crossings.rst, outside CI
 make model      # compiles model/schimix.va with OpenVAF into build/model/schimix.osdi
 make logic      # the controller's testbench and reset test in Icarus
@@ -273,11 +347,13 @@ make plots      # the datasheet's plots from build/signoff/schimix and doc/data
 make convergence  # conv and system at 5, 10 and 20 ps largest steps, into doc/data/convergence.csv, outside CI
 make run-times  # minutes of each bench's runs from the last sign-off run's folders
 make two-tone   # the transistors' two-tone run at three corners, into doc/data/two_tone.csv, outside CI
-make layout-image trim-dac-image comparator-layout-image  # the three layout pictures in doc/img
+make iq-sweep   # the pair's conv_iq and system_iq over 10 samples at ss_cold and ff_hot, into doc/data/iq_sweep.csv, outside CI
+make logic-iq   # the two-channel controller's testbench, reset test and d_cosim check
+make layout-image trim-dac-image comparator-layout-image mixer-iq-image  # the four layout pictures in doc/img
 ```
 
-The controller's flow runs as the flow bench of signoff (`bash flow/run.sh`), which builds it from
-the RTL in the run's own folder.
+The controller's flow runs as the flow bench of signoff (`bash flow/run.sh`, and `bash flow/run.sh 2`
+for the pair's two-channel controller), which builds it from the RTL in the run's own folder.
 
 `make demo` prints the gain, both offsets, the trim code and the supply current of one
 whole-circuit run at the typical corner, with six mismatch samples beside it. `.ci/run` installs
@@ -295,7 +371,7 @@ Layout of the project
 | model/ | the Verilog-A behaviour model |
 | benches/ | ngspice decks for each row of the specification, and the d_cosim harness |
 | measure/ | FFT gain, compression search, offset readout, noise estimate, saturation margins, the netlist reader and the model's characterisation (Python), tested in tests/ |
-| layout/ | the layout scripts of the mixer core, trim DAC and comparator, their shared drawing module, and the script for their pictures |
+| layout/ | the layout scripts of the mixer core, core pair, trim DAC and comparator, their shared drawing module, and the script for their pictures |
 | tests/ | pytest of measure/, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | crossings/ | the configuration of the crossings run outside CI (make crossings) |
