@@ -399,7 +399,10 @@ another run.
        imbalance limit comes from the rejection: 35 dB allows 0.3 dB with 0.2 degree.
      - gain_imbalance, phase_error and image_rejection at every corner and over 6 samples at
        ss_cold (signoff/schimix_iq.toml); make iq-sweep, 10 samples at each extreme
-     - @Q1
+     - in R20 the imbalance over the 6 samples at ss_cold is at most 0.194 dB and the phase
+       error 0.31 degree, leaving at least 38.9 dB of rejection. Over 10 samples at each extreme
+       (run P2, make iq-sweep) the imbalance's sigma is 0.050 dB at ss_cold and 0.013 dB at
+       ff_hot, and the least rejection 38.9 and 52.9 dB
    * - Q2
      - The bias has one DAC reference, and each DAC has its own eight-unit diode on it. Two DACs on
        one NDAC would halve each unit's current and each channel's reach, and the least reach of

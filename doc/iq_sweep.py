@@ -31,7 +31,9 @@ def run(signoff, samples, cores):
     print(" ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     Path(f"{BUILD}.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
+    # signoff sim exits 1 when a row misses at the corners given here, and the supply row, set at
+    # tt alone, always misses at ff_hot; a run that gave no value shows as a missing sample below
+    if done.returncode not in (0, 1):
         raise SystemExit(f"iq_sweep: {' '.join(command)} failed with {done.returncode}\n{done.stderr[-2000:]}")
     return BUILD / "spec" / "values.csv"
 
@@ -63,10 +65,17 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("-j", dest="cores", type=int, default=8)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--collect", action="store_true",
+                        help="read the last sweep's folder (build/sweep/iq) again without simulating")
     arguments = parser.parse_args(argv)
 
     BUILD.parent.mkdir(parents=True, exist_ok=True)
-    values = run(arguments.signoff, arguments.samples, arguments.cores)
+    if arguments.collect:
+        values = BUILD / "spec" / "values.csv"
+        if not values.is_file():
+            raise SystemExit(f"iq_sweep: {values} does not exist; run make iq-sweep first")
+    else:
+        values = run(arguments.signoff, arguments.samples, arguments.cores)
     records = []
     for rows in ROWS.values():
         for corner in CORNERS:

@@ -195,7 +195,10 @@ reference (dac_q_on_i_reference, design review Q2) the Q channel's reach fell to
 ss_cold against 24, and with one channel's comparator steering the other's code
 (logic_iq_crossed) the two-channel testbench failed all 792 cases. `signoff/mixer_iq.toml` ended
 SIGNOFF PASS in R20 with DRC and LVS clean (30791 um2) and the extracted pair's gains at 10.65,
-9.86 and 10.29 dB in both channels at tt, ss_cold and ff_hot. @SWEEPREADME The datasheet's
+9.86 and 10.29 dB in both channels at tt, ss_cold and ff_hot. Over 10 samples at each extreme (run P2, `make iq-sweep` at commit a42ff6a,
+doc/data/iq_sweep.csv), the rejection is at least 38.9 dB at ss_cold and 52.9 dB at ff_hot, the
+imbalance at most 0.194 and 0.039 dB, the phase error at most 0.31 and 0.08 degree, and the residual
+offsets at most 1.93 and 2.61 mV. The datasheet's
 "Quadrature pair" gives the design and these figures in full.
 
 CI time
