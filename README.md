@@ -160,30 +160,31 @@ common-mode loop, trim DAC and comparator. The two cores are drawn as one block,
 
 The LO comes as two 1.79 GHz sines of 400 mV peak differential, Q lagging I by 90 degrees, each
 through 50 ohm per side. The other operating conditions are the single channel's. The figures
-below come from run R20 (see Results), with mixer_iq, both trim DACs and both comparators
-extracted and the rest schematic, except the sweep, which is run P2.
+below come from run R20 (see Results), except the sweep, which is run P2. In the Source column,
+"extracted" means mixer_iq, both trim DACs and both comparators extracted from their layouts and
+bias_iq, the couplings, the loops and the clock gate as schematic.
 
-| Row (project's own) | Limit | tt | ss_cold | ff_hot | Bench | Run |
-|---|---|---|---|---|---|---|
-| Gain, I and Q, dB | at least 8 | 10.64, 10.64 | 9.86, 9.86 | 10.29, 10.29 | conv_iq | R20 |
-| Gain imbalance, dB | at most 0.3 | 0.0001 | 0.0001 | 0.0000 | conv_iq | R20 |
-| Phase error from 90 degrees, degrees | at most 1 | 0.000 | 0.001 | 0.001 | conv_iq | R20 |
-| Image rejection, dB (100 is measure.iq's cap) | at least 35 | 100.0 | 100.0 | 100.0 | conv_iq | R20 |
-| Gain imbalance, worst of 6 samples, dB | at most 0.3 | | 0.194 | | conv_iq | R20 |
-| Phase error, worst of 6 samples, degrees | at most 1 | | 0.308 | | conv_iq | R20 |
-| Image rejection, least of 6 samples, dB | at least 35 | | 38.9 | | conv_iq | R20 |
-| Image rejection measured with the RF at 1.78 GHz, dB (at the cap) | at least 35 | 100.0 | | | image_iq | R20 |
-| Formula against the image run, Q LO 1 degree late, dB | at most 0.5 | 0.015 | | | image_iq | R20 |
-| Gain after power-up and the shared trim, I and Q, dB | at least 8 | 10.57, 10.57 | 9.77, 9.76 | 10.24, 10.24 | system_iq | R20 |
-| Residual offset after the shared trim, I and Q, mV | at most 10 | 0.68, 0.67 | 0.37, 0.35 | 1.15, 1.16 | system_iq | R20 |
-| Residual offset, worst of 2 samples, I and Q, mV | at most 10 | | 0.33, 1.93 | 0.80, 1.78 | system_iq | R20 |
-| Supply current of the pair while mixing, mA | at most 9 | 8.63 | | | system_iq | R20 |
-| Trim reach, weaker direction, I and Q, mV | at least 24 | | 27.0, 27.0 | 55.0, 55.0 | trim_range_iq | R20 |
-| Least reach of 10 samples less 4 sigma of their offset, I and Q, mV (goal) | at least 0 | | 12.1, 15.7 | 39.1, 40.0 | trim_range_iq | R20 |
-| Couplings settled, both RF and both LO, us | at most 0.4 | 0.257 | 0.350 | 0.198 | coupling_iq | R20 |
-| Input-referred noise, I and Q, nV/rtHz | at most 7 | 5.43, 5.43 | 5.06, 5.06 | 6.07, 6.07 | noise_iq | R20 |
-| Two-channel controller: failures, unknowns after reset, d_cosim check | 0 | 0, 0, 0 | | | logic | R20 |
-| Routed two-channel controller: setup, hold slack (ns), violations | at least 0, 0 | 28.38, 0.209, 0 | | | flow | R20 |
+| Row (project's own) | Limit | tt | ss_cold | ff_hot | Source | Bench | Run |
+|---|---|---|---|---|---|---|---|
+| Gain, I and Q, dB | at least 8 | 10.64, 10.64 | 9.86, 9.86 | 10.29, 10.29 | extracted | conv_iq | R20 |
+| Gain imbalance, dB | at most 0.3 | 0.0001 | 0.0001 | 0.0000 | extracted | conv_iq | R20 |
+| Phase error from 90 degrees, degrees | at most 1 | 0.000 | 0.001 | 0.001 | extracted | conv_iq | R20 |
+| Image rejection, dB (100 is measure.iq's cap) | at least 35 | 100.0 | 100.0 | 100.0 | extracted | conv_iq | R20 |
+| Gain imbalance, worst of 6 samples, dB | at most 0.3 | | 0.194 | | extracted | conv_iq | R20 |
+| Phase error, worst of 6 samples, degrees | at most 1 | | 0.308 | | extracted | conv_iq | R20 |
+| Image rejection, least of 6 samples, dB | at least 35 | | 38.9 | | extracted | conv_iq | R20 |
+| Image rejection measured with the RF at 1.78 GHz, dB (at the cap) | at least 35 | 100.0 | | | extracted | image_iq | R20 |
+| Formula against the image run, Q LO 1 degree late, dB | at most 0.5 | 0.015 | | | extracted | image_iq | R20 |
+| Gain after power-up and the shared trim, I and Q, dB | at least 8 | 10.57, 10.57 | 9.77, 9.76 | 10.24, 10.24 | extracted | system_iq | R20 |
+| Residual offset after the shared trim, I and Q, mV | at most 10 | 0.68, 0.67 | 0.37, 0.35 | 1.15, 1.16 | extracted | system_iq | R20 |
+| Residual offset, worst of 2 samples, I and Q, mV | at most 10 | | 0.33, 1.93 | 0.80, 1.78 | extracted | system_iq | R20 |
+| Supply current of the pair while mixing, mA | at most 9 | 8.63 | | | extracted | system_iq | R20 |
+| Trim reach, weaker direction, I and Q, mV | at least 24 | | 27.0, 27.0 | 55.0, 55.0 | extracted | trim_range_iq | R20 |
+| Least reach of 10 samples less 4 sigma of their offset, I and Q, mV (goal) | at least 0 | | 12.1, 15.7 | 39.1, 40.0 | extracted | trim_range_iq | R20 |
+| Couplings settled, both RF and both LO, us | at most 0.4 | 0.257 | 0.350 | 0.198 | extracted | coupling_iq | R20 |
+| Input-referred noise, I and Q, nV/rtHz | at most 7 | 5.43, 5.43 | 5.06, 5.06 | 6.07, 6.07 | extracted | noise_iq | R20 |
+| Two-channel controller: failures, unknowns after reset, d_cosim check | 0 | 0, 0, 0 | | | RTL and its d_cosim image | logic | R20 |
+| Routed two-channel controller: setup, hold slack (ns), violations | at least 0, 0 | 28.38, 0.209, 0 | | | routed | flow | R20 |
 
 Each channel's residual offset is judged in the pair's own run, never in a single-channel run,
 since both comparators decide on the same clock edge and both DACs move on the same falling edges,
