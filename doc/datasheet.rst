@@ -767,8 +767,8 @@ model_parameters.txt:
      - PMOS cascode, inversion coefficient at i_branch
      -
      - 2.129
-     - 2.129
      - 2.771
+     - 0.7766
    * - i_branch
      - branch current into each load
      - uA
@@ -791,8 +791,8 @@ model_parameters.txt:
      - load, alpha-power law exponent
      -
      - 1.91
-     - 1.91
      - 1.767
+     - 1.656
    * - v_t
      - load, threshold
      - mV
