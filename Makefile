@@ -29,14 +29,16 @@ demo: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one fails. The single channel's configuration runs beside the
-# pair's and the drawn blocks' ones, each lane on all 8 cores, so the one that ends first leaves its
-# cores to the other; each lane prints its log when it ends.
-LANE_A := signoff/schimix.toml
-LANE_B := signoff/schimix_iq.toml signoff/mixer_iq.toml signoff/mixer_core.toml signoff/trim_dac.toml signoff/comparator.toml
+# Every configuration runs even when one fails. The single channel and the pair run side by side,
+# each on its share of the 8 cores, and each lane prints its log when it ends. The shares add up
+# to 9 runs on the 8 cores: with both lanes on all 8, 16 runs shared them, and the pair's
+# whole-circuit runs ran past their 60-minute time-out (doc/failures.rst, "Sign-off lanes on all 8
+# cores each").
+LANE_A := signoff/schimix.toml signoff/mixer_core.toml signoff/trim_dac.toml signoff/comparator.toml
+LANE_B := signoff/schimix_iq.toml signoff/mixer_iq.toml
 CONFIGURATIONS := $(LANE_A) $(LANE_B)
-LANE_A_CORES ?= 8
-LANE_B_CORES ?= 8
+LANE_A_CORES ?= 5
+LANE_B_CORES ?= 4
 
 signoff: all
 	@rm -rf build/lanes; mkdir -p build/lanes

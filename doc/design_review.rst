@@ -423,7 +423,7 @@ another run.
        20.5, with the DAC's units still two fingers each. The DAC's units
        became one finger each (140 extracted devices against 248), the transient benches moved to
        the KLU solver, and the single channel's configuration runs beside the others in two lanes
-       of make signoff (on 5 and 4 cores in R20, each on all 8 since). CI keeps the nominal
+       of make signoff, on 5 and 4 cores. CI keeps the nominal
        corners and the samples of the rows above; make iq-sweep runs the larger sweep.
      - CI's wall time and the README's table of CPU minutes by bench
      - R20 took 57 min 26 s and 357.8 CPU minutes; the pair's configuration was 152 of the 399

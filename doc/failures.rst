@@ -476,3 +476,17 @@ above does not come back. The extracted DAC has 140 devices, the system run at t
 and ``signoff run signoff/trim_dac.toml`` gave a largest DNL over 30 samples of 0.287, 0.321 and
 0.257 LSB at tt, ss_cold and ff_hot, against 0.482, 0.548 and 0.430 before. The DNL over samples now
 gates at every corner.
+
+Sign-off lanes on all 8 cores each
+----------------------------------
+
+With both lanes of ``make signoff`` on all 8 cores, 16 runs shared the 8 cores for the first hour
+of the CI run R22 (``.ci/run`` on a clean clone of 36b116e, empty HOME), most of them
+whole-circuit runs. The single channel's system runs took up to 32.4 minutes each, against 7.6 in
+R20, and six of the pair's seven system_iq runs were still running at the bench's 60-minute
+time-out; the seventh ended after 58.5 minutes. schimix_iq ended SIGNOFF FAIL with seven rows
+given no value, and R22 took 1 h 29 min of wall time and 649 CPU minutes. The machine itself was
+not slower: one system run at tt alone (``signoff sim signoff/schimix.toml system --corner tt
+--samples 0 -j 1``) took 7.1 minutes, and eight copies of the conv deck at tt side by side took
+25.7 to 30.9 s each against 24.8 s for one alone. The lanes are back on 5 and 4 cores with R20's
+split of the configurations, whose shares add up to 9 runs on the 8 cores.

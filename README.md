@@ -38,8 +38,8 @@ planted faults 3 of 3 caught), its one open row being listed in signoff/pending,
 (1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V,
 105 C, low). The lock was not compared there, since a clean clone has no lock beside it.
 `signoff lock` in the working checkout reports LOCK PASS. The commits after a42ff6a change
-documents, the recorded sweep of the pair and the Makefile's split of the cores between the two
-lanes of `make signoff`.
+documents and the recorded sweep of the pair; the Makefile's split of the cores between the two
+lanes of `make signoff` changed and is R20's again (see "CI time").
 
 Since R17, the CI run named here before, three changes moved the single channel's figures. The
 trim DAC's units became one finger of twice the area (doc/failures.rst, "Trim DAC DNL over mismatch
@@ -210,10 +210,11 @@ R20 took 57 min 26 s of wall time on 8 cores, with the package installs, and 357
 of the two configurations together but not the specification's 30-minute aim, so CI's time stays
 listed in signoff/pending. In R20 `make signoff` ran the single channel's configuration and then the
 three drawn blocks' on 5 cores, beside the pair's and its core pair's on 4: the second lane ended
-after 40.3 minutes and the first after 56.7. The Makefile now runs the single channel alone in the
-first lane and every other configuration in the second, each lane on all 8 cores, so the lane that
-ends first leaves its cores to the other. During R20, `make iq-sweep` (run P2) ran beside it at the
-lowest priority, `nice -n 19`, and took the cores only where R20 left them idle.
+after 40.3 minutes and the first after 56.7. The Makefile splits the cores so again. With each lane
+on all 8 cores, 16 runs shared them in the CI run R22, and six of the pair's seven system_iq runs
+ran past the bench's 60-minute time-out (doc/failures.rst, "Sign-off lanes on all 8 cores each").
+During R20, `make iq-sweep` (run P2) ran beside it at the lowest priority, `nice -n 19`, and took
+the cores only where R20 left them idle.
 
 The table gives the minutes of each bench's runs in R20, from the birth and last write of each
 run's log (doc/run_times.py, which `make run-times` runs, on R20's six folders). Each run is one
