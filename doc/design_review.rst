@@ -427,7 +427,8 @@ another run.
        corners and the samples of the rows above; make iq-sweep runs the larger sweep.
      - CI's wall time and the README's table of CPU minutes by bench
      - R20 took 57 min 26 s and 357.8 CPU minutes; the pair's configuration was 152 of the 399
-       run-minutes in the README's table, its 7 system_iq runs 119
+       run-minutes in the README's table, its 7 system_iq runs 119. R23 took 64 min 50 s and
+       439.5 CPU minutes, over the 60-minute budget; listed in signoff/pending
    * - Q4
      - VRF and VLO each charge four 8 pF capacitors at start-up instead of two, about 75 to 90 ns
        more at ss_cold, where the couplings settled 0.40 us after the supply starts.

@@ -132,7 +132,8 @@ Open, and listed in signoff/pending:
   attempts (doc/failures.rst, "Gain against LO drive at ff_hot") show that a wider quad does no
   better. The lever left is the quad's current density at ff_hot, held while the quadrature pair
   was built and taken up next.
-- CI's time, 57 minutes against the aim of 30, within the pair's budget of 60 (see below).
+- CI's time against the aim of 30 minutes and the pair's budget of 60: 57 minutes in R20, and 65
+  in R23 on the same split of the cores (see below).
 
 Quadrature pair
 ---------------
@@ -205,16 +206,21 @@ offsets at most 1.93 and 2.61 mV. The datasheet's
 CI time
 -------
 
-R20 took 57 min 26 s of wall time on 8 cores, with the package installs, and 357.8 CPU minutes
-(from `time` around `.ci/run`, which counts every child process). That meets the 60-minute budget
-of the two configurations together but not the specification's 30-minute aim, so CI's time stays
-listed in signoff/pending. In R20 `make signoff` ran the single channel's configuration and then the
-three drawn blocks' on 5 cores, beside the pair's and its core pair's on 4: the second lane ended
-after 40.3 minutes and the first after 56.7. The Makefile splits the cores so again. With each lane
-on all 8 cores, 16 runs shared them in the CI run R22, and six of the pair's seven system_iq runs
-ran past the bench's 60-minute time-out (doc/failures.rst, "Sign-off lanes on all 8 cores each").
-During R20, `make iq-sweep` (run P2) ran beside it at the lowest priority, `nice -n 19`, and took
-the cores only where R20 left them idle.
+R20 took 57 min 26 s of wall time on 8 cores, with the package installs, and 357.8 CPU minutes (from
+`time` around `.ci/run`, which counts every child process). That meets the 60-minute budget of the
+two configurations together but not the specification's 30-minute aim, so CI's time stays listed in
+signoff/pending. R23, `.ci/run` on a clean clone of 4db82de with an empty HOME and the same split of
+the cores, took 64 min 50 s and 439.5 CPU minutes, over the budget as well as the aim: the single
+channel's lane ended after 64.0 minutes and the pair's after 54.0, and the same benches gave 486.5
+run-minutes against R20's 399.4, the pair's system_iq runs 22.4 to 24.2 minutes each against 16.2 to
+17.6. One system run at tt alone took 7.1 minutes on the same machine, as in R20, so the difference
+came with the load of eight or nine runs at once. In R20 `make signoff` ran the single channel's
+configuration and then the three drawn blocks' on 5 cores, beside the pair's and its core pair's on
+4: the second lane ended after 40.3 minutes and the first after 56.7. The Makefile splits the cores
+so again. With each lane on all 8 cores, 16 runs shared them in the CI run R22, and six of the
+pair's seven system_iq runs ran past the bench's 60-minute time-out (doc/failures.rst, "Sign-off
+lanes on all 8 cores each"). During R20, `make iq-sweep` (run P2) ran beside it at the lowest
+priority, `nice -n 19`, and took the cores only where R20 left them idle.
 
 The table gives the minutes of each bench's runs in R20, from the birth and last write of each
 run's log (doc/run_times.py, which `make run-times` runs, on R20's six folders). Each run is one
