@@ -212,15 +212,16 @@ two configurations together but not the specification's 30-minute aim, so CI's t
 signoff/pending. R23, `.ci/run` on a clean clone of 4db82de with an empty HOME and the same split of
 the cores, took 64 min 50 s and 439.5 CPU minutes, over the budget as well as the aim: the single
 channel's lane ended after 64.0 minutes and the pair's after 54.0, and the same benches gave 486.5
-run-minutes against R20's 399.4, the pair's system_iq runs 22.4 to 24.2 minutes each against 16.2 to
-17.6. One system run at tt alone took 7.1 minutes on the same machine, as in R20, so the difference
-came with the load of eight or nine runs at once. In R20 `make signoff` ran the single channel's
-configuration and then the three drawn blocks' on 5 cores, beside the pair's and its core pair's on
-4: the second lane ended after 40.3 minutes and the first after 56.7. The Makefile splits the cores
-so again. With each lane on all 8 cores, 16 runs shared them in the CI run R22, and six of the
-pair's seven system_iq runs ran past the bench's 60-minute time-out (doc/failures.rst, "Sign-off
-lanes on all 8 cores each"). During R20, `make iq-sweep` (run P2) ran beside it at the lowest
-priority, `nice -n 19`, and took the cores only where R20 left them idle.
+run-minutes against R20's 399.4 (doc/run_times.py on R23's six folders), the pair's seven system_iq
+runs 160.8 minutes, the longest 24.2, against 119.0 and 17.6. One system run at tt alone took 7.1
+minutes on the same machine, as in R20, so the difference came with the load of eight or nine runs
+at once. In R20 `make signoff` ran the single channel's configuration and then the three drawn
+blocks' on 5 cores, beside the pair's and its core pair's on 4: the second lane ended after 40.3
+minutes and the first after 56.7. The Makefile splits the cores so again. With each lane on all 8
+cores, 16 runs shared them in the CI run R22, and six of the pair's seven system_iq runs ran past
+the bench's 60-minute time-out (doc/failures.rst, "Sign-off lanes on all 8 cores each"). During R20,
+`make iq-sweep` (run P2) ran beside it at the lowest priority, `nice -n 19`, and took the cores only
+where R20 left them idle.
 
 The table gives the minutes of each bench's runs in R20, from the birth and last write of each
 run's log (doc/run_times.py, which `make run-times` runs, on R20's six folders). Each run is one
